@@ -1,0 +1,315 @@
+# Cell drawing procedures for Magic
+
+namespace eval ::lbd {
+    variable cell ""
+    variable sites 0
+    variable devices
+    variable ports {}
+    variable port_index 0
+    array set devices {}
+
+    # Kit generator gate types: standard-cell types where the kit has one,
+    # so that Magic writes areaid.standardc over the cell boundary
+    variable gate_types {
+        sky130_fd_pr__nfet_01v8     scnfet
+        sky130_fd_pr__pfet_01v8     scpfet
+        sky130_fd_pr__pfet_01v8_hvt scpfethvt
+        sky130_fd_pr__nfet_01v8_lvt nfetlvt
+    }
+
+    # Contact geometry, um
+    variable contact 0.17
+    variable contact_gap 0.06
+    variable gate_contact_offset 0.275
+}
+
+# Set the box to a rectangle in um
+proc ::lbd::box_um {x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        ::lbd::template::on_grid [format %.3f $value]
+    }
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+# Paint one rectangle
+proc ::lbd::rect {layer x1 y1 x2 y2} {
+    box_um [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Start a cell of a number of sites
+proc ::lbd::begin {name count} {
+    variable cell
+    variable sites
+    variable devices
+    variable ports
+    variable port_index
+    set cell $name
+    set sites $count
+    set ports {}
+    set port_index 0
+    array unset devices
+    ::lbd::template::width $count
+    load $name
+    snap internal
+}
+
+# Place one device from the kit generator, with its gate centre at x
+proc ::lbd::device {name model width length x} {
+    variable devices
+    variable gate_types
+    variable contact
+    variable contact_gap
+    set kind [::lbd::template::row_of $model]
+    ::lbd::template::check_device $model $width $length
+    lassign [::lbd::template::device_span $model $width] bottom top
+
+    # Generate at the origin without gate contacts
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$model $name w $width l $length nf 1 m 1 guard 0 \
+        topc 0 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 \
+        gate_type [dict get $gate_types $model]
+
+    # Move its diffusion centre to the gate column and the row
+    set definition [instance list celldef $name]
+    pushstack $definition
+    select top cell
+    lassign [box values] local_x1 local_y1
+    popstack
+    select cell $name
+    set centre_y [expr {($bottom + $top) / 2.0}]
+    move to [format %.3fum [expr {$x + $local_x1 * 0.005}]] \
+        [format %.3fum [expr {$centre_y + $local_y1 * 0.005}]]
+    select clear
+    flatten -doinplace $name
+
+    # Record the terminals for the wiring
+    set offset [expr {$length / 2.0 + $contact_gap + $contact / 2.0}]
+    set devices($name) [dict create kind $kind model $model width $width length $length \
+        gate $x left [expr {$x - $offset}] right [expr {$x + $offset}] \
+        bottom $bottom top $top]
+    return $name
+}
+
+# Look up a recorded device figure
+proc ::lbd::at {name key} {
+    variable devices
+    if {![info exists devices($name)]} {
+        error "no device named '$name' in cell $::lbd::cell"
+    }
+    return [dict get $devices($name) $key]
+}
+
+# Run the gate poly from the diffusion to a contact centred at height y
+proc ::lbd::gate {name y {x ""}} {
+    variable contact
+    variable gate_contact_offset
+    set gate [at $name gate]
+    set length [at $name length]
+    if {$x eq ""} {
+        set x $gate
+    }
+    set half [expr {$length / 2.0}]
+    if {[at $name kind] eq "n"} {
+        set edge [at $name top]
+        if {$y < $edge + $gate_contact_offset - 1e-9} {
+            error "gate contact of $name at $y is too near its diffusion"
+        }
+    } else {
+        set edge [at $name bottom]
+        if {$y > $edge - $gate_contact_offset + 1e-9} {
+            error "gate contact of $name at $y is too near its diffusion"
+        }
+    }
+
+    # Poly stem, then a dog-leg where the contact is off the gate column
+    rect poly [expr {$gate - $half}] $edge [expr {$gate + $half}] $y
+    if {abs($x - $gate) > 1e-9} {
+        rect poly [expr {min($x, $gate) - 0.075}] [expr {$y - 0.075}] [expr {max($x, $gate) + 0.075}] [expr {$y + 0.075}]
+    }
+
+    # Contact with its poly and li1 landing
+    set pad [expr {max(0.27, $x == $gate ? $length : 0.27) / 2.0}]
+    rect poly [expr {$x - $pad}] [expr {$y - 0.165}] [expr {$x + $pad}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    return [list $x $y]
+}
+
+# Draw an li1 or met1 path of rectangles through a list of points
+proc ::lbd::path {layer width points} {
+    set half [expr {$width / 2.0}]
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "a path needs two or more points, not '$points'"
+    }
+    foreach {x y} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} { break }
+        if {abs($x - $x2) > 1e-9 && abs($y - $y2) > 1e-9} {
+            error "path segment $x,$y to $x2,$y2 is not Manhattan"
+        }
+        rect $layer [expr {min($x, $x2) - $half}] [expr {min($y, $y2) - $half}] \
+            [expr {max($x, $x2) + $half}] [expr {max($y, $y2) + $half}]
+    }
+}
+
+# li1 and met1 wires of the customary widths
+proc ::lbd::li {args} {
+    path locali 0.17 $args
+}
+proc ::lbd::m1 {args} {
+    path metal1 0.14 $args
+}
+
+# Contact from li1 to met1
+proc ::lbd::mcon {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Strap a source or drain strip to a rail
+proc ::lbd::strap {name side rail} {
+    set x [at $name $side]
+    set y [expr {[at $name kind] eq "n" ? [at $name top] : [at $name bottom]}]
+    set end [expr {$rail eq "VGND" ? 0.0 : $::lbd::template::height}]
+    rect locali [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
+}
+
+# Label a net on li1 at a point; ports also become pins of the abstract
+proc ::lbd::label_at {net layer x y} {
+    box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    label $net FreeSans 0.1um 0 0 0 c $layer
+}
+
+# Record a signal pin; finish labels it, so that port numbers follow the schematic's order
+proc ::lbd::pin {net direction x y} {
+    variable ports
+    if {$direction ni {input output}} {
+        error "pin $net must be an input or an output, not '$direction'"
+    }
+    lappend ports [list $net $direction $x $y]
+}
+
+# Make the label under the box a numbered port
+proc ::lbd::port_here {net layer class use} {
+    variable port_index
+    label $net FreeSans 0.1um 0 0 0 c $layer
+    incr port_index
+    port make $port_index
+    port class $class
+    port use $use
+}
+
+# Label an inner node with its schematic name, so that benches can probe it
+proc ::lbd::node {net x y} {
+    label_at $net locali $x $y
+}
+
+# Draw the shared frame, label the supplies and write every view
+proc ::lbd::finish {folder} {
+    variable cell
+    variable sites
+    variable ports
+    variable devices
+    variable port_index
+    set width [::lbd::template::width $sites]
+    set height $::lbd::template::height
+
+    # Rails, wells and rail contacts
+    foreach shape [::lbd::template::frame $sites] {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach x [::lbd::template::rail_contacts $sites] {
+        foreach y [list 0.0 $height] {
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+
+    # Ports in the kit's order: inputs, supplies and bias, then outputs
+    foreach entry $ports {
+        lassign $entry net direction x y
+        if {$direction eq "input"} {
+            box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            port_here $net locali input signal
+        }
+    }
+    foreach {net layer y use} [list \
+            VGND metal1 0.0 ground \
+            VNB pwell 0.0 ground \
+            VPB nwell $height power \
+            VPWR metal1 $height power] {
+        if {$layer eq "metal1"} {
+            box_um 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+        } else {
+            box_um 0.145 [expr {$y - 0.085}] 0.315 [expr {$y + 0.085}]
+        }
+        port_here $net $layer bidirectional $use
+    }
+    foreach entry $ports {
+        lassign $entry net direction x y
+        if {$direction eq "output"} {
+            box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            port_here $net locali output signal
+        }
+    }
+
+    # Abutment box, in Magic's internal units as the box reports them
+    box_um 0 0 $width $height
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+
+    # Layout view
+    select top cell
+    set here [pwd]
+    file mkdir $folder/mag $folder/gds $folder/lef
+    cd $folder/mag
+    save $cell
+    cd $here
+
+    # Implant and threshold layers go in as mask hints through the saved file,
+    # because this Magic drops them when the property command sets them
+    add_hints $folder/mag/$cell.mag [::lbd::template::implants $sites [array get devices]]
+    cd $folder/mag
+    flush $cell
+    cd $here
+
+    # Stream and abstract, written from inside each folder so that the cell keeps its name
+    foreach {kind command} {gds {gds write} lef {lef write}} {
+        cd $folder/$kind
+        {*}$command $cell
+        cd $here
+    }
+}
+
+# Add mask hint rectangles, given in um, to a saved layout
+proc ::lbd::add_hints {path hints} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp {\nmagscale 1 2\n} $text]} {
+        error "$path is not written at magscale 1 2, so 5 nm hints cannot be added"
+    }
+    set lines {}
+    foreach hint $hints {
+        lassign $hint layer x1 y1 x2 y2
+        set values {}
+        foreach value [list $x1 $y1 $x2 $y2] {
+            lappend values [expr {round([::lbd::template::on_grid [format %.3f $value]] * 200)}]
+        }
+        dict lappend lines $layer {*}$values
+    }
+    set block ""
+    dict for {layer values} $lines {
+        append block "string MASKHINTS_$layer [join $values]\n"
+    }
+    if {![string match "*<< properties >>*" $text]} {
+        set text [string map [list "<< end >>" "<< properties >>\n<< end >>"] $text]
+    }
+    set text [string map [list "<< end >>" "$block<< end >>"] $text]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
