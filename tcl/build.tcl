@@ -1,27 +1,24 @@
 # Magic batch build of one cell
 
 set root [file normalize [file dirname [info script]]/..]
-set cell $::env(CELL)
-set folder [file normalize [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "$root/build"}]]
 
-# Load the procedures and the cell's description
-source $root/tcl/template.tcl
-source $root/tcl/draw.tcl
-puts "layout: drawing $cell"
-source $root/cells/$cell/layout.tcl
-
-# Report Magic's own rule count for the designer
-if {[info exists ::env(DRC_REPORT)]} {
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    set count [drc list count total]
-    puts "layout: $cell has $count Magic DRC errors"
-    foreach {why boxes} [drc listall why] {
-        foreach one $boxes {
-            puts "  $why: [lmap value $one {format %.3f [expr {$value * 0.005}]}]"
+# Draw the cell and write its views, leaving Magic with an error status on any failure
+if {[catch {
+    set cell $::env(CELL)
+    set folder [file normalize [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "$root/build"}]]
+    source $root/tcl/template.tcl
+    source $root/tcl/draw.tcl
+    puts "layout: drawing $cell"
+    set layout [expr {[info exists ::env(LAYOUT)] ? $::env(LAYOUT) : "$root/cells/$cell/layout.tcl"}]
+    source $layout
+    foreach view [list mag/$cell.mag gds/$cell.gds lef/$cell.lef] {
+        if {![file exists $folder/$view]} {
+            error "Magic did not write $folder/$view"
         }
     }
+    puts "layout: wrote $cell"
+} message]} {
+    puts stderr "layout: FAILED $message"
+    exit 1
 }
 quit -noprompt

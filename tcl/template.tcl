@@ -164,6 +164,11 @@ proc ::lbd::template::implants {sites devices} {
         [list NSDM 0 -0.19 $width 1.015] \
         [list PSDM 0 1.355 $width 2.91]]
 
+    # Refuse a device whose threshold layer is not known
+    foreach {name device} $devices {
+        row_of_model [dict get $device model]
+    }
+
     # HVTP over the whole upper band, notched from below round each plain pfet
     set notches {}
     foreach {name device} $devices {

@@ -1,0 +1,107 @@
+# Row template and layout build tests
+
+set root [file normalize [file dirname [info script]]/..]
+source $root/tests/harness.tcl
+source $root/tcl/template.tcl
+source $root/tcl/draw.tcl
+namespace import ::lbd::template::*
+
+puts "template: site arithmetic"
+::test::equal "12 sites are 5.52 um" {::lbd::template::width 12} 5.520
+::test::equal "one site is 0.46 um" {::lbd::template::width 1} 0.460
+::test::fails "zero sites" {::lbd::template::width 0} "*whole number of sites*"
+::test::fails "fractional sites" {::lbd::template::width 1.5} "*whole number of sites*"
+::test::fails "garbled sites" {::lbd::template::width twelve} "*whole number of sites*"
+::test::equal "5.52 um is 12 sites" {::lbd::template::sites 5.52} 12
+::test::fails "5.525 um is just past a site multiple" {::lbd::template::sites 5.525} "*not a multiple*"
+::test::fails "5.515 um is just short of a site multiple" {::lbd::template::sites 5.515} "*not a multiple*"
+::test::fails "negative width" {::lbd::template::sites -0.46} "*not a cell width*"
+::test::fails "missing width" {::lbd::template::sites ""} "*not a cell width*"
+
+puts "template: manufacturing grid"
+::test::equal "0.005 um is on grid" {::lbd::template::on_grid 0.005} 0.005
+::test::fails "0.0075 um is off grid" {::lbd::template::on_grid 0.0075} "*off the 0.005 um grid*"
+::test::fails "garbled length" {::lbd::template::on_grid 1,5} "*not a length*"
+
+puts "template: device rows"
+::test::equal "0.42 um keeper fits" {::lbd::template::check_device sky130_fd_pr__pfet_01v8_hvt 0.42 0.5} ok
+::test::fails "0.415 um is under the binned width" {::lbd::template::check_device sky130_fd_pr__pfet_01v8_hvt 0.415 0.5} "*under the 0.42 um*"
+::test::equal "0.59 um lvt nfet fits" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15} ok
+::test::fails "0.595 um lvt nfet is too wide" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.595 0.15} "*over the 0.59 um*"
+::test::equal "0.66 um plain pfet fits" {::lbd::template::check_device sky130_fd_pr__pfet_01v8 0.66 0.15} ok
+::test::fails "0.665 um plain pfet is too wide" {::lbd::template::check_device sky130_fd_pr__pfet_01v8 0.665 0.15} "*over the 0.66 um*"
+::test::fails "L just under the minimum" {::lbd::template::check_device sky130_fd_pr__nfet_01v8 0.42 0.145} "*under the 0.15 um*"
+::test::fails "W off grid" {::lbd::template::check_device sky130_fd_pr__nfet_01v8 0.4225 0.15} "*off the 0.005 um grid*"
+::test::fails "model of a kit that is not here" {::lbd::template::check_device nokit__nfet 0.42 0.15} "*unknown device model*"
+::test::equal "nfet rests on its line" {::lbd::template::device_span sky130_fd_pr__nfet_01v8 0.42} {0.275 0.695}
+::test::equal "lvt nfet rests higher" {::lbd::template::device_span sky130_fd_pr__nfet_01v8_lvt 0.59} {0.370 0.960}
+::test::equal "hvt pfet hangs from its line" {::lbd::template::device_span sky130_fd_pr__pfet_01v8_hvt 0.84} {1.605 2.445}
+::test::equal "row of an nfet" {::lbd::template::row_of sky130_fd_pr__nfet_01v8_lvt} n
+
+puts "template: frame"
+set frame [::lbd::template::frame 3]
+::test::equal "VGND rail on met1" {lindex $frame 0} {metal1 0.000 -0.240 1.380 0.240 VGND}
+::test::equal "VPWR rail on met1" {lindex $frame 2} {metal1 0.000 2.480 1.380 2.960 VPWR}
+::test::equal "n-well past both sides" {lindex $frame 4} {nwell -0.190 1.305 1.570 2.910 VPB}
+::test::equal "one rail contact a site" {::lbd::template::rail_contacts 3} {0.230 0.690 1.150}
+
+puts "template: implant and threshold layers"
+proc device {model width gate {length 0.15}} {
+    lassign [::lbd::template::device_span $model $width] bottom top
+    dict create model $model width $width length $length gate $gate bottom $bottom top $top
+}
+set up [device sky130_fd_pr__pfet_01v8 0.64 0.99]
+set up2 [device sky130_fd_pr__pfet_01v8 0.64 3.50]
+set eval [device sky130_fd_pr__nfet_01v8_lvt 0.59 3.20]
+set hints [::lbd::template::implants 12 [dict create MUP $up MEVAL $eval]]
+::test::equal "HVTP left of the notch" {lindex $hints 2} {HVTP 0.000 1.250 0.445 2.720}
+::test::equal "HVTP over the plain pfet" {lindex $hints 3} {HVTP 0.445 2.305 1.535 2.720}
+::test::equal "HVTP right of the notch" {lindex $hints 4} {HVTP 1.535 1.250 5.520 2.720}
+::test::equal "LVTN clear of the bottom edge" {lindex $hints 5} {LVTN 2.655 0.190 3.745 1.140}
+::test::equal "notches in either order" {
+    expr {[::lbd::template::implants 12 [dict create A $up B $up2]] eq [::lbd::template::implants 12 [dict create B $up2 A $up]]}
+} 1
+::test::fails "plain pfet too near the left edge" {
+    ::lbd::template::implants 12 [dict create MUP [device sky130_fd_pr__pfet_01v8 0.64 0.90]]
+} "*too near a side edge*"
+::test::fails "two notches too close" {
+    ::lbd::template::implants 12 [dict create A $up B [device sky130_fd_pr__pfet_01v8 0.64 2.26]]
+} "*narrower than 0.38 um*"
+::test::fails "threshold layer of an unknown model" {
+    ::lbd::template::implants 12 [dict create X [dict create model nokit__nfet width 0.42 length 0.15 gate 1 bottom 0.3 top 0.72]]
+} "*"
+
+puts "template: mask hints in a saved layout"
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lbd_test_[pid]]
+file mkdir $scratch
+set file [open $scratch/fine.mag w]
+puts $file "magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring FIXED_BBOX 0 0 92 544\n<< end >>"
+close $file
+::lbd::add_hints $scratch/fine.mag {{NSDM 0 -0.19 0.46 1.015} {NSDM 0 0 0.005 0.01}}
+::test::equal "hints written in 5 nm units" {
+    regexp -inline {string MASKHINTS_NSDM [^\n]*} [read [set handle [open $scratch/fine.mag]]][close $handle]
+} {{string MASKHINTS_NSDM 0 -38 92 203 0 0 1 2}}
+set file [open $scratch/coarse.mag w]
+puts $file "magic\ntech sky130A\n<< end >>"
+close $file
+::test::fails "layout at magscale 1 1" {::lbd::add_hints $scratch/coarse.mag {{NSDM 0 0 1 1}}} "*magscale 1 2*"
+::test::fails "missing layout" {::lbd::add_hints $scratch/none.mag {{NSDM 0 0 1 1}}} "*no such file*"
+
+puts "template: Magic builds"
+set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $root/tcl/build.tcl]
+proc build {cell layout} {
+    global magic scratch root
+    set ::env(CELL) $cell
+    set ::env(LAYOUT) $root/tests/cases/layout/$layout
+    set ::env(BUILD) $scratch/build
+    set status [catch {exec {*}$magic 2>@1} output]
+    unset ::env(LAYOUT)
+    return [list $status [lindex [regexp -inline {layout: FAILED [^\n]*} $output] 0]]
+}
+::test::equal "a small cell builds" {lindex [build one_inverter one_inverter.tcl] 0} 0
+::test::equal "its abstract is written" {file exists $scratch/build/lef/one_inverter.lef} 1
+::test::equal "a keeper under 0.42 um fails the build" {build narrow_keeper narrow_keeper.tcl} {1 {layout: FAILED device W 0.41 is under the 0.42 um that every model here bins}}
+::test::equal "a missing layout fails the build" {lindex [build missing missing.tcl] 0} 1
+
+file delete -force $scratch
+::test::finish template

@@ -1,0 +1,67 @@
+# rowdomino
+
+rowdomino is a library of leakage-biased domino cells for the SKY130 process. The cells place in the same 2.72 um rows as sky130_fd_sc_hd, on the unithd site, and are meant for arithmetic carry paths that static cells cannot close and that idle in short bursts. Each cell is a domino gate with two sleep devices. With CLK held high and SLEEP asserted, leakage through the evaluate stack discharges every dynamic node and the static outputs rise, so a sleeping block settles in its lowest-leakage state whatever its inputs. The circuit follows the paper "Leakage-Biased Domino Circuits for Dynamic Fine-Grain Leakage Reduction".
+
+## Cells
+
+This release holds the two buffers. The datasheet (docs/datasheet.md) gives their sizes and figures, and signoff/pending lists every cell, view and check of the plan that is not met yet.
+
+| Cell | Function while awake | Footing | Width |
+|---|---|---|---|
+| lbd_fbuf_1 | X = A | footed | 12 sites (5.52 um) |
+| lbd_buf_1 | X = A | footless | 12 sites (5.52 um) |
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| CLK | input | precharge while low, evaluate while high |
+| A | input | data, rising only while CLK is high |
+| SLEEP | input | high to sleep |
+| SLEEP_B | input | low to sleep, the complement of SLEEP |
+| X | output | static domino output |
+| VPWR, VGND | supply | met1 rails |
+| VPB, VNB | bias | n-well and p-substrate, tied by sky130_fd_sc_hd__tapvpwrvgnd_1 in the rows |
+
+A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A footless cell (lbd_buf_1) needs its input low whenever CLK is low, which holds when another domino cell drives it. The cells contain no taps, so you must place the kit's tap cell in every row, as for the kit's own cells.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| layout | build/gds, build/mag | Magic in batch, from tcl/ and cells/CELL/layout.tcl |
+| schematic | cells/CELL/CELL.cdl | written by hand |
+| abstract | lef/ | Magic `lef write`, committed and compared with the rebuilt one |
+| model | verilog/ | written by hand |
+
+GDS is never committed. You rebuild it with `make`.
+
+## Tools
+
+You need a machine with these tools on the PATH and the SKY130 kit in $PDK_ROOT (default /opt/pdk):
+
+| Tool | Used for |
+|---|---|
+| magic | layout, GDS and LEF |
+| netgen, klayout | called by the sign-off for LVS and DRC |
+| ngspice | sizing benches and the sign-off's simulations |
+| iverilog, yosys | Verilog model tests |
+| tclsh, make, gawk | the build and the unit tests |
+| signoff | the project's sign-off command |
+
+`signoff` is the project's sign-off. A build is signed off only when the last line of `signoff run signoff/lbdomino.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, so the library is usable for work in progress but not released.
+
+The Debian packages make, tcl and gawk are installed by .ci/run. The EDA tools and the kit come with the machine.
+
+## Building and testing
+
+On a fresh machine of this kind, from the repository root:
+
+    make
+    make test
+
+`make` draws every cell and writes its GDS, Magic layout and LEF into build/. `make gds CELL=lbd_fbuf_1` draws one cell and stops. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list. It fails when the sign-off says FAIL.
+
+After a deliberate layout change, `make update-views` copies the rebuilt LEF over the committed one, so that the sign-off's rebuilt check compares the new abstract.
+
+## Specification
+
+The specification is signoff/lbdomino.limits.toml, an exact copy of a locked file that the project never edits. Its rows name the corners (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95) and the figures of the noise, delay, tree and sleep benches. The project's own configuration, signoff/lbdomino.toml, includes it and adds the cells, benches and views.
