@@ -1,0 +1,344 @@
+Second plan review
+==================
+
+A second review of the plan (issue "Cases from a second review of the plan")
+raised five cases against the buffers, the Liberty views, the carry tree and
+the sleep state. Each case was checked with the shortest simulation that
+could show it, at one corner. Four cases held. Case 3, a sleep stall of
+footed cells with all data low, turned out wrong at the specification's slow
+corner.
+
+The decks are in ``benches/review/``. Only the template and the two buffers
+are being built, so every deck uses the provisional devices in
+``benches/review/provisional.spice``. The stacks that stand in for
+``lbd_and2_1``, ``lbd_and3_1`` and the P half of ``lbd_black_1`` take the
+buffer's device sizes. The figures will move once the schematics are sized.
+
+.. list-table:: Provisional devices (W/L in um)
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L
+   * - precharge
+     - pfet_01v8_hvt
+     - 0.42/0.25
+   * - PMOS sleep
+     - pfet_01v8_hvt
+     - 0.42/0.35
+   * - keeper
+     - pfet_01v8_hvt
+     - 0.84/0.5
+   * - evaluate and foot
+     - nfet_01v8_lvt
+     - 0.65/0.15
+   * - output pull-up
+     - pfet_01v8
+     - 0.84/0.15
+   * - output pull-down and NMOS sleep
+     - nfet_01v8
+     - 0.65/0.15
+
+Running the decks
+-----------------
+
+Each deck is a plain ngspice deck that prints its figures as
+``name = value``. With ``PDK_ROOT`` set, you can run one deck directly::
+
+    ngspice -b benches/review/case1_static_input.sp
+
+or all of them, with a log and a figure list for each deck in an output folder
+of your choice::
+
+    benches/review/run build/review
+
+The runner fails when ngspice exits with an error, when the log reports an
+error or a failed measurement, when a deck prints no figure, or when a
+figure is not a number. Every figure below was printed by
+``benches/review/run`` on the decks as they stand.
+
+Case 1: a static input that changes during evaluate
+---------------------------------------------------
+
+A footed cell accepts a static input, but only an input that has settled
+before CLK rises. If A falls after CLK rises, the node has already started to
+discharge and X stays at 1 until the next precharge. If A rises shortly
+before CLK falls, X pulses high, and a domino cell downstream can discharge
+on the pulse. Liberty gives the data pins only a rise arc, so static timing
+checks neither edge.
+
+``case1_static_input.sp`` runs ``lbd_fbuf_1`` and a two-device stack standing
+in for ``lbd_and2_1`` (B held high) at tt, 25 °C and 1.8 V, with 0.1 ns
+transitions and a 5 fF load. A falls 200 ps after CLK rises, and the deck
+then bisects for the latest fall and the earliest rise that keep X within
+10% of VDD through the evaluate. Setup is given as the time before CLK rises
+and hold as the time after CLK falls, so a negative value means that A may
+change on the other side of the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lbd_fbuf_1
+     - stack of two
+   * - X at the end of evaluate, A falling 200 ps after CLK rises
+     - 100% of VDD
+     - 100% of VDD
+   * - setup, falling A to CLK rise
+     - -72 ps
+     - -90 ps
+   * - hold, rising A to CLK fall
+     - -61 ps
+     - -64 ps
+   * - peak of X 5 ps inside the setup and hold limits
+     - 2.4% and 3.7%
+     - 2.5% and 4.8%
+   * - peak of X 5 ps outside the setup and hold limits
+     - 36% and 22%
+     - 34% and 18%
+
+The case held. It concerns Liberty, which is not built yet. The rule for the
+characteriser is that every data pin of a footed cell gets a non-sequential
+setup constraint (falling data to CLK rise) and a non-sequential hold
+constraint (rising data to CLK fall), both judged by X staying within 10% of
+VDD. One of each must be simulated just inside and just outside its limit.
+The pending row is ``review:case1``.
+
+Case 2: precharge ripples down a footless chain
+-----------------------------------------------
+
+A footless cell precharges only after its input has fallen, so the precharge
+of a chain ripples level by level. The precharge delay that Liberty gives a
+footless cell is measured with the data falling together with CLK, so a
+timing run sees every output low after about one cell delay. If you choose
+the CLK low time from that figure, the last levels are still discharged when
+CLK rises, and they read 1 in the next evaluate.
+
+``case2_precharge_ripple.sp`` builds the path of the issue from the parts that
+exist. ``lbd_fbuf_1`` stands for the entry buffer and six ``lbd_buf_1``
+stand for P, the carry-in level, the three prefix levels and the final level.
+It runs at tt, 25 °C and 1.8 V. The chain evaluates vector 3 with every
+output at 1, and the input falls with CLK to apply vector 1. The deck then
+bisects for the shortest low time after which every output stays within 10%
+of VDD for 2 ns from the next CLK rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - precharge delay of lbd_fbuf_1, CLK fall to X fall
+     - 164 ps
+   * - precharge delay of lbd_buf_1, A falling with CLK
+     - 190 ps
+   * - lbd_buf_1 during precharge, A fall to X fall, 5 fF load
+     - 132 ps
+   * - mean step along the chain
+     - 105 ps
+   * - CLK fall to the fall of the seventh output
+     - 795 ps, 4.2 times 190 ps
+   * - shortest CLK low time, 50% to 50%
+     - 850 ps, 4.5 times 190 ps
+   * - seventh output in the next evaluate after a low time of 570 ps (three cell delays)
+     - 100% of VDD
+
+The case held. It concerns Liberty and the tree bench, which are not built
+yet. The rule is that footless cells get a data-fall to output-fall arc during
+precharge, that the library states a minimum CLK low time covering the
+precharge ripple of the longest footless chain in a block, and that the tree
+bench runs from vector 3 to vector 1 at that low time. The pending row is
+``review:case2``.
+
+Case 3: sleep of footed cells with every data input low
+-------------------------------------------------------
+
+The case holds that ``lbd_and2_1`` and ``lbd_and3_1`` with all data low cannot
+discharge their nodes in sleep at ss and 100 °C, because their off stacks
+leak about as much as their pull-ups. This case is wrong at the
+specification's slow corner (ss, 100 °C, 1.6 V) for the provisional sizes.
+
+``case3_sleep_stack.sp`` holds the node of each cell at its end-state bias
+(10% of VDD) and takes the leakage of its pull-down and its pull-ups. It then
+sleeps the cells for 20 ms from a precharged node, once with no junction
+areas, as in a schematic, and once with 0.29 um of drain and source
+diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lbd_fbuf_1
+     - stack of two
+     - stack of three
+   * - pull-down leakage at 10% of VDD
+     - 2.94 pA
+     - 1.39 pA
+     - 0.92 pA
+   * - pull-down over pull-ups (0.19 pA)
+     - 15
+     - 7.2
+     - 4.7
+   * - node after 20 ms, no junction areas
+     - 0.65% of VDD
+     - 1.4% of VDD
+     - 2.1% of VDD
+   * - node after 20 ms, with junction areas
+     - 3.3% of VDD
+     - 6.2% of VDD
+     - 7.1% of VDD
+   * - node through 10% of VDD, no junction areas
+     - 0.71 ms
+     - 2.0 ms
+     - 3.2 ms
+   * - node through 10% of VDD, with junction areas
+     - 0.98 ms
+     - 2.9 ms
+     - 3.6 ms
+
+Every output reached 100% of VDD. The case took its currents from the
+off-current table of the architecture (section Leakage in SKY130), which is
+at 1.8 V with the drain at 0 V. The same deck reproduces those rows (3.54 pA for the stack of two at
+W 0.84 and 2.20 pA for the precharge device). Most of the hvt current is
+drain-to-bulk leakage, which falls steeply with voltage. At 1.6 V with the
+node at 10% of VDD, the precharge device leaks 0.13 pA to its bulk and only
+0.021 pA through its channel.
+
+The margin left is the run with junction areas, where the stack of three ends
+at 7.1% of VDD against a row of at most 10%. The rule is therefore kept as a
+sizing check: ``lbd_and2_1`` and ``lbd_and3_1`` meet the three-times leakage
+rule with all data low at every corner at 100 °C before they are drawn, and
+each gets a sleep row of its own with all data low. A sleep bench that
+includes them must wait at least three times 3.6 ms. The pending row is
+``review:case3``.
+
+Note that the sleep decks set ``abstol`` to 1e-16 A and ``chgtol`` to
+1e-19 C. The defaults of 1 pA and 10 fC are the size of the currents and the
+node charges in sleep. A trial run of this deck with the defaults, not kept,
+put sleeping nodes outside the supply rails. The sleep bench needs the same
+settings.
+
+Case 4: the Verilog model after wake and after a late input fall
+----------------------------------------------------------------
+
+A node that discharged in sleep stays discharged when SLEEP is released with
+CLK high, so X stays at 1 until the next precharge. A model that returns to
+the Liberty function at wake shows the correct value where the silicon shows
+1. The same holds while awake when an input falls during evaluate after X
+rose.
+
+``case4_wake.sp`` runs ``lbd_fbuf_1`` under vector 1 (A low) at tt, 100 °C and
+1.8 V. It sleeps for 1 ms with CLK high, wakes with CLK still high, and then
+runs one precharge and one evaluate. A second pair of buffers sees A rise and
+fall while CLK is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - node through 10% of VDD after sleep starts
+     - 160 us
+   * - X 1 ns after wake, CLK still high and A low
+     - 100% of VDD (the Liberty function gives 0)
+   * - X after one precharge and evaluate
+     - 0.0016% of VDD
+   * - X 0.2 ns after A falls during evaluate, both buffers
+     - 100% of VDD
+
+The case held and is fixed in ``verilog/lbd_fbuf_1.v`` and
+``verilog/lbd_buf_1.v``. X is x after sleep until CLK has been low with the
+cell awake (for ``lbd_buf_1``, also with A low), and X is x after A falls
+while X is 1, until the next precharge. ``tests/test_verilog.tcl`` checks both
+in Icarus, including a sleep with CLK high followed by a wake with CLK high.
+
+Case 5: a tied pull-down in a footless cell
+-------------------------------------------
+
+The P = A | B cell is ``lbd_black_1`` with PH tied high. If its spare PL is
+tied high as well, the P half has a pull-down that conducts all the time, and
+with no foot the precharge device drives into it whenever CLK is low.
+
+``case5_tied_pulldown.sp`` takes ``lbd_buf_1`` with A tied high and a stack of
+two standing in for the P half of ``lbd_black_1`` with PH and PL tied high,
+each on a supply of its own, at tt, 25 °C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - supply current with CLK low, lbd_buf_1 and the stack of two
+     - 39.3 uA and 39.1 uA
+   * - the same cells with their inputs low
+     - 0.21 nA
+   * - stack of two with CLK high
+     - 2.4 pA
+   * - saturation current of the precharge device alone
+     - 39.5 uA
+   * - eight bits while CLK is low
+     - 313 uA, or 282 uW at a 50% duty cycle
+   * - node and output of the stack of two with CLK low
+     - 5.6% and 100% of VDD
+
+The case held. No carry is wrong, because the output stays at 1, but the
+current is that of the precharge device in saturation, five orders above the
+same cell with its inputs low. It concerns the tree generator and ``lbd_black_1``, which are
+not built yet. The rule is that PL of the P = A | B cell connects to the net
+of its GL, and that the generator rejects any footless cell whose tied inputs
+alone turn on a pull-down path. The pending row is ``review:case5``.
+
+Checks of the figures
+---------------------
+
+Each kind of figure above was compared once with a second simulation or a
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Check
+     - Result
+   * - setup and hold limits (case 1)
+     - reruns 5 ps inside and outside each limit
+     - peak of X 2.4% to 4.8% of VDD inside, 18% to 36% outside
+   * - delays (case 2)
+     - the precharge delay of lbd_fbuf_1 plus six lone lbd_buf_1 steps against the chain
+     - 164 + 6 x 132 = 958 ps against 795 ps, the lone step driving 5 fF
+   * - leakage currents (case 3)
+     - the table rows at 1.8 V in the same deck against the architecture's table
+     - 3.54 pA and 2.20 pA against 3.5 pA and 2.2 pA
+   * - settling times (cases 3 and 4)
+     - the transient repeated with gear integration, and C times the swing over the current
+     - Gear agrees within 1.5%. The node's 2.3 fF (the output inverter's gate, 0.22 um² at 8.3 fF/um², and about 0.5 fF of overlap) times 1.44 V over 2.75 pA gives 1.2 ms against 0.71 ms, the estimate taking the least current of the swing.
+   * - supply current (case 5)
+     - the precharge device alone in saturation
+     - 39.5 uA against 39.3 uA
+   * - output levels (cases 1, 2 and 4)
+     - the node against the output in the same run
+     - a discharged node (0.12% of VDD after wake) with X at 100%
+
+Disposition
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - State
+     - Where
+   * - 1
+     - not built yet
+     - ``review:case1``, Liberty constraints of footed data pins
+   * - 2
+     - not built yet
+     - ``review:case2``, footless precharge arcs and CLK low time
+   * - 3
+     - wrong at ss, 100 °C and 1.6 V, with the sizing check kept
+     - ``review:case3``, sizing and sleep rows of lbd_and2_1 and lbd_and3_1
+   * - 4
+     - fixed
+     - the Verilog models and ``tests/test_verilog.tcl``
+   * - 5
+     - not built yet
+     - ``review:case5``, the tree generator

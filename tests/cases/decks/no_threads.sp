@@ -1,0 +1,9 @@
+Settings test deck with no thread setting
+.option gmin=1e-15
+v1 a 0 1
+r1 a 0 1k
+.control
+* set num_threads=1
+op
+.endc
+.end

@@ -1,0 +1,65 @@
+// Footed buffer through sleep and wake
+`timescale 1ns / 1ps
+
+module bench;
+    reg clk, a, sleep, sleep_b;
+    wire x;
+
+`ifdef USE_POWER_PINS
+    supply1 vpwr;
+    supply0 vgnd;
+`endif
+
+    lbd_fbuf_1 buffer (
+        .X(x), .CLK(clk), .A(a), .SLEEP(sleep), .SLEEP_B(sleep_b)
+`ifdef USE_POWER_PINS
+        , .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd)
+`endif
+    );
+
+    initial begin
+        // Evaluate vector 1 before sleep
+        clk = 0; a = 0; sleep = 0; sleep_b = 1;
+        #1 clk = 1;
+        #1 $display("step evaluate %b", x);
+
+        // Sleep with CLK high
+        sleep = 1; sleep_b = 0;
+        #1 $display("step asleep %b", x);
+
+        // Release SLEEP first, then SLEEP_B
+        sleep = 0;
+        #1 $display("step sleep_b_low %b", x);
+        sleep_b = 1;
+        #1 $display("step woken %b", x);
+
+        // Evaluate again without a precharge
+        a = 1;
+        #1 $display("step woken_high %b", x);
+        a = 0;
+        #1 $display("step woken_low %b", x);
+
+        // Precharge, then evaluate both values
+        clk = 0;
+        #1 $display("step precharge_after_wake %b", x);
+        clk = 1;
+        #1 $display("step evaluate_after_wake %b", x);
+        a = 1;
+        #1 $display("step rise_after_wake %b", x);
+
+        // Assert SLEEP alone
+        sleep = 1;
+        #1 $display("step sleep_only %b", x);
+        sleep = 0;
+        #1 $display("step sleep_only_released %b", x);
+        clk = 0;
+        #1 $display("step precharge_after_sleep_only %b", x);
+
+        // Sleep during precharge
+        sleep = 1; sleep_b = 0;
+        #1 $display("step asleep_in_precharge %b", x);
+        sleep = 0; sleep_b = 1;
+        #1 $display("step woken_in_precharge %b", x);
+        $finish;
+    end
+endmodule
