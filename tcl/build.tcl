@@ -17,6 +17,19 @@ if {[catch {
         }
     }
     puts "layout: wrote $cell"
+
+    # Print Magic's own rule findings while drawing; the sign-off judges DRC
+    if {[info exists ::env(DRC_REPORT)]} {
+        drc style drc(full)
+        select top cell
+        drc check
+        drc catchup
+        foreach {why boxes} [drc listall why] {
+            foreach one $boxes {
+                puts "drc: $why: [lmap value $one {format %.3f [expr {$value * 0.005}]}]"
+            }
+        }
+    }
 } message]} {
     puts stderr "layout: FAILED $message"
     exit 1

@@ -20,7 +20,6 @@ namespace eval ::lbd {
     # Contact geometry, um
     variable contact 0.17
     variable contact_gap 0.06
-    variable gate_contact_offset 0.275
 }
 
 # Set the box to a rectangle in um
@@ -100,27 +99,15 @@ proc ::lbd::at {name key} {
     return [dict get $devices($name) $key]
 }
 
-# Run the gate poly from the diffusion to a contact centred at height y
+# Run the gate poly from the diffusion to a contact centred at (x, y); x defaults to the gate
 proc ::lbd::gate {name y {x ""}} {
-    variable contact
-    variable gate_contact_offset
     set gate [at $name gate]
     set length [at $name length]
     if {$x eq ""} {
         set x $gate
     }
     set half [expr {$length / 2.0}]
-    if {[at $name kind] eq "n"} {
-        set edge [at $name top]
-        if {$y < $edge + $gate_contact_offset - 1e-9} {
-            error "gate contact of $name at $y is too near its diffusion"
-        }
-    } else {
-        set edge [at $name bottom]
-        if {$y > $edge - $gate_contact_offset + 1e-9} {
-            error "gate contact of $name at $y is too near its diffusion"
-        }
-    }
+    set edge [expr {[at $name kind] eq "n" ? [at $name top] : [at $name bottom]}]
 
     # Poly stem, then a dog-leg where the contact is off the gate column
     rect poly [expr {$gate - $half}] $edge [expr {$gate + $half}] $y
@@ -128,11 +115,10 @@ proc ::lbd::gate {name y {x ""}} {
         rect poly [expr {min($x, $gate) - 0.075}] [expr {$y - 0.075}] [expr {max($x, $gate) + 0.075}] [expr {$y + 0.075}]
     }
 
-    # Contact with its poly and li1 landing
-    set pad [expr {max(0.27, $x == $gate ? $length : 0.27) / 2.0}]
-    rect poly [expr {$x - $pad}] [expr {$y - 0.165}] [expr {$x + $pad}] [expr {$y + 0.165}]
+    # Contact: poly 0.05 past it sideways and 0.08 along the stem, li1 0.08 past it sideways
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     return [list $x $y]
 }
 

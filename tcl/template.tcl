@@ -156,6 +156,41 @@ proc ::lbd::template::diffusion_x {device} {
     return [list [expr {$gate - $half}] [expr {$gate + $half}]]
 }
 
+# LVTN round one lvt nfet, as {x1 y1 x2 y2}
+proc ::lbd::template::lvtn_box {device} {
+    lassign [diffusion_x $device] left right
+    return [list [expr {$left - 0.18}] [expr {[dict get $device bottom] - 0.18}] \
+        [expr {$right + 0.18}] [expr {[dict get $device top] + 0.18}]]
+}
+
+# Lowest edge of HVTP along each stretch of the band, as {x1 x2 bottom}
+#
+# HVTP covers the upper band from 1.25 um to the top edge, as in every row of the kit's
+# cells. It is notched from below round each plain pfet, and kept 0.38 um from LVTN.
+proc ::lbd::template::hvtp_skyline {width notches} {
+    set edges [list 0.0 $width]
+    foreach notch $notches {
+        lappend edges {*}[lrange $notch 0 1]
+    }
+    set edges [lsort -real -unique [lmap edge $edges {expr {min(max($edge, 0.0), $width)}}]]
+    set stretches {}
+    foreach x1 [lrange $edges 0 end-1] x2 [lrange $edges 1 end] {
+        set bottom 1.25
+        foreach notch $notches {
+            lassign $notch low high top
+            if {$low < $x2 - 1e-9 && $high > $x1 + 1e-9} {
+                set bottom [expr {max($bottom, $top)}]
+            }
+        }
+        if {[llength $stretches] && abs([lindex $stretches end 2] - $bottom) < 1e-9} {
+            lset stretches end 1 $x2
+        } else {
+            lappend stretches [list $x1 $x2 $bottom]
+        }
+    }
+    return $stretches
+}
+
 # Implant and threshold rectangles, as {layer x1 y1 x2 y2} in um
 proc ::lbd::template::implants {sites devices} {
     variable height
@@ -169,46 +204,68 @@ proc ::lbd::template::implants {sites devices} {
         row_of_model [dict get $device model]
     }
 
-    # HVTP over the whole upper band, notched from below round each plain pfet
+    # LVTN round each lvt nfet, clear of the bottom edge, and of the side edges where
+    # a kit neighbour has HVTP
     set notches {}
+    foreach {name device} $devices {
+        if {[dict get $device model] ne "sky130_fd_pr__nfet_01v8_lvt"} {
+            continue
+        }
+        lassign [lvtn_box $device] x1 y1 x2 y2
+        if {$y1 < 0.19 - 1e-9} {
+            error "LVTN round $name comes nearer than 0.19 um to the bottom edge"
+        }
+        if {$x1 < 0.38 - 1e-9 || $width - $x2 < 0.38 - 1e-9} {
+            error "LVTN round $name comes nearer than 0.38 um to a side edge"
+        }
+        lappend hints [list LVTN $x1 $y1 $x2 $y2]
+        lappend notches [list [expr {$x1 - 0.38}] [expr {$x2 + 0.38}] [expr {$y2 + 0.38}]]
+    }
+
+    # HVTP notches round each plain pfet
     foreach {name device} $devices {
         if {[dict get $device model] ne "sky130_fd_pr__pfet_01v8"} {
             continue
         }
         lassign [diffusion_x $device] left right
-        set low [expr {$left - 0.18}]
-        set high [expr {$right + 0.18}]
-        set top [expr {[dict get $device top] + 0.18}]
-        if {$low < 0.38 || $width - $high < 0.38} {
-            error "plain pfet $name is too near a side edge for the HVTP notch round it"
-        }
-        if {$height - $top < 0.38} {
-            error "plain pfet $name reaches too high for HVTP to pass over it"
-        }
-        lappend notches [list $low $high $top]
+        lappend notches [list [expr {$left - 0.18}] [expr {$right + 0.18}] [expr {[dict get $device top] + 0.18}]]
     }
-    set x 0.0
-    foreach notch [lsort -real -index 0 $notches] {
+    # Run a notch out to a side edge that it comes within 0.38 um of, so that no thin tooth is left
+    set notches [lmap notch $notches {
         lassign $notch low high top
-        if {$low - $x < 0.38} {
-            error "HVTP between two plain pfets would be narrower than 0.38 um"
-        }
-        lappend hints [list HVTP $x 1.25 $low $height] [list HVTP $low $top $high $height]
-        set x $high
-    }
-    lappend hints [list HVTP $x 1.25 $width $height]
+        list [expr {$low < 0.38 ? 0.0 : $low}] [expr {$width - $high < 0.38 ? $width : $high}] $top
+    }]
+    set stretches [hvtp_skyline $width $notches]
 
-    # LVTN round each lvt nfet, clear of the bottom edge
+    # Check the band: thick enough over every notch, and no narrow tooth or notch
+    set count [llength $stretches]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $stretches $index] x1 x2 bottom
+        if {$height - $bottom < 0.38 - 1e-9} {
+            error "HVTP over [format %.3f $x1] to [format %.3f $x2] um would be thinner than 0.38 um"
+        }
+        set left [expr {$index > 0 ? [lindex $stretches $index-1 2] : ""}]
+        set right [expr {$index < $count - 1 ? [lindex $stretches $index+1 2] : ""}]
+        set lower [expr {($left eq "" || $left > $bottom) && ($right eq "" || $right > $bottom)}]
+        set higher [expr {($left eq "" || $left < $bottom) && ($right eq "" || $right < $bottom)}]
+        if {($lower || $higher) && $x2 - $x1 < 0.38 - 1e-9 && $count > 1} {
+            error "HVTP has a step only [format %.3f [expr {$x2 - $x1}]] um wide at [format %.3f $x1] um"
+        }
+        lappend hints [list HVTP $x1 $bottom $x2 $height]
+    }
+
+    # Check that HVTP encloses every hvt pfet by 0.18 um
     foreach {name device} $devices {
-        if {[dict get $device model] ne "sky130_fd_pr__nfet_01v8_lvt"} {
+        if {[dict get $device model] ne "sky130_fd_pr__pfet_01v8_hvt"} {
             continue
         }
         lassign [diffusion_x $device] left right
-        set bottom [expr {[dict get $device bottom] - 0.18}]
-        if {$bottom < 0.19 - 1e-9} {
-            error "LVTN round $name comes nearer than 0.19 um to the bottom edge"
+        foreach stretch $stretches {
+            lassign $stretch x1 x2 bottom
+            if {$x1 < $right + 0.18 - 1e-9 && $x2 > $left - 0.18 + 1e-9 && $bottom > [dict get $device bottom] - 0.18 + 1e-9} {
+                error "HVTP does not enclose hvt pfet $name by 0.18 um"
+            }
         }
-        lappend hints [list LVTN [expr {$left - 0.18}] $bottom [expr {$right + 0.18}] [expr {[dict get $device top] + 0.18}]]
     }
 
     # Round every figure onto the grid

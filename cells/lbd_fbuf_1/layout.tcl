@@ -1,62 +1,61 @@
 # lbd_fbuf_1 layout
 
-lbd::begin lbd_fbuf_1 12
+lbd::begin lbd_fbuf_1 14
 
-# Devices: static inverter and keeper on the left, evaluate stack and precharge on the right
-lbd::device MSN   sky130_fd_pr__nfet_01v8     0.42 0.15 0.55
-lbd::device MDN   sky130_fd_pr__nfet_01v8     0.42 0.15 0.99
-lbd::device MUP   sky130_fd_pr__pfet_01v8     0.64 0.15 0.99
-lbd::device MKEEP sky130_fd_pr__pfet_01v8_hvt 0.84 0.50 2.335
-lbd::device MKS   sky130_fd_pr__pfet_01v8_hvt 0.42 0.35 3.61
-lbd::device MPRE  sky130_fd_pr__pfet_01v8_hvt 0.42 0.25 4.76
-lbd::device MEVAL sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 3.20
-lbd::device MFOOT sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 4.20
+# Static inverter and keeper, then the PMOS sleep device and precharge on one diffusion
+lbd::device MUP   sky130_fd_pr__pfet_01v8     0.48 0.15 0.99
+lbd::device MKEEP sky130_fd_pr__pfet_01v8_hvt 0.84 1.00 2.505
+lbd::device MKS   sky130_fd_pr__pfet_01v8_hvt 0.74 0.25 3.98
+lbd::device MPRE  sky130_fd_pr__pfet_01v8_hvt 0.74 0.25 4.52
 
-# Gate contacts
-lbd::gate MSN 1.10
-lbd::gate MDN 1.10 1.10
-lbd::gate MUP 1.10 1.10
-lbd::gate MKEEP 1.20
-lbd::gate MKS 1.67 3.70
-lbd::gate MEVAL 1.32
-lbd::gate MFOOT 1.32
-lbd::gate MPRE 1.60
+# Static pull-down and NMOS sleep device, then foot and evaluate under the precharge
+lbd::device MDN   sky130_fd_pr__nfet_01v8     0.61 0.15 0.99
+lbd::device MSN   sky130_fd_pr__nfet_01v8     0.61 0.15 1.43
+lbd::device MFOOT sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 4.52
+lbd::device MEVAL sky130_fd_pr__nfet_01v8_lvt 0.59 0.50 5.135
+
+# Gate contacts, with dyn and CLK on shared columns
+lbd::gate MDN 1.165
+lbd::gate MUP 1.165
+lbd::gate MSN 1.165 1.52
+lbd::gate MKEEP 1.21
+lbd::gate MKS 1.30
+lbd::gate MFOOT 1.30
+lbd::gate MPRE 1.30
+lbd::gate MEVAL 1.28
 
 # Supplies
-lbd::strap MSN left VGND
-lbd::strap MFOOT right VGND
-lbd::strap MUP left VPWR
+lbd::strap MUP right VPWR
 lbd::strap MKS right VPWR
-lbd::strap MPRE right VPWR
+lbd::strap MSN right VGND
+lbd::strap MFOOT left VGND
 
-# X: output strips joined round the dyn contact, then to the keeper gate
-lbd::li 1.21 0.50 1.60 0.50 1.60 2.00 1.21 2.00
-lbd::li 1.60 1.20 2.335 1.20
+# X: output strips joined round the left edge
+lbd::li 0.77 0.60 0.30 0.60 0.30 1.90
+lbd::li 0.30 1.80 0.77 1.80
 
 # ks: keeper source to the PMOS sleep device
-lbd::li 2.73 2.25 3.29 2.25
+lbd::li 3.15 2.25 3.71 2.25
 
-# foot: evaluate device to the foot
-lbd::li 3.42 0.60 3.98 0.60
+# dyn on met1: inverter gates, evaluate drain, keeper and precharge drains
+lbd::mcon 0.99 1.165
+lbd::mcon 5.53 0.60
+lbd::mcon 1.86 2.10
+lbd::mcon 4.79 2.10
+lbd::m1 0.99 1.165 0.99 0.50 5.53 0.50 5.53 2.10 1.86 2.10
 
-# CLK: foot gate to precharge gate
-lbd::li 4.20 1.32 4.76 1.32 4.76 1.60
-
-# dyn on met1: inverter gate, keeper drain, precharge drain, evaluate drain
-lbd::mcon 1.10 1.10
-lbd::mcon 1.94 2.20
-lbd::mcon 4.49 2.20
-lbd::mcon 2.98 0.60
-lbd::m1 1.10 1.10 1.10 2.20 4.49 2.20
-lbd::m1 2.60 2.20 2.60 0.60 2.98 0.60
+# X on met1 to the keeper gate
+lbd::mcon 0.30 1.75
+lbd::mcon 2.505 1.21
+lbd::m1 0.30 1.75 2.505 1.75 2.505 1.21
 
 # Pins and inner nodes
-lbd::pin CLK input 4.20 1.32
-lbd::pin A input 3.20 1.32
-lbd::pin SLEEP input 3.70 1.67
-lbd::pin SLEEP_B input 0.55 1.10
-lbd::pin X output 1.60 1.20
-lbd::node dyn 1.10 1.10
-lbd::node ks 3.01 2.25
+lbd::pin CLK input 4.52 1.30
+lbd::pin A input 5.135 1.28
+lbd::pin SLEEP input 3.98 1.30
+lbd::pin SLEEP_B input 1.52 1.165
+lbd::pin X output 0.30 1.20
+lbd::node dyn 0.99 1.165
+lbd::node ks 3.43 2.25
 
 lbd::finish $folder
