@@ -222,19 +222,25 @@ proc ::lbd::template::implants {sites devices} {
         lappend notches [list [expr {$x1 - 0.38}] [expr {$x2 + 0.38}] [expr {$y2 + 0.38}]]
     }
 
-    # HVTP notches round each plain pfet
+    # Run a keep-out to a side edge that it comes within 0.38 um of, so that no thin tooth is left
+    set notches [lmap notch $notches {
+        lassign $notch low high top
+        list [expr {$low < 0.38 ? 0.0 : $low}] [expr {$width - $high < 0.38 ? $width : $high}] $top
+    }]
+
+    # HVTP notches round each plain pfet, kept off the side edges where a kit neighbour's HVTP runs
     foreach {name device} $devices {
         if {[dict get $device model] ne "sky130_fd_pr__pfet_01v8"} {
             continue
         }
         lassign [diffusion_x $device] left right
-        lappend notches [list [expr {$left - 0.18}] [expr {$right + 0.18}] [expr {[dict get $device top] + 0.18}]]
+        set low [expr {$left - 0.18}]
+        set high [expr {$right + 0.18}]
+        if {$low < 0.38 - 1e-9 || $width - $high < 0.38 - 1e-9} {
+            error "plain pfet $name is too near a side edge for the HVTP notch round it"
+        }
+        lappend notches [list $low $high [expr {[dict get $device top] + 0.18}]]
     }
-    # Run a notch out to a side edge that it comes within 0.38 um of, so that no thin tooth is left
-    set notches [lmap notch $notches {
-        lassign $notch low high top
-        list [expr {$low < 0.38 ? 0.0 : $low}] [expr {$width - $high < 0.38 ? $width : $high}] $top
-    }]
     set stretches [hvtp_skyline $width $notches]
 
     # Check the band: thick enough over every notch, and no narrow tooth or notch

@@ -54,22 +54,42 @@ set up [device sky130_fd_pr__pfet_01v8 0.64 0.99]
 set up2 [device sky130_fd_pr__pfet_01v8 0.64 3.50]
 set eval [device sky130_fd_pr__nfet_01v8_lvt 0.59 3.20]
 set hints [::lbd::template::implants 12 [dict create MUP $up MEVAL $eval]]
-::test::equal "HVTP left of the notch" {lindex $hints 2} {HVTP 0.000 1.250 0.445 2.720}
-::test::equal "HVTP over the plain pfet" {lindex $hints 3} {HVTP 0.445 2.305 1.535 2.720}
-::test::equal "HVTP right of the notch" {lindex $hints 4} {HVTP 1.535 1.250 5.520 2.720}
-::test::equal "LVTN clear of the bottom edge" {lindex $hints 5} {LVTN 2.655 0.190 3.745 1.140}
+::test::equal "LVTN clear of the bottom edge" {lindex $hints 2} {LVTN 2.655 0.190 3.745 1.140}
+::test::equal "HVTP left of the notch" {lindex $hints 3} {HVTP 0.000 1.250 0.445 2.720}
+::test::equal "HVTP over the plain pfet" {lindex $hints 4} {HVTP 0.445 2.305 1.535 2.720}
+::test::equal "HVTP between the notch and LVTN" {lindex $hints 5} {HVTP 1.535 1.250 2.275 2.720}
+::test::equal "HVTP 0.38 um above LVTN" {lindex $hints 6} {HVTP 2.275 1.520 4.125 2.720}
+::test::equal "HVTP right of LVTN" {lindex $hints 7} {HVTP 4.125 1.250 5.520 2.720}
 ::test::equal "notches in either order" {
     expr {[::lbd::template::implants 12 [dict create A $up B $up2]] eq [::lbd::template::implants 12 [dict create B $up2 A $up]]}
 } 1
+::test::equal "a keep-out near the right edge runs to it" {
+    lindex [::lbd::template::implants 12 [dict create MEVAL [device sky130_fd_pr__nfet_01v8_lvt 0.59 4.56]]] end
+} {HVTP 3.635 1.520 5.520 2.720}
+::test::fails "LVTN just under 0.38 um from the right edge" {
+    ::lbd::template::implants 12 [dict create MEVAL [device sky130_fd_pr__nfet_01v8_lvt 0.59 4.60]]
+} "*nearer than 0.38 um to a side edge*"
+::test::fails "hvt pfet over LVTN" {
+    ::lbd::template::implants 12 [dict create MEVAL $eval MPRE [device sky130_fd_pr__pfet_01v8_hvt 0.84 3.20 0.25]]
+} "*does not enclose hvt pfet MPRE*"
+::test::equal "narrow hvt pfet over LVTN" {
+    llength [::lbd::template::implants 12 [dict create MEVAL $eval MPRE [device sky130_fd_pr__pfet_01v8_hvt 0.74 3.20 0.25]]]
+} 6
+::test::equal "widest hvt pfet over LVTN" {
+    llength [::lbd::template::implants 12 [dict create MEVAL $eval MPRE [device sky130_fd_pr__pfet_01v8_hvt 0.745 3.20 0.25]]]
+} 6
+::test::fails "hvt pfet 0.005 um too wide over LVTN" {
+    ::lbd::template::implants 12 [dict create MEVAL $eval MPRE [device sky130_fd_pr__pfet_01v8_hvt 0.75 3.20 0.25]]
+} "*does not enclose hvt pfet MPRE*"
 ::test::fails "plain pfet too near the left edge" {
     ::lbd::template::implants 12 [dict create MUP [device sky130_fd_pr__pfet_01v8 0.64 0.90]]
 } "*too near a side edge*"
 ::test::fails "two notches too close" {
     ::lbd::template::implants 12 [dict create A $up B [device sky130_fd_pr__pfet_01v8 0.64 2.26]]
-} "*narrower than 0.38 um*"
+} "*step only 0.180 um wide*"
 ::test::fails "threshold layer of an unknown model" {
     ::lbd::template::implants 12 [dict create X [dict create model nokit__nfet width 0.42 length 0.15 gate 1 bottom 0.3 top 0.72]]
-} "*"
+} "*unknown device model*"
 
 puts "template: mask hints in a saved layout"
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lbd_test_[pid]]
