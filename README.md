@@ -8,8 +8,8 @@ This release holds the two buffers. The datasheet (docs/datasheet.md) gives thei
 
 | Cell | Function while awake | Footing | Width |
 |---|---|---|---|
-| lbd_fbuf_1 | X = A | footed | 12 sites (5.52 um) |
-| lbd_buf_1 | X = A | footless | 12 sites (5.52 um) |
+| lbd_fbuf_1 | X = A | footed | 14 sites (6.44 um) |
+| lbd_buf_1 | X = A | footless | 14 sites (6.44 um) |
 
 | Pin | Direction | Meaning |
 |---|---|---|
