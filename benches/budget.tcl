@@ -243,7 +243,8 @@ proc ::budget::branches {netlist node} {
             error "the pull-up $name of $node ends on port $far"
         }
 
-        # A series device such as the keeper is taken as on, so the supply device is biased alone.
+        # Keep the series device (the keeper) in the branch, taken as on, because its drain
+        # junction on the node leaks as much as a channel does once the layout gives it an area.
         set supplies {}
         foreach other [touching $devices $far] {
             if {$other eq $name} {
@@ -259,7 +260,7 @@ proc ::budget::branches {netlist node} {
             error "the pull-up $name of $node ends on net $far"
         }
         foreach other $supplies {
-            lappend up [dict create devices [list $other] through $name joined $far]
+            lappend up [dict create devices [list $other $name] through $name joined {}]
         }
     }
     if {[llength $up] == 0} {

@@ -8,36 +8,51 @@ could show it, at one corner. Four cases held. Case 3, a sleep stall of
 footed cells with all data low, turned out wrong at the specification's slow
 corner.
 
-The decks are in ``benches/review/``. Only the template and the two buffers
-are being built, so every deck uses the provisional devices in
-``benches/review/provisional.spice``. The stacks that stand in for
-``lbd_and2_1``, ``lbd_and3_1`` and the P half of ``lbd_black_1`` take the
-buffer's device sizes. The figures will move once the schematics are sized.
+The decks are in ``benches/review/`` and take their cells from
+``benches/review/cells.spice``. The two buffers there carry the drawn sizes,
+device for device, of their schematics ``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and
+``cells/lbd_buf_1/lbd_buf_1.cdl``, and ``tests/test_review_runner.tcl`` fails
+when they differ. The stacks that stand in for ``lbd_and2_1``, ``lbd_and3_1``
+and the P half of ``lbd_black_1`` are not sized yet. Each of their evaluate
+devices takes the evaluate size of ``lbd_fbuf_1`` and the foot takes its foot
+size, while their other devices are those of the buffer with the same footing.
+Their figures will move once those cells are sized.
 
-.. list-table:: Provisional devices (W/L in um)
+.. list-table:: Devices of the buffers (W/L in um), from ``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and ``cells/lbd_buf_1/lbd_buf_1.cdl``
    :header-rows: 1
 
    * - Device
      - Model
-     - W/L
+     - lbd_fbuf_1
+     - lbd_buf_1
    * - precharge
      - pfet_01v8_hvt
-     - 0.42/0.25
+     - 0.74/0.25
+     - 0.74/0.25
    * - PMOS sleep
      - pfet_01v8_hvt
-     - 0.42/0.35
+     - 0.74/0.25
+     - 0.74/0.25
    * - keeper
      - pfet_01v8_hvt
-     - 0.84/0.5
-   * - evaluate and foot
+     - 0.84/1.0
+     - 0.84/1.0
+   * - evaluate
      - nfet_01v8_lvt
-     - 0.65/0.15
+     - 0.59/0.5
+     - 0.59/0.15
+   * - foot
+     - nfet_01v8_lvt
+     - 0.59/0.15
+     - none
    * - output pull-up
      - pfet_01v8
-     - 0.84/0.15
+     - 0.48/0.15
+     - 0.42/0.15
    * - output pull-down and NMOS sleep
      - nfet_01v8
-     - 0.65/0.15
+     - 0.61/0.15
+     - 0.61/0.15
 
 Running the decks
 -----------------
@@ -83,19 +98,19 @@ change on the other side of the edge.
      - stack of two
    * - X at the end of evaluate, A falling 200 ps after CLK rises
      - 100% of VDD
-     - 100% of VDD
+     - 97% of VDD
    * - setup, falling A to CLK rise
-     - -72 ps
-     - -90 ps
+     - -109 ps
+     - -159 ps
    * - hold, rising A to CLK fall
-     - -61 ps
-     - -64 ps
+     - -102 ps
+     - -124 ps
    * - peak of X 5 ps inside the setup and hold limits
-     - 2.4% and 3.7%
-     - 2.5% and 4.8%
+     - 2.4% and 5.9%
+     - 4.2% and 7.7%
    * - peak of X 5 ps outside the setup and hold limits
-     - 36% and 22%
-     - 34% and 18%
+     - 22% and 15%
+     - 17% and 12%
 
 The case held. It concerns Liberty, which is not built yet. The rule for the
 characteriser is that every data pin of a footed cell gets a non-sequential
@@ -128,18 +143,18 @@ of VDD for 2 ns from the next CLK rise.
    * - Figure
      - Value
    * - precharge delay of lbd_fbuf_1, CLK fall to X fall
-     - 164 ps
+     - 145 ps
    * - precharge delay of lbd_buf_1, A falling with CLK
-     - 190 ps
+     - 158 ps
    * - lbd_buf_1 during precharge, A fall to X fall, 5 fF load
-     - 132 ps
+     - 96 ps
    * - mean step along the chain
-     - 105 ps
+     - 73 ps
    * - CLK fall to the fall of the seventh output
-     - 795 ps, 4.2 times 190 ps
+     - 582 ps, 3.7 times 158 ps
    * - shortest CLK low time, 50% to 50%
-     - 850 ps, 4.5 times 190 ps
-   * - seventh output in the next evaluate after a low time of 570 ps (three cell delays)
+     - 654 ps, 4.1 times 158 ps
+   * - seventh output in the next evaluate after a low time of 475 ps (three cell delays)
      - 100% of VDD
 
 The case held. It concerns Liberty and the tree bench, which are not built
@@ -155,7 +170,7 @@ Case 3: sleep of footed cells with every data input low
 The case holds that ``lbd_and2_1`` and ``lbd_and3_1`` with all data low cannot
 discharge their nodes in sleep at ss and 100 °C, because their off stacks
 leak about as much as their pull-ups. This case is wrong at the
-specification's slow corner (ss, 100 °C, 1.6 V) for the provisional sizes.
+specification's slow corner (ss, 100 °C, 1.6 V) with the drawn buffer sizes.
 
 ``case3_sleep_stack.sp`` holds the node of each cell at its end-state bias
 (10% of VDD) and takes the leakage of its pull-down and its pull-ups. It then
@@ -171,44 +186,45 @@ diffusion.
      - stack of two
      - stack of three
    * - pull-down leakage at 10% of VDD
-     - 2.94 pA
-     - 1.39 pA
-     - 0.92 pA
-   * - pull-down over pull-ups (0.19 pA)
+     - 4.84 pA
+     - 2.48 pA
+     - 1.66 pA
+   * - pull-down over pull-ups (0.11 pA)
+     - 43
+     - 22
      - 15
-     - 7.2
-     - 4.7
    * - node after 20 ms, no junction areas
-     - 0.65% of VDD
-     - 1.4% of VDD
-     - 2.1% of VDD
+     - 0.15% of VDD
+     - 0.30% of VDD
+     - 0.46% of VDD
    * - node after 20 ms, with junction areas
-     - 3.3% of VDD
-     - 6.2% of VDD
-     - 7.1% of VDD
+     - 1.6% of VDD
+     - 3.2% of VDD
+     - 4.1% of VDD
    * - node through 10% of VDD, no junction areas
-     - 0.71 ms
-     - 2.0 ms
-     - 3.2 ms
+     - 1.06 ms
+     - 1.94 ms
+     - 2.59 ms
    * - node through 10% of VDD, with junction areas
-     - 0.98 ms
-     - 2.9 ms
-     - 3.6 ms
+     - 1.00 ms
+     - 2.34 ms
+     - 3.34 ms
 
 Every output reached 100% of VDD. The case took its currents from the
 off-current table of the architecture (section Leakage in SKY130), which is
 at 1.8 V with the drain at 0 V. The same deck reproduces those rows (3.54 pA for the stack of two at
 W 0.84 and 2.20 pA for the precharge device). Most of the hvt current is
 drain-to-bulk leakage, which falls steeply with voltage. At 1.6 V with the
-node at 10% of VDD, the precharge device leaks 0.13 pA to its bulk and only
-0.021 pA through its channel.
+node at 10% of VDD, the drawn precharge device leaks 0.028 pA to its bulk and
+0.023 pA through its channel. Its bulk share is smaller than at W 0.42 um,
+because the kit's model gives the wider device less drain-to-bulk leakage.
 
 The margin left is the run with junction areas, where the stack of three ends
-at 7.1% of VDD against a row of at most 10%. The rule is therefore kept as a
+at 4.1% of VDD against a row of at most 10%. The rule is therefore kept as a
 sizing check: ``lbd_and2_1`` and ``lbd_and3_1`` meet the three-times leakage
 rule with all data low at every corner at 100 °C before they are drawn, and
 each gets a sleep row of its own with all data low. A sleep bench that
-includes them must wait at least three times 3.6 ms. The pending row is
+includes them must wait at least three times 3.3 ms. The pending row is
 ``review:case3``.
 
 Note that the sleep decks set ``abstol`` to 1e-16 A and ``chgtol`` to
@@ -237,13 +253,13 @@ fall while CLK is high.
    * - Figure
      - Value
    * - node through 10% of VDD after sleep starts
-     - 160 us
+     - 438 us
    * - X 1 ns after wake, CLK still high and A low
      - 100% of VDD (the Liberty function gives 0)
    * - X after one precharge and evaluate
-     - 0.0016% of VDD
+     - 0.000013% of VDD
    * - X 0.2 ns after A falls during evaluate, both buffers
-     - 100% of VDD
+     - 99.7% of VDD
 
 The case held and is fixed in ``verilog/lbd_fbuf_1.v`` and
 ``verilog/lbd_buf_1.v``. X is x after sleep until CLK has been low with the
@@ -268,20 +284,20 @@ each on a supply of its own, at tt, 25 °C and 1.8 V.
    * - Figure
      - Value
    * - supply current with CLK low, lbd_buf_1 and the stack of two
-     - 39.3 uA and 39.1 uA
+     - 58.0 uA and 55.7 uA
    * - the same cells with their inputs low
-     - 0.21 nA
+     - 14 pA and 13 pA
    * - stack of two with CLK high
-     - 2.4 pA
+     - 1.2 pA
    * - saturation current of the precharge device alone
-     - 39.5 uA
+     - 58.5 uA
    * - eight bits while CLK is low
-     - 313 uA, or 282 uW at a 50% duty cycle
+     - 446 uA, or 401 uW at a 50% duty cycle
    * - node and output of the stack of two with CLK low
-     - 5.6% and 100% of VDD
+     - 27% and 100% of VDD
 
 The case held. No carry is wrong, because the output stays at 1, but the
-current is that of the precharge device in saturation, five orders above the
+current is that of the precharge device in saturation, six orders above the
 same cell with its inputs low. It concerns the tree generator and ``lbd_black_1``, which are
 not built yet. The rule is that PL of the P = A | B cell connects to the net
 of its GL, and that the generator rejects any footless cell whose tied inputs
@@ -301,22 +317,22 @@ hand calculation.
      - Result
    * - setup and hold limits (case 1)
      - reruns 5 ps inside and outside each limit
-     - peak of X 2.4% to 4.8% of VDD inside, 18% to 36% outside
+     - peak of X 2.4% to 7.7% of VDD inside, 12% to 22% outside
    * - delays (case 2)
      - the precharge delay of lbd_fbuf_1 plus six lone lbd_buf_1 steps against the chain
-     - 164 + 6 x 132 = 958 ps against 795 ps, the lone step driving 5 fF
+     - 145 + 6 x 96 = 721 ps against 582 ps, the lone step driving 5 fF
    * - leakage currents (case 3)
      - the table rows at 1.8 V in the same deck against the architecture's table
      - 3.54 pA and 2.20 pA against 3.5 pA and 2.2 pA
    * - settling times (cases 3 and 4)
      - the transient repeated with gear integration, and C times the swing over the current
-     - Gear agrees within 1.5%. The node's 2.3 fF (the output inverter's gate, 0.22 um² at 8.3 fF/um², and about 0.5 fF of overlap) times 1.44 V over 2.75 pA gives 1.2 ms against 0.71 ms, the estimate taking the least current of the swing.
+     - Gear agrees within 0.2%. The node gives up about 7.0 fC on its 1.44 V swing, that is 2.0 fC on the output inverter's gate (0.16 um² at 8.3 fF/um²), 4.2 fC from the keeper's channel (0.84 um² at 8.3 fF/um², inverted down to a threshold of about 1.0 V) and about 0.8 fC of overlap. Over 4.73 pA that gives 1.5 ms against 1.06 ms, the estimate taking the least current of the swing.
    * - supply current (case 5)
      - the precharge device alone in saturation
-     - 39.5 uA against 39.3 uA
+     - 58.5 uA against 58.0 uA
    * - output levels (cases 1, 2 and 4)
      - the node against the output in the same run
-     - a discharged node (0.12% of VDD after wake) with X at 100%
+     - a discharged node with X at 100% (after wake the node is 3 mV below ground, -0.17% of VDD, coupled down as the NMOS sleep device turns on)
 
 Disposition
 -----------

@@ -43,7 +43,7 @@ set found [::budget::branches $fbuf dyn]
 ::test::equal "fbuf pull-down" {dict get $found down} {XMEVAL XMFOOT}
 ::test::equal "fbuf pull-up count" {llength [dict get $found up]} 2
 ::test::equal "fbuf precharge alone" {dict get [lindex [dict get $found up] 0] devices} XMPRE
-::test::equal "fbuf sleep device" {dict get [lindex [dict get $found up] 1] devices} XMKS
+::test::equal "fbuf sleep device and keeper" {dict get [lindex [dict get $found up] 1] devices} {XMKS XMKEEP}
 ::test::equal "fbuf sleep device behind keeper" {dict get [lindex [dict get $found up] 1] through} XMKEEP
 ::test::equal "buf pull-down" {dict get [::budget::branches $buf dyn] down} MEVAL
 ::test::equal "extracted pull-down" {dict get [::budget::branches $extracted dyn] down} {X3 X4}
@@ -66,7 +66,8 @@ set text [dict get $deck text]
 } 1
 ::test::equal "foot gate high" {regexp -line {^xb1_XMFOOT b1_foot high 0 0 } $text} 1
 ::test::equal "precharge off" {regexp -line {^xb2_XMPRE b2_node high high high } $text} 1
-::test::equal "sleep device drain on the node" {regexp -line {^xb3_XMKS b3_node high high high } $text} 1
+::test::equal "sleep device off, drain on the keeper supply" {regexp -line {^xb3_XMKS b3_ks high high high } $text} 1
+::test::equal "keeper on, between the keeper supply and the node" {regexp -line {^xb3_XMKEEP b3_node 0 b3_ks high } $text} 1
 ::test::equal "probes" {llength [dict get $deck probes]} 3
 
 puts "reading currents"

@@ -2,6 +2,7 @@
 
 set root [file normalize [file dirname [info script]]/..]
 source $root/tests/harness.tcl
+source $root/tcl/cdl.tcl
 set cases $root/tests/cases/review
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lbd_runner_[pid]]
 
@@ -13,6 +14,110 @@ proc run_deck {args} {
         if {![string match "*FAIL*" $line]} continue
         string trim $line
     }]]
+}
+
+# Read one subcircuit of a SPICE file as {ports devices}
+proc read_spice_cell {path cell} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    regsub -all {\n\+} $text " " text
+    set ports {}
+    set devices {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+                if {$found} {
+                    error "$path holds $cell twice"
+                }
+                set inside 1
+                set found 1
+                set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+
+        # Split a device line into nets, model and parameters
+        if {![regexp {^([Xx]\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([^\s=]+)(.*)$} $line -> instance drain gate source bulk model rest]} {
+            error "$path: cannot read the line '$line' in $cell"
+        }
+        set sizes {}
+        set rest [string trim $rest]
+        while {$rest ne ""} {
+            if {![regexp {^([A-Za-z]+)=(\{[^\{\}]*\}|[^\s\{\}]+)\s*(.*)$} $rest -> key value rest]} {
+                error "$path: cannot read '$rest' on the line of $instance"
+            }
+            dict set sizes [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
+                error "$path: $instance has no numeric [string toupper $key]"
+            }
+        }
+        if {[dict exists $devices $instance]} {
+            error "$path: $instance appears twice in $cell"
+        }
+        dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
+            w [dict get $sizes w] l [dict get $sizes l]]
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: $cell has no .ends"
+    }
+    return [list $ports $devices]
+}
+
+# List every difference between a schematic and its subcircuit in a SPICE file.
+# Device MNAME of the schematic is XNAME in the SPICE file.
+proc schematic_differences {path schematic} {
+    lassign [::lbd::cdl::read $schematic] cell ports devices
+    lassign [read_spice_cell $path $cell] written_ports written
+    set differences {}
+    if {$written_ports ne $ports} {
+        lappend differences "$cell ports are '$written_ports', the schematic has '$ports'"
+    }
+
+    # Compare each schematic device with its copy
+    foreach {instance device} $devices {
+        set name X$instance
+        if {![dict exists $written $name]} {
+            lappend differences "$cell has no $name"
+            continue
+        }
+        set copy [dict get $written $name]
+        foreach key {drain gate source bulk model} {
+            if {[dict get $copy $key] ne [dict get $device $key]} {
+                lappend differences "$cell $name $key is [dict get $copy $key], the schematic has [dict get $device $key]"
+            }
+        }
+        foreach key {w l} {
+            if {abs([dict get $copy $key] - [dict get $device $key]) > 1e-9} {
+                lappend differences "$cell $name [string toupper $key] is [dict get $copy $key], the schematic has [dict get $device $key]"
+            }
+        }
+    }
+
+    # Report devices the schematic does not have
+    foreach name [dict keys $written] {
+        if {![dict exists $devices [string range $name 1 end]]} {
+            lappend differences "$cell $name is not in the schematic"
+        }
+    }
+    return $differences
 }
 
 puts "review runner: written decks"
@@ -32,6 +137,35 @@ puts "review runner: written decks"
     set ::env(PDK_ROOT) $saved
     set result
 } [list 1 [list "FAIL  missing $scratch/nokit/sky130A/libs.tech/combined/sky130.lib.spice"]]
+
+puts "review runner: buffers of the device file against their schematics"
+set fbuf $root/cells/lbd_fbuf_1/lbd_fbuf_1.cdl
+set buf $root/cells/lbd_buf_1/lbd_buf_1.cdl
+foreach schematic [list $fbuf $buf] {
+    ::test::equal "[file tail $schematic]: cells.spice equals it" {schematic_differences $root/benches/review/cells.spice $schematic} {}
+}
+::test::equal "evaluate L 0.005 um longer fails" {schematic_differences $cases/resized.spice $fbuf} \
+    {{lbd_fbuf_1 XMEVAL L is 0.505, the schematic has 0.5}}
+::test::equal "the other buffer of that file still passes" {schematic_differences $cases/resized.spice $buf} {}
+::test::equal "pull-up W 0.005 um narrower fails" {schematic_differences $cases/narrowed.spice $buf} \
+    {{lbd_buf_1 XMUP W is 0.415, the schematic has 0.42}}
+::test::equal "sleep device source moved fails" {schematic_differences $cases/rewired.spice $buf} \
+    {{lbd_buf_1 XMSN source is VPWR, the schematic has VGND}}
+::test::equal "pull-up model changed fails" {schematic_differences $cases/remodelled.spice $buf} \
+    {{lbd_buf_1 XMUP model is sky130_fd_pr__pfet_01v8_hvt, the schematic has sky130_fd_pr__pfet_01v8}}
+::test::equal "SLEEP and SLEEP_B swapped in the ports fails" {schematic_differences $cases/reordered.spice $buf} \
+    {{lbd_buf_1 ports are 'CLK A SLEEP_B SLEEP VGND VNB VPB VPWR X', the schematic has 'CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X'}}
+::test::equal "a missing foot fails" {schematic_differences $cases/missing_device.spice $fbuf} \
+    {{lbd_fbuf_1 has no XMFOOT}}
+::test::equal "a foot added to the footless buffer fails" {schematic_differences $cases/extra_device.spice $buf} \
+    {{lbd_buf_1 XMFOOT is not in the schematic}}
+::test::fails "a device written twice fails" {schematic_differences $cases/repeated_device.spice $buf} "*XMKS appears twice in lbd_buf_1"
+::test::fails "a garbled W fails" {schematic_differences $cases/garbled_size.spice $buf} "*XMEVAL has no numeric W"
+::test::fails "an unreadable line fails" {schematic_differences $cases/garbled_line.spice $buf} "*cannot read the line 'MMEVAL*"
+::test::fails "a missing .ends fails" {schematic_differences $cases/no_ends.spice $buf} "*lbd_buf_1 has no .ends"
+::test::fails "a missing subcircuit fails" {schematic_differences $cases/narrowed.spice $fbuf} "*has no subcircuit lbd_fbuf_1"
+::test::fails "a missing device file fails" {schematic_differences $cases/none.spice $buf} "*no such file*"
+::test::fails "a missing schematic fails" {schematic_differences $root/benches/review/cells.spice $cases/none.cdl} "*no such file*"
 
 file delete -force $scratch
 ::test::finish review_runner

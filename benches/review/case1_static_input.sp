@@ -1,8 +1,8 @@
 Review case 1, static input of a footed cell changing during evaluate
-* Provisional devices from provisional.spice, tt at 25 C, 1.8 V,
+* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V,
 * input transition 0.1 ns, load 5 fF.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include provisional.spice
+.include cells.spice
 .option gmin=1e-15
 .temp 25
 

@@ -1,10 +1,10 @@
 Review case 2, precharge rippling down a footless chain
-* Provisional devices from provisional.spice, tt at 25 C, 1.8 V,
+* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V,
 * input transition 0.1 ns. The chain stands for the path of the issue:
 * the entry buffer, then six footless levels (P, carry-in, three prefix
 * levels and the final level), each modelled by lbd_buf_1.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include provisional.spice
+.include cells.spice
 .option gmin=1e-15
 .temp 25
 

@@ -1,10 +1,10 @@
 Review case 3, sleep of footed cells with every data input low
-* Provisional devices from provisional.spice, ss at 100 C, 1.6 V.
-* The stacks stand in for lbd_and2_1 and lbd_and3_1 with the buffer's
-* device sizes. The first set of cells has no junction areas, as in a
-* schematic; the second has 0.29 um of drain and source diffusion.
+* Drawn buffer sizes from cells.spice, ss at 100 C, 1.6 V.
+* The stacks stand in for lbd_and2_1 and lbd_and3_1 with the footed
+* buffer's device sizes. The first set of cells has no junction areas, as in
+* a schematic; the second has 0.29 um of drain and source diffusion.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include provisional.spice
+.include cells.spice
 * The default abstol of 1 pA and chgtol of 10 fC are the size of the
 * leakage currents and node charges here, so both are set far below them.
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4
@@ -35,45 +35,46 @@ c4 x_fbuf_j 0 5f
 c5 x_and2_j 0 5f
 c6 x_and3_j 0 5f
 
-* Pull-downs with the node held at the end state, 10% of VDD
+* Pull-downs with the node held at the end state, 10% of VDD. The devices
+* here repeat the sizes of lbd_fbuf_1 in cells.spice and must follow them.
 .param node_end={0.1*vdd}
 .param node_start={0.9*vdd}
 vdown1 d1 0 {node_end}
-XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD1F f1 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD1F f1 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 vdown2 d2 0 {node_end}
-XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD2F f2 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD2F f2 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 vdown3 d3 0 {node_end}
-XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD3F f3 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD3F f3 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 
 * Pull-ups at the end state: precharge off, keeper off under a high X
 vup_end u1 0 {node_end}
-XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
-XU1S k1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
-XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5
+XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XU1S k1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1.0
 
 * Pull-ups and stack of two at the start: node at 90% of VDD, keeper on
 vup_start u2 0 {node_start}
-XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
-XU2S k2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
-XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5
+XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XU2S k2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1.0
 vdown2s d2s 0 {node_start}
-XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XD2SF f2s vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
+XD2SF f2s vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
 
 * Precharge device at the end state with source and bulk supplied apart
 vsplit_source ps 0 {vdd}
 vsplit_bulk pb 0 {vdd}
 vsplit_drain pd 0 {node_end}
-XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
 
-* Rows of the off-current table at 1.8 V, for comparison
+* Rows of the off-current table at 1.8 V, for comparison, at the table's sizes
 v18 s18 0 1.8
 vtable_stack t1 0 1.8
 XT1A t1 0 t1m 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15

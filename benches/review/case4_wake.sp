@@ -1,8 +1,8 @@
 Review case 4, output of a footed buffer after wake and after a late input fall
-* Provisional devices from provisional.spice, tt at 100 C (the sleep
+* Drawn buffer sizes from cells.spice, tt at 100 C (the sleep
 * temperature), 1.8 V, input transition 0.1 ns, load 5 fF.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include provisional.spice
+.include cells.spice
 * The default abstol of 1 pA and chgtol of 10 fC are the size of the
 * leakage currents and node charges in sleep, so both are set far below them.
 .option gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4

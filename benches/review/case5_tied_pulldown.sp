@@ -1,9 +1,9 @@
 Review case 5, footless cells whose pull-down is held on while CLK is low
-* Provisional devices from provisional.spice, tt at 25 C, 1.8 V.
+* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V.
 * lbd_buf_1 with A tied high, and the P half of lbd_black_1 with PH and PL
 * tied high, each on its own supply so that its current can be read.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include provisional.spice
+.include cells.spice
 .option gmin=1e-15
 .temp 25
 
@@ -31,7 +31,7 @@ xstack_low clk 0 0 sleep sleep_b 0 0 vpwr_stack_low vpwr_stack_low p_stack_low s
 
 * Precharge device alone with its drain grounded, its saturation current
 vsat sat 0 {vdd}
-XSAT 0 0 sat sat sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+XSAT 0 0 sat sat sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
 
 .control
 set num_threads=1
