@@ -266,6 +266,10 @@ The case held and is fixed in ``verilog/lbd_fbuf_1.v`` and
 cell awake (for ``lbd_buf_1``, also with A low), and X is x after A falls
 while X is 1, until the next precharge. ``tests/test_verilog.tcl`` checks both
 in Icarus, including a sleep with CLK high followed by a wake with CLK high.
+The case stays in the project's configuration as the fault
+``verilog_forgets_sleep`` of ``signoff/lbdomino.toml``: its patch makes the
+footed model follow A as soon as the cell wakes, and the sign-off checks that
+``tests/test_verilog.tcl`` then fails.
 
 Case 5: a tied pull-down in a footless cell
 -------------------------------------------
