@@ -55,11 +55,11 @@ set found [::budget::branches $fbuf dyn]
 } "the gate of XMFOOT is on internal net sn"
 
 puts "writing the deck"
-set deck [::budget::deck $fbuf dyn /tmp/header.spice 1.6]
+set deck [::budget::deck $fbuf dyn run/header.spice 1.6]
 set text [dict get $deck text]
 ::test::equal "deck one thread" {expr {[string first "set num_threads=1" $text] >= 0}} 1
 ::test::equal "deck gmin" {expr {[string first ".option gmin=1e-15" $text] >= 0}} 1
-::test::equal "deck header" {expr {[string first ".include /tmp/header.spice" $text] >= 0}} 1
+::test::equal "deck header" {expr {[string first ".include run/header.spice" $text] >= 0}} 1
 ::test::equal "node at 10% of VDD" {regexp -line {^vb1 b1_node 0 0.16} $text} 1
 ::test::equal "evaluate off, foot on" {
     regexp -line {^xb1_XMEVAL b1_node 0 b1_foot 0 .* w=0.65 l=0.5$} $text
@@ -95,9 +95,9 @@ set larger_up {{dyn down XMEVAL 1e-12} {dyn up XMPRE 2e-12} {dyn up XMKS 1e-12}}
 ::test::fails "ratio not a number" {::budget::verdict nan} "ratio is {nan}"
 
 puts "running the script"
-set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] budget_test_[pid]]
+set folder [file join $root build tests budget_[pid]]
 file mkdir $folder
-array set ::env [list SIGNOFF_VDD 1.8 SIGNOFF_HEADER /tmp/header.spice SIGNOFF_DIR $folder \
+array set ::env [list SIGNOFF_VDD 1.8 SIGNOFF_HEADER run/header.spice SIGNOFF_DIR $folder \
     SIGNOFF_NETLIST [file join $cases fbuf.spice] SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_TEMP 100]
 set fake [list tclsh [file join $cases ngspice.tcl]]
 

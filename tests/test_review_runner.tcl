@@ -4,7 +4,7 @@ set root [file normalize [file dirname [info script]]/..]
 source $root/tests/harness.tcl
 source $root/tcl/cdl.tcl
 set cases $root/tests/cases/review
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lbd_runner_[pid]]
+set scratch [file join $root build tests runner_[pid]]
 
 # Run the runner on one deck, giving its exit status and FAIL lines
 proc run_deck {args} {

@@ -92,7 +92,7 @@ set hints [::lbd::template::implants 12 [dict create MUP $up MEVAL $eval]]
 } "*unknown device model*"
 
 puts "template: mask hints in a saved layout"
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lbd_test_[pid]]
+set scratch [file join $root build tests template_[pid]]
 file mkdir $scratch
 set file [open $scratch/fine.mag w]
 puts $file "magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring FIXED_BBOX 0 0 92 544\n<< end >>"

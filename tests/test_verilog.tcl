@@ -7,7 +7,7 @@ set root [file dirname $here]
 set cases [file join $here cases verilog]
 set tools [dict create iverilog iverilog vvp vvp yosys yosys]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lbd_verilog_[pid]]
+set scratch [file join $root build tests verilog_[pid]]
 file mkdir $scratch
 
 # Find a tool or stop

@@ -28,15 +28,15 @@ A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A
 | View | Where | Made by |
 |---|---|---|
 | layout | build/gds, build/mag | Magic in batch, from tcl/ and cells/CELL/layout.tcl |
-| schematic | cells/CELL/CELL.cdl | written by hand |
+| schematic | cells/CELL/CELL.cdl | written as source, apart from the layout |
 | abstract | lef/ | Magic `lef write`, committed and compared with the rebuilt one |
-| model | verilog/ | written by hand |
+| model | verilog/ | written as source |
 
 GDS is never committed. You rebuild it with `make`.
 
 ## Tools
 
-You need a machine with these tools on the PATH and the SKY130 kit in $PDK_ROOT (default /opt/pdk):
+You need a machine with these tools on the PATH and the SKY130 kit in the folder that PDK_ROOT names, as a machine of this kind sets it:
 
 | Tool | Used for |
 |---|---|

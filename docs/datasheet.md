@@ -163,7 +163,7 @@ The branch currents were compared once with the off-current probe of "LB-Domino 
 The probe column comes from this command:
 
 ```
-sed "s#\$PDK_ROOT#$PDK_ROOT#" benches/offcurrent.sp > /tmp/offcurrent.sp && ngspice -b /tmp/offcurrent.sp
+mkdir -p build && sed "s#\$PDK_ROOT#$PDK_ROOT#" benches/offcurrent.sp > build/offcurrent.sp && ngspice -b build/offcurrent.sp
 ```
 
 ### Input noise margin
@@ -183,7 +183,7 @@ To show what the keeper fault is expected to do, the noise bench was run on the 
 At the worst corner (ff) halving the keeper lowers the figure by 3.0% of VDD in lbd_fbuf_1 and by 1.4% in lbd_buf_1, both more than the 0.5% step to which a rating is rounded. The halved runs are made in a copy of the repository, so that the project's schematics stay untouched:
 
 ```
-rsync -a --exclude build --exclude .git ./ /tmp/keeper/ && cd /tmp/keeper
+rsync -a --exclude build --exclude .git ./ build/keeper/ && cd build/keeper
 sed -i 's/^\(MKEEP .*\)W=0.84/\1W=0.42/' cells/*/*.cdl
 signoff sim signoff/lbdomino.toml noise --schematic
 ```
