@@ -256,7 +256,9 @@ proc ::lbd::finish {folder} {
     cd $here
 
     # Implant and threshold layers go in as mask hints through the saved file,
-    # because this Magic drops them when the property command sets them
+    # because this Magic drops them when the property command sets them. On the
+    # reload Magic warns that a hint's count of values is not divisible by four;
+    # the GDS it then writes still holds every hint rectangle.
     add_hints $folder/mag/$cell.mag [::lbd::template::implants $sites [array get devices]]
     cd $folder/mag
     flush $cell
