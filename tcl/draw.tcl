@@ -161,7 +161,7 @@ proc ::lbd::strap {name side rail} {
     rect locali [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
 }
 
-# Label a net on li1 at a point; ports also become pins of the abstract
+# Label a net at a point of a layer
 proc ::lbd::label_at {net layer x y} {
     box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     label $net FreeSans 0.1um 0 0 0 c $layer
