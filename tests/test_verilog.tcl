@@ -57,7 +57,7 @@ proc simulate {bench cells {defines {}}} {
 
     set compiler [tool iverilog]
     set runtime [tool vvp]
-    if {[catch {exec $compiler -g2005 {*}$flags -o $image {*}$files 2>@1} message]} {
+    if {[catch {exec $compiler -g2005 -I$::cases {*}$flags -o $image {*}$files 2>@1} message]} {
         error "iverilog failed on $bench: $message"
     }
     if {[string trim $message] ne ""} {

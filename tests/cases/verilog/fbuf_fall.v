@@ -1,21 +1,9 @@
 // Footed buffer with its input falling during evaluate
 `timescale 1ns / 1ps
+`define CELL lbd_fbuf_1
 
 module bench;
-    reg clk, a, sleep, sleep_b;
-    wire x;
-
-`ifdef USE_POWER_PINS
-    supply1 vpwr;
-    supply0 vgnd;
-`endif
-
-    lbd_fbuf_1 buffer (
-        .X(x), .CLK(clk), .A(a), .SLEEP(sleep), .SLEEP_B(sleep_b)
-`ifdef USE_POWER_PINS
-        , .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd)
-`endif
-    );
+`include "dut.vh"
 
     initial begin
         // Evaluate a high input
