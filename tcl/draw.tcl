@@ -53,39 +53,73 @@ proc ::lbd::begin {name count} {
     snap internal
 }
 
-# Place one device from the kit generator, with its gate centre at x
-proc ::lbd::device {name model width length x} {
+# Place one device from the kit generator, with its first gate centre at x
+proc ::lbd::device {name model width length x {fingers 1}} {
     variable devices
     variable gate_types
-    variable contact
-    variable contact_gap
     set kind [::lbd::template::row_of $model]
-    ::lbd::template::check_device $model $width $length
-    lassign [::lbd::template::device_span $model $width] bottom top
+    set layout [::lbd::template::fingers $model $width $length $x $fingers]
+    set bottom [dict get $layout bottom]
+    set top [dict get $layout top]
 
     # Generate at the origin without gate contacts
     box 0um 0um 0um 0um
-    magic::gencell sky130::$model $name w $width l $length nf 1 m 1 guard 0 \
+    magic::gencell sky130::$model $name w $width l $length nf $fingers m 1 guard 0 \
         topc 0 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 \
         gate_type [dict get $gate_types $model]
 
-    # Move its diffusion centre to the gate column and the row
+    # Strip the poly contacts that the generator interleaves on short fingers, keeping the
+    # gates and the diffusion contacts, so that the gates can be strapped on one side
     set definition [instance list celldef $name]
     pushstack $definition
+    set half [expr {$width / 2.0}]
+    foreach {low high} [list $half 20 -20 -$half] {
+        box -20um [format %.3fum $low] 20um [format %.3fum $high]
+        erase polycont
+        erase poly
+    }
+    foreach {low high} [list [expr {$half + 0.1}] 20 -20 [expr {-$half - 0.1}]] {
+        box -20um [format %.3fum $low] 20um [format %.3fum $high]
+        erase locali
+    }
+
+    # Drop the generator's own n-well, because the cell's well covers the p row
+    box -20um -20um 20um 20um
+    erase nwell
+
+    # Check the generator's diffusion against the template's arithmetic
     select top cell
-    lassign [box values] local_x1 local_y1
+    lassign [box values] local_x1 local_y1 local_x2 local_y2
+    set centre_x [expr {($x + [lindex [dict get $layout gates] end]) / 2.0}]
+    set drawn [expr {($local_x2 - $local_x1) * 0.005}]
+    set expected [expr {[dict get $layout right] - [dict get $layout left]}]
+    if {abs($drawn - $expected) > 1e-6} {
+        popstack
+        error "gencell drew $name [format %.3f $drawn] um long, the template expects [format %.3f $expected] um"
+    }
     popstack
+
+    # Move the generator's origin to the centre of the fingers in the row
     select cell $name
     set centre_y [expr {($bottom + $top) / 2.0}]
-    move to [format %.3fum [expr {$x + $local_x1 * 0.005}]] \
+    move to [format %.3fum [expr {$centre_x + $local_x1 * 0.005}]] \
         [format %.3fum [expr {$centre_y + $local_y1 * 0.005}]]
     select clear
     flatten -doinplace $name
 
+    # Give every gate its 0.13 um end cap past the diffusion on both sides
+    set half [expr {$length / 2.0}]
+    foreach gate [dict get $layout gates] {
+        rect poly [expr {$gate - $half}] [expr {$bottom - 0.13}] [expr {$gate + $half}] $bottom
+        rect poly [expr {$gate - $half}] $top [expr {$gate + $half}] [expr {$top + 0.13}]
+    }
+
     # Record the terminals for the wiring
-    set offset [expr {$length / 2.0 + $contact_gap + $contact / 2.0}]
+    set strips [dict get $layout strips]
     set devices($name) [dict create kind $kind model $model width $width length $length \
-        gate $x left [expr {$x - $offset}] right [expr {$x + $offset}] \
+        fingers $fingers gate $x gates [dict get $layout gates] strips $strips \
+        left [dict get $layout left] right [dict get $layout right] \
+        source [lindex $strips 0] drain [lindex $strips end] \
         bottom $bottom top $top]
     return $name
 }
@@ -99,27 +133,93 @@ proc ::lbd::at {name key} {
     return [dict get $devices($name) $key]
 }
 
-# Run the gate poly from the diffusion to a contact centred at (x, y); x defaults to the gate
-proc ::lbd::gate {name y {x ""}} {
-    set gate [at $name gate]
+# Run every finger's gate poly to a bar at y, with a contact at x
+#
+# x defaults to the first gate, and the bar runs on to x where x lies past the fingers.
+# contact is the y of the contact: the bar's own y by default, another y for a poly
+# riser from the bar at x, or "none" for a bar whose net reaches its contact elsewhere.
+proc ::lbd::gate {name y {x ""} {contact ""}} {
+    set gates [at $name gates]
     set length [at $name length]
-    if {$x eq ""} {
-        set x $gate
-    }
     set half [expr {$length / 2.0}]
-    set edge [expr {[at $name kind] eq "n" ? [at $name top] : [at $name bottom]}]
+    if {$x eq ""} {
+        set x [lindex $gates 0]
+    }
+    if {$contact eq ""} {
+        set contact $y
+    }
+    set bottom [at $name bottom]
+    set top [at $name top]
+    if {$y > $bottom - 1e-9 && $y < $top + 1e-9} {
+        error "gate bar of $name at y $y lies on its diffusion"
+    }
+    set edge [expr {$y > $top ? $top : $bottom}]
 
-    # Poly stem, then a dog-leg where the contact is off the gate column
-    rect poly [expr {$gate - $half}] $edge [expr {$gate + $half}] $y
-    if {abs($x - $gate) > 1e-9} {
-        rect poly [expr {min($x, $gate) - 0.075}] [expr {$y - 0.075}] [expr {max($x, $gate) + 0.075}] [expr {$y + 0.075}]
+    # Poly stems, then the bar that joins them and runs on to x
+    foreach gate $gates {
+        rect poly [expr {$gate - $half}] $edge [expr {$gate + $half}] $y
+    }
+    set low [expr {min([lindex $gates 0], $x)}]
+    set high [expr {max([lindex $gates end], $x)}]
+    if {$high - $low > 1e-9} {
+        rect poly [expr {$low - 0.075}] [expr {$y - 0.075}] [expr {$high + 0.075}] [expr {$y + 0.075}]
+    }
+    if {$contact eq "none"} {
+        return [list $x $y]
+    }
+
+    # Riser from the bar where the contact lies off it, as wide as the contact's poly
+    if {abs($contact - $y) > 1e-9} {
+        rect poly [expr {$x - 0.135}] $y [expr {$x + 0.135}] $contact
     }
 
     # Contact: poly 0.05 past it sideways and 0.08 along the stem, li1 0.08 past it sideways
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    return [list $x $y]
+    set left [expr {$x - 0.135}]
+    set right [expr {$x + 0.135}]
+
+    # Fill out to the stems on either side of a contact on the bar, so that no poly notch is left
+    if {abs($contact - $y) < 1e-9} {
+        foreach gate $gates {
+            if {$gate < $x - 1e-9 && $gate > $x - 0.5} {
+                set left [expr {min($left, $gate - $half)}]
+            }
+            if {$gate > $x + 1e-9 && $gate < $x + 0.5} {
+                set right [expr {max($right, $gate + $half)}]
+            }
+        }
+    }
+    rect poly $left [expr {$contact - 0.165}] $right [expr {$contact + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$contact - 0.085}] [expr {$x + 0.085}] [expr {$contact + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$contact - 0.085}] [expr {$x + 0.165}] [expr {$contact + 0.085}]
+    return [list $x $contact]
+}
+
+# Join the gates of an nfet and the pfet above it with poly stems, where they share a column
+proc ::lbd::link {lower upper} {
+    if {[at $lower kind] ne "n" || [at $upper kind] ne "p"} {
+        error "$lower must be an nfet below the pfet $upper"
+    }
+    set half [expr {min([at $lower length], [at $upper length]) / 2.0}]
+    set joined 0
+    foreach gate [at $lower gates] {
+        if {[lsearch -real [at $upper gates] $gate] < 0} {
+            continue
+        }
+        rect poly [expr {$gate - $half}] [at $lower top] [expr {$gate + $half}] [at $upper bottom]
+        incr joined
+    }
+    if {$joined == 0} {
+        error "no gate of $lower ([at $lower gates]) shares a column with $upper ([at $upper gates])"
+    }
+}
+
+# Give the x of one of a device's diffusion strips, counted from the left
+proc ::lbd::strip {name index} {
+    set strips [at $name strips]
+    if {![string is integer -strict $index] || $index < 0 || $index >= [llength $strips]} {
+        error "device $name has strips 0 to [expr {[llength $strips] - 1}], not '$index'"
+    }
+    return [lindex $strips $index]
 }
 
 # Draw an li1 or met1 path of rectangles through a list of points
@@ -153,12 +253,18 @@ proc ::lbd::mcon {x y} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Strap a source or drain strip to a rail
-proc ::lbd::strap {name side rail} {
-    set x [at $name $side]
+# Strap diffusion strips to a rail; a strip is left, right or an index from the left
+proc ::lbd::strap {name sides rail} {
     set y [expr {[at $name kind] eq "n" ? [at $name top] : [at $name bottom]}]
     set end [expr {$rail eq "VGND" ? 0.0 : $::lbd::template::height}]
-    rect locali [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
+    foreach side $sides {
+        switch -- $side {
+            left { set x [strip $name 0] }
+            right { set x [lindex [at $name strips] end] }
+            default { set x [strip $name $side] }
+        }
+        rect locali [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
+    }
 }
 
 # Label a net at a point of a layer
@@ -200,6 +306,10 @@ proc ::lbd::finish {folder} {
     variable port_index
     set width [::lbd::template::width $sites]
     set height $::lbd::template::height
+
+    # Refuse a device outside the cell or a column that breaks the threshold-layer rule
+    ::lbd::template::check_fit $sites [array get devices]
+    ::lbd::template::check_columns [array get devices]
 
     # Rails, wells and rail contacts
     foreach shape [::lbd::template::frame $sites] {

@@ -21,6 +21,9 @@ namespace eval ::lbd::template {
     # from it (top). The lvt nfets sit higher, so that LVTN stays 0.19 um clear of the
     # bottom edge, and the plain pfet sits low, so that HVTP can pass over it along the
     # top edge, as every row of the kit's cells has HVTP there.
+    # Widest lvt finger and hvt finger in one column together (design review R17)
+    variable column_limit 1.375
+
     variable rows {
         sky130_fd_pr__nfet_01v8     {bottom 0.275 0.65}
         sky130_fd_pr__nfet_01v8_lvt {bottom 0.37  0.59}
@@ -119,14 +122,17 @@ proc ::lbd::template::row_of {model} {
     return [expr {[string match sky130_fd_pr__nfet_* $model] ? "n" : "p"}]
 }
 
-# Check a device's size against the row it must fit in
-proc ::lbd::template::check_device {model width length} {
+# Check a device's finger size and count against the row it must fit in
+proc ::lbd::template::check_device {model width length {fingers 1}} {
     lassign [row_of_model $model] edge line most
     foreach {name value} [list W $width L $length] {
         if {![string is double -strict $value] || $value <= 0} {
             error "device $name is not a length: '$value'"
         }
         on_grid $value
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "finger count '$fingers' is not a positive whole number"
     }
     if {$width < 0.42 - 1e-9} {
         error "device W $width is under the 0.42 um that every model here bins"
@@ -136,6 +142,84 @@ proc ::lbd::template::check_device {model width length} {
     }
     if {$length < 0.15 - 1e-9} {
         error "device L $length is under the 0.15 um minimum"
+    }
+    return ok
+}
+
+# Round a length up onto the manufacturing grid
+proc ::lbd::template::grid_up {value} {
+    variable grid
+    return [format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]]
+}
+
+# Gate pitch and diffusion reach of a gencell device, in um
+#
+# The generator stretches short gates to 0.185 um of pitch allowance once there are
+# two or more fingers, and puts each diffusion contact 0.145 um past that edge.
+proc ::lbd::template::finger_geometry {length fingers} {
+    set half [expr {$length / 2.0}]
+    if {$fingers > 1 && $half < 0.0925} {
+        set half 0.0925
+    }
+    set contact [grid_up [expr {$half + 0.145}]]
+    set reach [grid_up [expr {$half + 0.29}]]
+    return [dict create pitch [format %.3f [expr {2 * $contact}]] contact $contact reach $reach]
+}
+
+# Gate centres, strip contact centres and diffusion extent of a device whose first gate is at x
+proc ::lbd::template::fingers {model width length x {fingers 1}} {
+    check_device $model $width $length $fingers
+    set geometry [finger_geometry $length $fingers]
+    set pitch [dict get $geometry pitch]
+    set contact [dict get $geometry contact]
+    set gates {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        lappend gates [format %.3f [expr {$x + $index * $pitch}]]
+    }
+    set strips [list [format %.3f [expr {$x - $contact}]]]
+    foreach gate $gates {
+        lappend strips [format %.3f [expr {$gate + $contact}]]
+    }
+    set reach [dict get $geometry reach]
+    lassign [device_span $model $width] bottom top
+    return [dict create gates $gates strips $strips pitch $pitch \
+        left [format %.3f [expr {$x - $reach}]] right [format %.3f [expr {[lindex $gates end] + $reach}]] \
+        bottom $bottom top $top]
+}
+
+# Check that every device's diffusion lies inside the cell, half a diffusion space from each side
+proc ::lbd::template::check_fit {sites devices} {
+    set width [width $sites]
+    foreach {name device} $devices {
+        lassign [diffusion_x $device] left right
+        if {$left < 0.135 - 1e-9 || $right > $width - 0.135 + 1e-9} {
+            error "device $name spans [format %.3f $left] to [format %.3f $right] um and does not fit the [format %.3f $width] um cell"
+        }
+    }
+    return ok
+}
+
+# Check the column rule: an lvt nfet finger and an hvt pfet finger over it, together
+proc ::lbd::template::check_columns {devices} {
+    variable column_limit
+    foreach {low lvt} $devices {
+        if {[dict get $lvt model] ne "sky130_fd_pr__nfet_01v8_lvt"} {
+            continue
+        }
+        lassign [diffusion_x $lvt] low_left low_right
+        foreach {high hvt} $devices {
+            if {[dict get $hvt model] ne "sky130_fd_pr__pfet_01v8_hvt"} {
+                continue
+            }
+            lassign [diffusion_x $hvt] high_left high_right
+            if {$high_left >= $low_right - 1e-9 || $high_right <= $low_left + 1e-9} {
+                continue
+            }
+            set total [expr {[dict get $lvt width] + [dict get $hvt width]}]
+            if {$total > $column_limit + 1e-9} {
+                error "lvt $low ([dict get $lvt width] um) under hvt $high ([dict get $hvt width] um) is [format %.3f $total] um in one column, over $column_limit um"
+            }
+        }
     }
     return ok
 }
@@ -151,6 +235,9 @@ proc ::lbd::template::device_span {model width} {
 
 # Diffusion extent of a recorded device along x
 proc ::lbd::template::diffusion_x {device} {
+    if {[dict exists $device left]} {
+        return [list [dict get $device left] [dict get $device right]]
+    }
     set half [expr {[dict get $device length] / 2.0 + 0.29}]
     set gate [dict get $device gate]
     return [list [expr {$gate - $half}] [expr {$gate + $half}]]
@@ -189,6 +276,22 @@ proc ::lbd::template::hvtp_skyline {width notches} {
         }
     }
     return $stretches
+}
+
+# Join notches that do not overlap but leave less than 0.38 um of full-depth HVTP between them
+proc ::lbd::template::merge_notches {notches} {
+    set merged {}
+    foreach notch [lsort -real -index 0 $notches] {
+        lassign $notch low high top
+        set gap [expr {[llength $merged] ? $low - [lindex $merged end 1] : -1}]
+        if {$gap >= 0 && $gap < 0.38 - 1e-9} {
+            lassign [lindex $merged end] last_low last_high last_top
+            lset merged end [list $last_low [expr {max($last_high, $high)}] [expr {max($last_top, $top)}]]
+        } else {
+            lappend merged $notch
+        }
+    }
+    return $merged
 }
 
 # Implant and threshold rectangles, as {layer x1 y1 x2 y2} in um
@@ -241,7 +344,7 @@ proc ::lbd::template::implants {sites devices} {
         }
         lappend notches [list $low $high [expr {[dict get $device top] + 0.18}]]
     }
-    set stretches [hvtp_skyline $width $notches]
+    set stretches [hvtp_skyline $width [merge_notches $notches]]
 
     # Check the band: thick enough over every notch, and no narrow tooth or notch
     set count [llength $stretches]

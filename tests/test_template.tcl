@@ -38,6 +38,50 @@ puts "template: device rows"
 ::test::equal "hvt pfet hangs from its line" {::lbd::template::device_span sky130_fd_pr__pfet_01v8_hvt 0.84} {1.605 2.445}
 ::test::equal "row of an nfet" {::lbd::template::row_of sky130_fd_pr__nfet_01v8_lvt} n
 
+puts "template: fingers"
+::test::equal "one finger is a whole number" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 1} ok
+::test::equal "twelve fingers" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 12} ok
+::test::fails "zero fingers" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 0} "*not a positive whole number*"
+::test::fails "negative fingers" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 -2} "*not a positive whole number*"
+::test::fails "fractional fingers" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 2.5} "*not a positive whole number*"
+::test::fails "garbled fingers" {::lbd::template::check_device sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 four} "*not a positive whole number*"
+::test::fails "a finger just wider than the lvt row" {::lbd::template::fingers sky130_fd_pr__nfet_01v8_lvt 0.595 0.15 1.0 4} "*over the 0.59 um*"
+::test::fails "a finger just wider than the hvt row" {::lbd::template::fingers sky130_fd_pr__pfet_01v8_hvt 0.965 0.25 1.0 2} "*over the 0.96 um*"
+::test::equal "short fingers are stretched to a 0.48 um pitch" {dict get [::lbd::template::finger_geometry 0.15 3] pitch} 0.480
+::test::equal "a lone short finger keeps its contact 0.22 um from the gate" {dict get [::lbd::template::finger_geometry 0.15 1] contact} 0.220
+::test::equal "0.25 um fingers at a 0.54 um pitch" {dict get [::lbd::template::finger_geometry 0.25 2] pitch} 0.540
+set three [::lbd::template::fingers sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 1.0 3]
+::test::equal "gates of three fingers" {dict get $three gates} {1.000 1.480 1.960}
+::test::equal "strips of three fingers" {dict get $three strips} {0.760 1.240 1.720 2.200}
+::test::equal "diffusion of three fingers" {list [dict get $three left] [dict get $three right]} {0.615 2.345}
+set keeper [::lbd::template::fingers sky130_fd_pr__pfet_01v8_hvt 0.84 1.0 2.0]
+::test::equal "a long lone finger reaches 0.29 um past its gate" {list [dict get $keeper left] [dict get $keeper right]} {1.210 2.790}
+
+puts "template: fit in the cell"
+proc placed {model width length x {fingers 1}} {
+    set layout [::lbd::template::fingers $model $width $length $x $fingers]
+    dict create model $model width $width length $length gate $x \
+        left [dict get $layout left] right [dict get $layout right] \
+        bottom [dict get $layout bottom] top [dict get $layout top]
+}
+::test::equal "a device 0.135 um from the left side fits" {::lbd::template::check_fit 4 [dict create M [placed sky130_fd_pr__nfet_01v8 0.42 0.15 0.50]]} ok
+::test::fails "a device 0.13 um from the left side" {::lbd::template::check_fit 4 [dict create M [placed sky130_fd_pr__nfet_01v8 0.42 0.15 0.495]]} "*device M spans 0.130*does not fit*"
+::test::equal "four fingers end 0.135 um from the right side" {::lbd::template::check_fit 6 [dict create M [placed sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 0.80 4]]} ok
+::test::fails "four fingers end 0.13 um from the right side" {::lbd::template::check_fit 6 [dict create M [placed sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 0.805 4]]} "*does not fit the 2.760 um cell*"
+::test::fails "fit of a cell of no sites" {::lbd::template::check_fit 0 {}} "*whole number of sites*"
+
+puts "template: column rule"
+set lvt [placed sky130_fd_pr__nfet_01v8_lvt 0.53 0.15 2.0 2]
+::test::equal "0.53 um lvt under 0.84 um hvt" {::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8_hvt 0.84 0.25 2.2]]} ok
+::test::equal "0.53 um lvt under 0.845 um hvt is at the limit" {::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8_hvt 0.845 0.25 2.2]]} ok
+::test::fails "0.53 um lvt under 0.85 um hvt" {::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8_hvt 0.85 0.25 2.2]]} "*1.380 um in one column, over 1.375 um*"
+::test::fails "the hvt listed first" {::lbd::template::check_columns [dict create P [placed sky130_fd_pr__pfet_01v8_hvt 0.85 0.25 2.2] E $lvt]} "*lvt E*under hvt P*"
+::test::equal "a wide hvt beside the lvt, not over it" {::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8_hvt 0.96 0.25 4.0]]} ok
+::test::fails "an hvt that overlaps the last finger by 0.005 um" {
+    ::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8_hvt 0.96 0.25 [expr {[dict get $lvt right] + 0.415 - 0.005}]]]
+} "*over 1.375 um*"
+::test::equal "a plain pfet over a wide lvt" {::lbd::template::check_columns [dict create E $lvt P [placed sky130_fd_pr__pfet_01v8 0.66 0.15 2.2]]} ok
+
 puts "template: frame"
 set frame [::lbd::template::frame 3]
 ::test::equal "VGND rail on met1" {lindex $frame 0} {metal1 0.000 -0.240 1.380 0.240 VGND}
@@ -84,9 +128,15 @@ set hints [::lbd::template::implants 12 [dict create MUP $up MEVAL $eval]]
 ::test::fails "plain pfet too near the left edge" {
     ::lbd::template::implants 12 [dict create MUP [device sky130_fd_pr__pfet_01v8 0.64 0.90]]
 } "*too near a side edge*"
-::test::fails "two notches too close" {
-    ::lbd::template::implants 12 [dict create A $up B [device sky130_fd_pr__pfet_01v8 0.64 2.26]]
-} "*step only 0.180 um wide*"
+::test::equal "two notches 0.18 um apart become one" {
+    lrange [::lbd::template::implants 12 [dict create A $up B [device sky130_fd_pr__pfet_01v8 0.64 2.26]]] 2 3
+} {{HVTP 0.000 1.250 0.445 2.720} {HVTP 0.445 2.305 2.805 2.720}}
+::test::equal "notches 0.38 um apart stay apart" {
+    llength [::lbd::template::implants 12 [dict create A $up B [device sky130_fd_pr__pfet_01v8 0.64 2.46]]]
+} 7
+::test::equal "merged notches in either order" {
+    ::lbd::template::merge_notches {{2.0 3.0 2.3} {1.0 1.7 2.2}}
+} {{1.0 3.0 2.3}}
 ::test::fails "threshold layer of an unknown model" {
     ::lbd::template::implants 12 [dict create X [dict create model nokit__nfet width 0.42 length 0.15 gate 1 bottom 0.3 top 0.72]]
 } "*unknown device model*"
@@ -122,6 +172,11 @@ proc build {cell layout} {
 ::test::equal "its abstract is written" {file exists $scratch/build/lef/one_inverter.lef} 1
 ::test::equal "a keeper under 0.42 um fails the build" {build narrow_keeper narrow_keeper.tcl} {1 {layout: FAILED device W 0.41 is under the 0.42 um that every model here bins}}
 ::test::equal "a missing layout fails the build" {lindex [build missing missing.tcl] 0} 1
+::test::equal "three strapped fingers build" {lindex [build fingers fingers.tcl] 0} 0
+::test::equal "fingers past the right side fail the build" {build outside outside.tcl} {1 {layout: FAILED device MN spans 0.420 to 2.630 um and does not fit the 2.760 um cell}}
+::test::equal "a column over the rule fails the build" {build wide_column wide_column.tcl} {1 {layout: FAILED lvt MN (0.59 um) under hvt MP (0.84 um) is 1.430 um in one column, over 1.375 um}}
+::test::equal "no fingers fails the build" {build no_fingers no_fingers.tcl} {1 {layout: FAILED finger count '0' is not a positive whole number}}
+::test::equal "a failed build leaves no layout" {file exists $scratch/build/mag/outside.mag} 0
 
 file delete -force $scratch
 ::test::finish template
