@@ -1,17 +1,27 @@
 # rowdomino build
 
 SHELL := /bin/bash
+
+# Stop before anything runs when the kit is not there
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A folder: point it at the folder that holds sky130A)
+endif
 export PDK_ROOT
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 CONFIG := signoff/lbdomino.toml
+UNIT := tests/run
 BUILD := build
 
 CELLS := lbd_fbuf_1 lbd_buf_1
 LAYOUT_SOURCES := tcl/template.tcl tcl/draw.tcl tcl/build.tcl
+
+# Views of one cell in the build folder
+views_of = $(BUILD)/mag/$(1).mag $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef
 
 .PHONY: all views gds extract unit signoff pending test update-views clean
 .DELETE_ON_ERROR:
@@ -20,18 +30,25 @@ all: views
 
 views: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
-# One cell's layout and abstract, the build step of every planted fault
+# One cell's layout and abstract, the build step of every planted fault. A
+# name outside CELLS stops make before anything is built.
+ifneq ($(and $(filter gds,$(MAKECMDGOALS)),$(filter-out $(CELLS),$(CELL))),)
+$(error no cell named $(filter-out $(CELLS),$(CELL)): CELL must be one of $(CELLS))
+endif
 ifdef CELL
-gds: $(BUILD)/gds/$(CELL).gds
+gds: $(foreach cell,$(CELL),$(BUILD)/gds/$(cell).gds)
 else
 gds: views
 endif
 
+# Remove every view of the cell before and after a failed build, because Magic
+# may have written some of them before the failure and .DELETE_ON_ERROR only
+# removes the GDS.
 $(BUILD)/gds/%.gds: cells/%/layout.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(BUILD)/logs
-	@rm -f $(BUILD)/mag/$*.mag $(BUILD)/lef/$*.lef $@
+	@rm -f $(call views_of,$*)
 	CELL=$* BUILD=$(BUILD) $(MAGIC) tcl/build.tcl > $(BUILD)/logs/$*.layout.log 2>&1 \
-		|| { tail -n 20 $(BUILD)/logs/$*.layout.log; exit 1; }
+		|| { tail -n 20 $(BUILD)/logs/$*.layout.log; rm -f $(call views_of,$*); exit 1; }
 	@grep '^layout:' $(BUILD)/logs/$*.layout.log
 
 # Netlists with parasitics, as the sign-off simulates them
@@ -43,7 +60,7 @@ update-views: views
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
 unit:
-	tests/run
+	$(UNIT)
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
@@ -52,14 +69,23 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
+# Print the sign-off's verdict again after the pending list, so that it is the
+# last line on the screen. The exit status is the sign-off's, and any verdict
+# other than PASS or OPEN fails.
 test:
-	@scripts/timed "unit tests" tests/run
+	@scripts/timed "unit tests" $(UNIT)
 	@scripts/timed "layout and abstracts" $(MAKE) --no-print-directory views
 	@mkdir -p $(BUILD)
 	@scripts/timed "sign-off" bash -c '$(SIGNOFF) run $(CONFIG) | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}'; \
 		status=$$?; \
 		$(MAKE) --no-print-directory pending; \
-		tail -n 1 $(BUILD)/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+		verdict=$$(tail -n 1 $(BUILD)/signoff.txt); \
+		if [[ $$verdict != SIGNOFF\ * ]]; then \
+			echo "no SIGNOFF verdict: the last line of the sign-off was '$$verdict'"; \
+			exit 1; \
+		fi; \
+		echo "$$verdict"; \
+		[[ $$verdict =~ ^SIGNOFF\ (PASS|OPEN) ]] || exit 1; \
 		exit $$status
 
 clean:

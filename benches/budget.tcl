@@ -3,9 +3,13 @@
 namespace eval ::budget {
     variable fraction 0.1
     variable minimum 3.0
+    variable step 0.001
+    variable tolerance 1e-4
     variable ngspice ngspice
+    variable states {on off}
     variable rails {VPWR 1 VPB 1 VGND 0 VNB 0}
-    variable controls {CLK 1 SLEEP 1 SLEEP_B 0}
+    variable asleep {CLK 1 SLEEP 1 SLEEP_B 0}
+    variable awake {CLK 1 SLEEP 0 SLEEP_B 1}
 }
 
 # Print one progress or result line
@@ -127,10 +131,14 @@ proc ::budget::parse {text cell} {
                     }
                     dict set params [string tolower $key] $value
                 }
+                set multiplier 1
+                if {[dict exists $params m]} {
+                    set multiplier [size $params m $line]
+                }
                 dict set devices [lindex $words 0] [dict create \
                     kind $kind model $model nodes [lrange $words 1 4] \
                     params [lrange $words 6 end] \
-                    w [size $params w $line] l [size $params l $line]]
+                    w [size $params w $line] l [size $params l $line] m $multiplier]
             }
             default {
                 error "unparsed line: $line"
@@ -174,6 +182,17 @@ proc ::budget::touching {devices net} {
     dict for {name device} $devices {
         lassign [dict get $device nodes] drain gate source
         if {$drain eq $net || $source eq $net} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# List the devices whose gate is on a net
+proc ::budget::gated {devices net} {
+    set result {}
+    dict for {name device} $devices {
+        if {[lindex [dict get $device nodes] 1] eq $net} {
             lappend result $name
         }
     }
@@ -227,41 +246,62 @@ proc ::budget::branches {netlist node} {
         error "the pull-down of $node does not reach VGND"
     }
 
-    # trace each pull-up to VPWR
+    # group the pull-ups into branches to VPWR
     set up {}
+    set taken {}
     foreach name [touching $devices $node] {
         set device [dict get $devices $name]
-        if {[dict get $device kind] ne "pfet"} {
+        if {[dict get $device kind] ne "pfet" || $name in $taken} {
             continue
         }
         set far [across $device $node]
         if {$far eq "VPWR"} {
-            lappend up [dict create devices [list $name] through {} joined {}]
+            lappend up [list $name]
+            lappend taken $name
             continue
+        }
+        if {$far eq $node} {
+            error "device $name has both ends on $node"
         }
         if {$far in $ports} {
             error "the pull-up $name of $node ends on port $far"
         }
 
-        # Keep the series device (the keeper) in the branch, taken as on, because its drain
-        # junction on the node leaks as much as a channel does once the layout gives it an area.
-        set supplies {}
-        foreach other [touching $devices $far] {
-            if {$other eq $name} {
-                continue
+        # Keep every device of the keeper path in one branch, fingers included. The keeper's
+        # drain junction on the node leaks as much as a channel once the layout gives it an area.
+        set group [list $name]
+        set queue [list $far]
+        set seen [list $far]
+        set supplied 0
+        while {[llength $queue] > 0} {
+            set queue [lassign $queue net]
+            foreach other [touching $devices $net] {
+                if {$other in $group} {
+                    continue
+                }
+                set next [dict get $devices $other]
+                if {[dict get $next kind] ne "pfet"} {
+                    error "cannot trace the pull-up $name of $node through net $net"
+                }
+                lappend group $other
+                set end [across $next $net]
+                if {$end eq "VPWR"} {
+                    set supplied 1
+                } elseif {$end eq $node} {
+                    continue
+                } elseif {$end in $ports} {
+                    error "the pull-up $other of $node ends on port $end"
+                } elseif {$end ni $seen} {
+                    lappend seen $end
+                    lappend queue $end
+                }
             }
-            set next [dict get $devices $other]
-            if {[dict get $next kind] ne "pfet" || [across $next $far] ne "VPWR"} {
-                error "cannot trace the pull-up $name of $node through net $far"
-            }
-            lappend supplies $other
         }
-        if {[llength $supplies] == 0} {
+        if {!$supplied} {
             error "the pull-up $name of $node ends on net $far"
         }
-        foreach other $supplies {
-            lappend up [dict create devices [list $other $name] through $name joined {}]
-        }
+        lappend taken {*}$group
+        lappend up $group
     }
     if {[llength $up] == 0} {
         error "no pull-up on node $node"
@@ -269,136 +309,295 @@ proc ::budget::branches {netlist node} {
     return [dict create node $node down $down up $up]
 }
 
-# Give the end-state level of a net as a share of VDD
-proc ::budget::level {netlist net} {
+# Find the static output that a node drives
+proc ::budget::output {netlist node} {
     variable rails
-    variable controls
-    if {[dict exists $rails $net]} {
-        return [dict get $rails $net]
+    set devices [dict get $netlist devices]
+    set ends {pfet {} nfet {}}
+    foreach name [gated $devices $node] {
+        set device [dict get $devices $name]
+        lassign [dict get $device nodes] drain gate source
+        dict lappend ends [dict get $device kind] $drain $source
     }
-    if {[dict exists $controls $net]} {
-        return [dict get $controls $net]
+
+    # take the net that both a pfet and an nfet on the node drive
+    set result {}
+    foreach net [lsort -unique [dict get $ends pfet]] {
+        if {$net in [dict get $ends nfet] && ![dict exists $rails $net] && $net ne $node} {
+            lappend result $net
+        }
     }
-    if {$net in [dict get $netlist ports]} {
-        # data inputs are low, which leaves the evaluate path off
-        return 0
+    if {[llength $result] == 0} {
+        error "no inverter on node $node"
     }
-    return {}
+    if {[llength $result] > 1} {
+        error "node $node drives several outputs: [join $result {, }]"
+    }
+    return [lindex $result 0]
 }
 
-# Write one branch with its own net names
-proc ::budget::branch_lines {netlist prefix names driven joined} {
+# Collect the static stage on a node with its series sleep devices
+proc ::budget::stage {netlist node output} {
+    variable rails
     set devices [dict get $netlist devices]
+    set ports [dict get $netlist ports]
+    set names [gated $devices $node]
+
+    # follow the inner nets of the stage out to the rails
+    set queue {}
+    set seen [list $node $output]
+    foreach name $names {
+        lappend queue [list $name [lindex [dict get $devices $name nodes] 0]] \
+            [list $name [lindex [dict get $devices $name nodes] 2]]
+    }
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue entry]
+        lassign $entry from net
+        if {$net in $seen || $net in {VPWR VGND}} {
+            continue
+        }
+        if {$net in $ports} {
+            error "the static stage of $node reaches port $net through $from"
+        }
+        lappend seen $net
+        foreach other [touching $devices $net] {
+            if {$other in $names} {
+                continue
+            }
+            set gate [lindex [dict get $devices $other nodes] 1]
+            if {$gate ni $ports || [dict exists $rails $gate]} {
+                error "the static stage of $node has $other with its gate on $gate"
+            }
+            lappend names $other
+            lappend queue [list $other [across [dict get $devices $other] $net]]
+        }
+    }
+    return $names
+}
+
+# Write copies of devices with their nets mapped
+proc ::budget::copies {netlist prefix names mapping controls} {
+    variable rails
+    set devices [dict get $netlist devices]
+    set ports [dict get $netlist ports]
     set result {}
     foreach name $names {
         set device [dict get $devices $name]
         set mapped {}
         foreach role {drain gate source bulk} net [dict get $device nodes] {
-            if {$net eq $driven || ($joined ne "" && $net eq $joined)} {
-                if {$role eq "gate"} {
-                    error "the gate of $name is on the biased net $net"
-                }
-                lappend mapped ${prefix}_node
+            if {[dict exists $mapping $net]} {
+                lappend mapped [dict get $mapping $net]
                 continue
             }
-            set share [level $netlist $net]
-            if {$share eq ""} {
-                if {$role eq "gate"} {
-                    error "the gate of $name is on internal net $net"
-                }
-                lappend mapped ${prefix}_$net
-            } elseif {$share == 0} {
-                lappend mapped 0
+            if {[dict exists $rails $net]} {
+                set share [dict get $rails $net]
+            } elseif {[dict exists $controls $net]} {
+                set share [dict get $controls $net]
+            } elseif {$net in $ports} {
+                # data inputs are low, which leaves the evaluate path off
+                set share 0
+            } elseif {$role eq "gate"} {
+                error "the gate of $name is on internal net $net"
             } else {
-                lappend mapped high
+                lappend mapped ${prefix}_$net
+                continue
             }
+            lappend mapped [expr {$share ? "high" : "0"}]
         }
         lappend result "x${prefix}_$name [join $mapped] [dict get $device model] [join [dict get $device params]]"
     }
     return $result
 }
 
-# Write the DC deck that biases every branch on its own
+# Write the DC deck that sweeps each static stage and biases every branch on its own
 proc ::budget::deck {netlist nodes header vdd} {
     variable fraction
-    set text [list "Sleep leakage budget" ".include $header" ".option gmin=1e-15" "vhigh high 0 $vdd"]
-    set probes {}
-    set index 0
+    variable step
+    variable states
+    variable asleep
+    variable awake
+    set devices [dict get $netlist devices]
 
+    # find each node's branches and static stage
+    set found {}
     foreach node $nodes {
-        set found [branches $netlist $node]
-        set groups [list [list down [dict get $found down] {}]]
-        foreach branch [dict get $found up] {
-            lappend groups [list up [dict get $branch devices] [dict get $branch joined]]
-        }
-        foreach group $groups {
-            lassign $group sense names joined
-            incr index
-            set prefix b$index
-            lappend text "* $sense $node [join $names]"
-            lappend text "v$prefix ${prefix}_node 0 [expr {$fraction * $vdd}]"
-            lappend text {*}[branch_lines $netlist $prefix $names $node $joined]
-            lappend probes [list $prefix $node $sense $names]
+        set paths [branches $netlist $node]
+        set output [output $netlist $node]
+        dict set found $node [dict merge $paths \
+            [dict create output $output stage [stage $netlist $node $output]]]
+    }
+
+    set text [list "Sleep leakage budget" ".include $header" ".option gmin=1e-15" \
+        "vhigh high 0 $vdd" "vsweep sweep 0 0"]
+    set trips {}
+    set probes {}
+
+    # Sweep copies of each static stage with its series sleep device awake. In sleep that device
+    # cuts the pull-down, so the output rises while the node is still above this trip point. A
+    # lower node leaks less down and more up, which keeps the budget at this point on the safe side.
+    set index 0
+    dict for {node entry} $found {
+        incr index
+        set output [dict get $entry output]
+        lappend text "* static stage of $node: [join [dict get $entry stage]]"
+        lappend text {*}[copies $netlist t$index [dict get $entry stage] \
+            [dict create $node sweep $output t${index}_out] $awake]
+        lappend trips [list t$index $node $output]
+    }
+
+    # bias each branch with the output low while the keeper is on, and high once it is off
+    set index 0
+    foreach state $states {
+        dict for {node entry} $found {
+            set groups [list [list down [dict get $entry down]]]
+            foreach names [dict get $entry up] {
+                lappend groups [list up $names]
+            }
+            set level [expr {$state eq "on" ? 0 : $fraction * $vdd}]
+            set output [expr {$state eq "on" ? 0 : "high"}]
+            foreach group $groups {
+                lassign $group sense names
+                foreach name $names {
+                    if {[lindex [dict get $devices $name nodes] 1] eq $node} {
+                        error "the gate of $name is on the biased net $node"
+                    }
+                }
+                incr index
+                set prefix b$index
+                lappend text "* $state: $sense $node [join $names]"
+                lappend text [format "v%s %s_node 0 %.6g" $prefix $prefix $level]
+                lappend text {*}[copies $netlist $prefix $names \
+                    [dict create $node ${prefix}_node [dict get $entry output] $output] $asleep]
+                lappend probes [list $prefix $node $state $sense $names]
+            }
         }
     }
 
-    lappend text .control "set num_threads=1" op
+    # measure the trip points, move the on branches there and solve
+    lappend text .control "set num_threads=1" "dc vsweep 0 $vdd $step"
+    foreach trip $trips {
+        lassign $trip prefix node output
+        lappend text [format "meas dc %s_cross when v(%s_out)=%.6g cross=1" $prefix $prefix [expr {$vdd / 2.0}]]
+        lappend text "let $prefix = ${prefix}_cross" "print $prefix"
+    }
+    foreach probe $probes {
+        lassign $probe prefix node state
+        if {$state eq "on"} {
+            set trip [lindex $trips [lsearch -index 1 $trips $node] 0]
+            lappend text "alter v$prefix dc = \$&$trip"
+        }
+    }
+    lappend text op
     foreach probe $probes {
         set prefix [lindex $probe 0]
-        lappend text "let $prefix = i(v$prefix)" "print $prefix"
+        lappend text "let $prefix = i(v$prefix)" "let ${prefix}_bias = v(${prefix}_node)" \
+            "print $prefix" "print ${prefix}_bias"
     }
     lappend text .endc .end
-    return [dict create text "[join $text \n]\n" probes $probes]
+    return [dict create text "[join $text \n]\n" trips $trips probes $probes]
 }
 
-# Read the branch currents from the simulator output
-proc ::budget::currents {output probes} {
+# Read a value printed under a name
+proc ::budget::printed {output name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $output -> value]} {
+        return {}
+    }
+    return [list $value]
+}
+
+# Read each node's trip point from the simulator output
+proc ::budget::trips {output trips vdd} {
+    set result {}
+    foreach trip $trips {
+        lassign $trip prefix node
+        set value [printed $output $prefix]
+        if {[llength $value] == 0} {
+            error "no trip point for node $node in the simulator output"
+        }
+        set value [lindex $value 0]
+        if {![number $value]} {
+            error "trip point of node $node is {$value}"
+        }
+        if {$value <= 0 || $value >= $vdd} {
+            error "trip point of node $node is $value V, outside 0 to $vdd V"
+        }
+        dict set result $node $value
+    }
+    return $result
+}
+
+# Read the branch currents and biases from the simulator output
+proc ::budget::currents {output probes biases} {
+    variable tolerance
     set result {}
     foreach probe $probes {
-        lassign $probe prefix node sense names
-        if {![regexp -line "^\\s*$prefix\\s*=\\s*(\\S+)\\s*$" $output -> value]} {
-            error "no current for branch $prefix ($sense $node [join $names]) in the simulator output"
+        lassign $probe prefix node state sense names
+        set label "$prefix ($state: $sense $node [join $names])"
+        set value [printed $output $prefix]
+        if {[llength $value] == 0} {
+            error "no current for branch $label in the simulator output"
         }
+        set value [lindex $value 0]
         if {![number $value]} {
             error "current of branch $prefix is {$value}"
+        }
+
+        # check that the branch sat where it was meant to
+        set volts [printed $output ${prefix}_bias]
+        if {[llength $volts] == 0} {
+            error "no bias for branch $label in the simulator output"
+        }
+        set volts [lindex $volts 0]
+        if {![number $volts]} {
+            error "bias of branch $prefix is {$volts}"
+        }
+        set wanted [dict get $biases $state $node]
+        if {abs($volts - $wanted) > $tolerance} {
+            error "branch $label sits at $volts V, not at $wanted V"
         }
 
         # a pull-up feeds the biased net and a pull-down drains it
         set amps [expr {$sense eq "up" ? $value : -$value}]
         if {$amps <= 0} {
-            error "branch $prefix ($sense $node [join $names]) carries $value A, against its sense"
+            error "branch $label carries $value A, against its sense"
         }
-        lappend result [list $node $sense $names $amps]
+        lappend result [list $node $state $sense $names $volts $amps]
     }
     return $result
 }
 
-# Divide each node's pull-down leakage by the sum of its pull-ups
+# Divide each node's pull-down leakage by the sum of its pull-ups, in each state
 proc ::budget::ratios {currents} {
-    set down {}
-    set up {}
+    variable states
+    set sums {}
     foreach current $currents {
-        lassign $current node sense names amps
+        lassign $current node state sense names volts amps
         if {$sense ni {down up}} {
             error "branch of $node has sense {$sense}"
         }
+        if {$state ni $states} {
+            error "branch of $node has state {$state}"
+        }
         if {![number $amps] || $amps <= 0} {
-            error "leakage of $sense $node is {$amps}"
+            error "leakage of $sense $node in state $state is {$amps}"
         }
-        if {![dict exists [set $sense] $node]} {
-            dict set $sense $node 0.0
+        set sum 0.0
+        if {[dict exists $sums $state $node $sense]} {
+            set sum [dict get $sums $state $node $sense]
         }
-        dict set $sense $node [expr {[dict get [set $sense] $node] + $amps}]
+        dict set sums $state $node $sense [expr {$sum + $amps}]
     }
 
     set result {}
-    foreach node [lsort -unique [concat [dict keys $down] [dict keys $up]]] {
-        if {![dict exists $down $node] || ![dict exists $up $node]} {
-            error "node $node lacks a pull-down or a pull-up current"
+    dict for {state nodes} $sums {
+        dict for {node entry} $nodes {
+            if {![dict exists $entry down] || ![dict exists $entry up]} {
+                error "node $node lacks a pull-down or a pull-up current in state $state"
+            }
+            set sink [dict get $entry down]
+            set source [dict get $entry up]
+            dict set result $state $node [list $sink $source [expr {$sink / $source}]]
         }
-        set sink [dict get $down $node]
-        set source [dict get $up $node]
-        dict set result $node [list $sink $source [expr {$sink / $source}]]
     }
     return $result
 }
@@ -471,6 +670,7 @@ proc ::budget::simulate {deck log} {
 proc ::budget::main {arguments} {
     variable fraction
     variable minimum
+    variable states
     if {[llength $arguments] < 1} {
         error "usage: budget.tcl CELL ?NODE ...?"
     }
@@ -502,31 +702,58 @@ proc ::budget::main {arguments} {
     say "running ngspice on [file tail $name]"
     set output [simulate $name [file join $folder budget_$cell.log]]
 
-    # report each branch
-    set currents [currents $output [dict get $deck probes]]
-    set devices [dict get $netlist devices]
-    foreach current $currents {
-        lassign $current node sense names amps
-        set sizes {}
-        foreach device $names {
-            lappend sizes "$device W [dict get $devices $device w] L [dict get $devices $device l]"
-        }
-        say [format "  %s %s at %.3g V: %.4g pA through %s" $sense $node \
-            [expr {$fraction * $vdd}] [expr {$amps * 1e12}] [join $sizes ", "]]
+    # report the trip points
+    set trips [trips $output [dict get $deck trips] $vdd]
+    set biases {}
+    foreach trip [dict get $deck trips] {
+        lassign $trip prefix node net
+        set volts [dict get $trips $node]
+        say [format "  node %s: output %s crosses half VDD with the node at %.4f V" $node $net $volts]
+        dict set biases on $node $volts
+        dict set biases off $node [expr {$fraction * $vdd}]
     }
 
-    # report the ratios and the cell's figure
+    # report each branch
+    set currents [currents $output [dict get $deck probes] $biases]
+    set devices [dict get $netlist devices]
+    foreach current $currents {
+        lassign $current node state sense names volts amps
+        set sizes {}
+        foreach device $names {
+            set size "$device W [dict get $devices $device w] L [dict get $devices $device l]"
+            if {[dict get $devices $device m] != 1} {
+                append size " m [dict get $devices $device m]"
+            }
+            lappend sizes $size
+        }
+        say [format "  %s: %s %s at %.4g V: %.4g pA through %s" $state $sense $node \
+            $volts [expr {$amps * 1e12}] [join $sizes ", "]]
+    }
+
+    # report the ratios
     set ratios [ratios $currents]
-    dict for {node entry} $ratios {
-        lassign $entry down up ratio
-        say [format "  node %s: ratio %.3f, %s (at least %g)" $node $ratio [verdict $ratio] $minimum]
+    foreach state $states {
+        if {![dict exists $ratios $state]} {
+            error "no branch was measured in state $state"
+        }
+        dict for {node entry} [dict get $ratios $state] {
+            say [format "  %s, node %s: ratio %.3f, %s (at least %g)" $state $node \
+                [lindex $entry 2] [verdict [lindex $entry 2]] $minimum]
+        }
     }
-    if {[dict size $ratios] == 1} {
-        lassign [lindex [dict values $ratios] 0] down up
-        say [format "leak_down_%s = %.4g" $cell [expr {$down * 1e12}]]
-        say [format "leak_up_%s = %.4g" $cell [expr {$up * 1e12}]]
+
+    # print the cell's figures
+    if {[llength $nodes] == 1} {
+        say [format "trip_%s = %.4f" $cell [dict get $trips [lindex $nodes 0]]]
+        foreach state $states {
+            lassign [lindex [dict values [dict get $ratios $state]] 0] down up
+            say [format "leak_down_%s_%s = %.4g" $state $cell [expr {$down * 1e12}]]
+            say [format "leak_up_%s_%s = %.4g" $state $cell [expr {$up * 1e12}]]
+        }
     }
-    say [format "budget_%s = %.3f" $cell [least $ratios]]
+    foreach state $states {
+        say [format "budget_%s_%s = %.3f" $state $cell [least [dict get $ratios $state]]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

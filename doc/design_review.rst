@@ -1,10 +1,147 @@
-Second plan review
-==================
+Design review
+=============
 
-A second review of the plan (issue "Cases from a second review of the plan")
-raised five cases against the buffers, the Liberty views, the carry tree and
-the sleep state. Each case was checked with the shortest simulation that
-could show it, at one corner. Four cases held. Case 3, a sleep stall of
+The library architecture was reviewed before any work began (document "Design
+Review of the Library Architecture"), and that review raised the findings R1
+to R14. A second review of the plan raised five cases against the buffers,
+the Liberty views, the carry tree and the sleep state (issue "Cases from a
+second review of the plan"). The table gives, for every finding and case, the
+test or run that covers it in this repository, or the step of the order of
+work that will build it. A finding or case that is not built yet also has its
+row in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 53 15
+
+   * - ID
+     - Part
+     - Covered by
+     - State
+   * - **Design review of the library architecture**
+     -
+     -
+     -
+   * - R1
+     - legal and precharge expressions, Verilog in sleep
+     - ``signoff/lbdomino.toml`` gives both cells ``legal = "!SLEEP & SLEEP_B"``
+       and ``precharge = "!CLK"``, and ``signoff run`` prints that logic ran
+       with them. ``tests/test_verilog.tcl`` checks that each model gives x in
+       sleep. The SLEEP pin capacitance bench is not built yet (next work
+       item).
+     - partly built
+   * - R2
+     - clock arcs of footless cells
+     - Not built yet. The footless model of lbd_buf_1 is settled in the next
+       work item, and its logic items stand in ``signoff/pending``.
+     - not built yet
+   * - R3
+     - sleep leakage budget
+     - The budget bench (``benches/budget.tcl``, ``tests/test_budget.tcl``)
+       runs at 100 °C at every corner, and the rule is met on the schematic
+       before drawing (the datasheet, section Sleep leakage budget). The project
+       row budget_lbd_fbuf_1 holds the same limit on the extracted netlist,
+       where ss_100C_1v60 misses it and stands in ``signoff/pending``. The
+       sleep bench and its settling time are order of work, step 6.
+     - partly built
+   * - R4
+     - gmin of 1e-15 S
+     - ``[spice] options`` in ``signoff/lbdomino.toml``, with
+       ``tests/test_decks.tcl`` checking every deck under ``benches/``
+     - built
+   * - R5
+     - noise margin and keeper width
+     - ``tests/test_schematics.tcl`` holds every keeper at 0.84 um or wider,
+       and the layout procedures refuse a device under 0.42 um
+       (``tests/test_template.tcl``). The rated margins and the keeper fault
+       are order of work, step 5.
+     - partly built
+   * - R6
+     - the NMOS sleep fault
+     - not built yet (order of work, step 6)
+     - not built yet
+   * - R7
+     - inner-node labels
+     - Each ``cells/CELL/layout.tcl`` labels dyn and ks in the top cell, and
+       ``tests/test_schematics.tcl`` checks that every dynamic and keeper
+       supply net of each schematic is labelled.
+     - built
+   * - R8
+     - no static kit gates in the tree
+     - not built yet (order of work, step 4)
+     - not built yet
+   * - R9
+     - routed block uses every cell
+     - not built yet (order of work, step 4), with ``lbdomino:routed``
+       pending
+     - not built yet
+   * - R10
+     - GH and GL coverage
+     - not built yet (order of work, step 6)
+     - not built yet
+   * - R11
+     - CI minutes
+     - ``.ci/run`` and ``make test`` print the minutes of every step
+     - built
+   * - R12
+     - ngspice threads
+     - ``tests/test_decks.tcl`` checks that every deck under ``benches/`` sets
+       ``num_threads=1``. The characteriser's generated decks come with the
+       next work item.
+     - partly built
+   * - R13
+     - rebuild time of faults
+     - ``make gds CELL=name`` draws one cell and stops, and
+       ``tests/test_template.tcl`` builds a cell through the same script.
+     - built
+   * - R14
+     - size of the first work item
+     - The first work item stops at the drawn checks, with the models checks
+       of both buffers in ``signoff/pending``.
+     - built
+   * - **Second plan review**
+     -
+     -
+     -
+   * - Case 1
+     - a static input that changes during evaluate
+     - ``benches/review/case1_static_input.sp``. The Liberty constraints of
+       footed data pins stand in ``review:case1``.
+     - not built yet
+   * - Case 2
+     - precharge ripples down a footless chain
+     - ``benches/review/case2_precharge_ripple.sp``. The footless precharge
+       arcs and the CLK low time stand in ``review:case2``.
+     - not built yet
+   * - Case 3
+     - sleep of footed cells with every data input low
+     - ``benches/review/case3_sleep_stack.sp``. The sizing and sleep rows of
+       lbd_and2_1 and lbd_and3_1 stand in ``review:case3``.
+     - wrong at ss, 100 °C and 1.6 V, with the sizing check kept
+   * - Case 4
+     - the Verilog model after wake and after a late input fall
+     - ``benches/review/case4_wake.sp``, the Verilog models and
+       ``tests/test_verilog.tcl``, kept in the sign-off as the fault
+       ``verilog_forgets_sleep``
+     - fixed
+   * - Case 5
+     - a tied pull-down in a footless cell
+     - ``benches/review/case5_tied_pulldown.sp``. The tree generator stands in
+       ``review:case5``.
+     - not built yet
+   * - **Design review, second round: speed, sleep margin and clocking**
+     -
+     -
+     -
+
+Second plan review
+------------------
+
+Each case of the second plan review was checked with the shortest simulation
+that could show it, at one corner. Four cases held. Case 3, a sleep stall of
 footed cells with all data low, turned out wrong at the specification's slow
 corner.
 
@@ -55,7 +192,7 @@ Their figures will move once those cells are sized.
      - 0.61/0.15
 
 Running the decks
------------------
+~~~~~~~~~~~~~~~~~
 
 Each deck is a plain ngspice deck that prints its figures as
 ``name = value``. With ``PDK_ROOT`` set, you can run one deck directly::
@@ -73,7 +210,7 @@ figure is not a number. Every figure below was printed by
 ``benches/review/run`` on the decks as they stand.
 
 Case 1: a static input that changes during evaluate
----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A footed cell accepts a static input, but only an input that has settled
 before CLK rises. If A falls after CLK rises, the node has already started to
@@ -120,7 +257,7 @@ VDD. One of each must be simulated just inside and just outside its limit.
 The pending row is ``review:case1``.
 
 Case 2: precharge ripples down a footless chain
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A footless cell precharges only after its input has fallen, so the precharge
 of a chain ripples level by level. The precharge delay that Liberty gives a
@@ -165,7 +302,7 @@ bench runs from vector 3 to vector 1 at that low time. The pending row is
 ``review:case2``.
 
 Case 3: sleep of footed cells with every data input low
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The case holds that ``lbd_and2_1`` and ``lbd_and3_1`` with all data low cannot
 discharge their nodes in sleep at ss and 100 °C, because their off stacks
@@ -234,7 +371,7 @@ put sleeping nodes outside the supply rails. The sleep bench needs the same
 settings.
 
 Case 4: the Verilog model after wake and after a late input fall
-----------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A node that discharged in sleep stays discharged when SLEEP is released with
 CLK high, so X stays at 1 until the next precharge. A model that returns to
@@ -272,7 +409,7 @@ footed model follow A as soon as the cell wakes, and the sign-off checks that
 ``tests/test_verilog.tcl`` then fails.
 
 Case 5: a tied pull-down in a footless cell
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The P = A | B cell is ``lbd_black_1`` with PH tied high. If its spare PL is
 tied high as well, the P half has a pull-down that conducts all the time, and
@@ -308,7 +445,7 @@ of its GL, and that the generator rejects any footless cell whose tied inputs
 alone turn on a pull-down path. The pending row is ``review:case5``.
 
 Checks of the figures
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Each kind of figure above was compared once with a second simulation or a
 hand calculation.
@@ -337,28 +474,3 @@ hand calculation.
    * - output levels (cases 1, 2 and 4)
      - the node against the output in the same run
      - a discharged node with X at 100% (after wake the node is 3 mV below ground, -0.17% of VDD, coupled down as the NMOS sleep device turns on)
-
-Disposition
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - State
-     - Where
-   * - 1
-     - not built yet
-     - ``review:case1``, Liberty constraints of footed data pins
-   * - 2
-     - not built yet
-     - ``review:case2``, footless precharge arcs and CLK low time
-   * - 3
-     - wrong at ss, 100 °C and 1.6 V, with the sizing check kept
-     - ``review:case3``, sizing and sleep rows of lbd_and2_1 and lbd_and3_1
-   * - 4
-     - fixed
-     - the Verilog models and ``tests/test_verilog.tcl``
-   * - 5
-     - not built yet
-     - ``review:case5``, the tree generator

@@ -4,7 +4,7 @@ rowdomino is a library of leakage-biased domino cells for the SKY130 process. Th
 
 ## Cells
 
-This release holds the two buffers. The datasheet (docs/datasheet.md) gives their sizes and figures, and signoff/pending lists every cell, view and check of the plan that is not met yet.
+This release holds the two buffers. The datasheet (doc/datasheet.md) gives their sizes and figures, and signoff/pending lists every cell, view and check of the plan that is not met yet.
 
 | Cell | Function while awake | Footing | Width |
 |---|---|---|---|
@@ -21,7 +21,7 @@ This release holds the two buffers. The datasheet (docs/datasheet.md) gives thei
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | bias | n-well and p-substrate, tied by sky130_fd_sc_hd__tapvpwrvgnd_1 in the rows |
 
-A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A footless cell (lbd_buf_1) needs its input low whenever CLK is low, which holds when another domino cell drives it. The cells contain no taps, so you must place the kit's tap cell in every row, as for the kit's own cells.
+A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A footless cell (lbd_buf_1) needs its input low whenever CLK is low, which holds when another domino cell drives it. The cells contain no taps. You must place the kit's tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) so that every diffusion lies within 15 um of a tap, which is the kit's latch-up rule. One tap per row is enough only up to about 30 um of row, and a longer row needs taps at regular intervals along it, as for the kit's own tapless cells.
 
 ## Views
 
@@ -49,7 +49,7 @@ You need a machine with these tools on the PATH and the SKY130 kit in the folder
 
 `signoff` is the project's sign-off. A build is signed off only when the last line of `signoff run signoff/lbdomino.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, so the library is usable for work in progress but not released.
 
-The Debian packages make, tcl and gawk are installed by .ci/run. The EDA tools and the kit come with the machine.
+The Debian packages make, tcl and gawk are installed by .ci/run. The EDA tools and the kit come with the machine. Make stops at once, before it builds anything, when PDK_ROOT is unset or holds no sky130A folder.
 
 ## Building and testing
 
@@ -58,7 +58,7 @@ On a fresh machine of this kind, from the repository root:
     make
     make test
 
-`make` draws every cell and writes its GDS, Magic layout and LEF into build/. `make gds CELL=lbd_fbuf_1` draws one cell and stops. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list. It fails when the sign-off says FAIL.
+`make` draws every cell and writes its GDS, Magic layout and LEF into build/. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error.
 
 After a deliberate layout change, `make update-views` copies the rebuilt LEF over the committed one, so that the sign-off's rebuilt check compares the new abstract.
 
