@@ -5,7 +5,9 @@ The library architecture was reviewed before any work began (document "Design
 Review of the Library Architecture"), and that review raised the findings R1
 to R14. A second review of the plan raised five cases against the buffers,
 the Liberty views, the carry tree and the sleep state (issue "Cases from a
-second review of the plan"). The table gives, for every finding and case, the
+second review of the plan"). A second round of the architecture's review,
+after the first buffers were drawn, raised R15 to R18 on speed, sleep margin
+and clocking. The table gives, for every finding and case, the
 test or run that covers it in this repository, or the step of the order of
 work that will build it. A finding or case that is not built yet also has its
 row in ``signoff/pending``.
@@ -41,12 +43,16 @@ Findings
    * - R3
      - sleep leakage budget
      - The budget bench (``benches/budget.tcl``, ``tests/test_budget.tcl``)
-       runs at 100 °C at every corner, and the rule is met on the schematic
-       before drawing (the datasheet, section Sleep leakage budget). The project
-       row budget_lbd_fbuf_1 holds the same limit on the extracted netlist,
-       where ss_100C_1v60 misses it and stands in ``signoff/pending``. The
-       sleep bench and its settling time are order of work, step 6.
-     - partly built
+       takes the budget of lbd_fbuf_1 in both states of R16, at 100 °C at the
+       three corners of the specification and at sf and fs, on the schematic
+       with the drawn junctions and on the extracted netlist. The rows
+       budget_on_lbd_fbuf_1 and budget_off_lbd_fbuf_1 hold it at 3 or more
+       after extraction, and the least is 5.6 (off, fs_100C_1v80), from
+       ``signoff sim signoff/lbdomino.toml budget``. The sleep row
+       sleep_dyn_lbd_fbuf_1 (``benches/sleep_fbuf.sp``) ends at 0.56% of VDD
+       or lower at 5 ms at the five corners. The tree's sleep bench is order
+       of work, step 7.
+     - built for the entry buffer
    * - R4
      - gmin of 1e-15 S
      - ``[spice] options`` in ``signoff/lbdomino.toml``, with
@@ -57,11 +63,11 @@ Findings
      - ``tests/test_schematics.tcl`` holds every keeper at 0.84 um or wider,
        and the layout procedures refuse a device under 0.42 um
        (``tests/test_template.tcl``). The rated margins and the keeper fault
-       are order of work, step 5.
+       are order of work, step 6.
      - partly built
    * - R6
      - the NMOS sleep fault
-     - not built yet (order of work, step 6)
+     - not built yet (order of work, step 7)
      - not built yet
    * - R7
      - inner-node labels
@@ -71,16 +77,16 @@ Findings
      - built
    * - R8
      - no static kit gates in the tree
-     - not built yet (order of work, step 4)
+     - not built yet (order of work, step 5)
      - not built yet
    * - R9
      - routed block uses every cell
-     - not built yet (order of work, step 4), with ``lbdomino:routed``
+     - not built yet (order of work, step 5), with ``lbdomino:routed``
        pending
      - not built yet
    * - R10
      - GH and GL coverage
-     - not built yet (order of work, step 6)
+     - not built yet (order of work, step 4, with lbd_black_1)
      - not built yet
    * - R11
      - CI minutes
@@ -136,6 +142,45 @@ Findings
      -
      -
      -
+   * - R15
+     - speed against the kit, the precharge edge and resistance in the
+       extraction
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in
+       ``signoff/lbdomino.toml``). The delay bench prints each buffer's
+       evaluate and precharge delays with the kit's buf_1 beside them, read
+       from the kit's typical Liberty by ``benches/kit.tcl``
+       (``tests/test_kit.tcl``, which also compares them with a simulation of
+       the kit's netlist). The rows speed_lbd_fbuf_1 (0.94) and
+       speed_lbd_buf_1 (0.73) pass at tt. The precharge of both buffers misses
+       the mismatch aim and stands in ``signoff/pending`` with its figures.
+       tree_ratio and the footing of the black cell come with the tree and
+       the black cell (order of work, steps 4 and 5).
+     - built for the buffers
+   * - R16
+     - the budget in the states the node passes through
+     - ``benches/budget.tcl`` biases the node at the inverter's trip point
+       with the keeper on, and at 10% of VDD with the keeper off, and the
+       rows budget_on_lbd_fbuf_1 and budget_off_lbd_fbuf_1 replace
+       budget_lbd_fbuf_1, which was taken with the keeper on at 10% of VDD.
+       Its last figures, on the single-finger layout, were 2.1 at tt, 1.0 at
+       ss and 4.2 at ff. Both new rows pass at the five corners (see R3).
+       ``tests/test_budget.tcl`` compares the off state's currents and the
+       trip point with a DC simulation of the whole cell.
+     - built
+   * - R17
+     - fingers and the column rule
+     - ``tcl/template.tcl`` places devices of several fingers, shares their
+       strips, and refuses a finger wider than its row, a finger count that is
+       not a positive whole number, a device outside the cell and an lvt
+       finger under an hvt finger wider together than 1.375 um
+       (``tests/test_template.tcl``, with a case just past each limit and a
+       Magic build of each). Both buffers are drawn with it and pass drc,
+       abutment and lvs.
+     - built
+   * - R18
+     - falling-edge flops at the block's inputs
+     - not built yet (order of work, step 5, with the tree's wrapper)
+     - not built yet
 
 Second plan review
 ------------------
@@ -146,16 +191,17 @@ footed cells with all data low, turned out wrong at the specification's slow
 corner.
 
 The decks are in ``benches/review/`` and take their cells from
-``benches/review/cells.spice``. The two buffers there carry the drawn sizes,
-device for device, of their schematics ``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and
-``cells/lbd_buf_1/lbd_buf_1.cdl``, and ``tests/test_review_runner.tcl`` fails
-when they differ. The stacks that stand in for ``lbd_and2_1``, ``lbd_and3_1``
-and the P half of ``lbd_black_1`` are not sized yet. Each of their evaluate
-devices takes the evaluate size of ``lbd_fbuf_1`` and the foot takes its foot
-size, while their other devices are those of the buffer with the same footing.
-Their figures will move once those cells are sized.
+``benches/review/cells.spice``. The two buffers there carry the drawn sizes and
+finger counts, device for device, of their schematics
+``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and ``cells/lbd_buf_1/lbd_buf_1.cdl``, with
+the drawn junction areas of each finger, and ``tests/test_review_runner.tcl``
+fails when they differ. The stacks that stand in for ``lbd_and2_1``,
+``lbd_and3_1`` and the P half of ``lbd_black_1`` are not sized yet. Each of
+their evaluate devices takes the evaluate size of ``lbd_fbuf_1`` and the foot
+takes its foot size, while their other devices are those of the buffer with the
+same footing. Their figures will move once those cells are sized.
 
-.. list-table:: Devices of the buffers (W/L in um), from ``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and ``cells/lbd_buf_1/lbd_buf_1.cdl``
+.. list-table:: Devices of the buffers (fingers x W/L in um), from ``cells/lbd_fbuf_1/lbd_fbuf_1.cdl`` and ``cells/lbd_buf_1/lbd_buf_1.cdl``
    :header-rows: 1
 
    * - Device
@@ -164,32 +210,36 @@ Their figures will move once those cells are sized.
      - lbd_buf_1
    * - precharge
      - pfet_01v8_hvt
-     - 0.74/0.25
-     - 0.74/0.25
+     - 2 x 0.84/0.25
+     - 5 x 0.84/0.25
    * - PMOS sleep
      - pfet_01v8_hvt
-     - 0.74/0.25
-     - 0.74/0.25
+     - 0.84/0.25
+     - 0.84/0.25
    * - keeper
      - pfet_01v8_hvt
-     - 0.84/1.0
-     - 0.84/1.0
+     - 0.84/0.35
+     - 0.84/0.35
    * - evaluate
      - nfet_01v8_lvt
-     - 0.59/0.5
-     - 0.59/0.15
+     - 8 x 0.59/0.15
+     - 4 x 0.49/0.15
    * - foot
      - nfet_01v8_lvt
-     - 0.59/0.15
+     - 4 x 0.49/0.15
      - none
    * - output pull-up
      - pfet_01v8
-     - 0.48/0.15
-     - 0.42/0.15
-   * - output pull-down and NMOS sleep
+     - 4 x 0.62/0.15
+     - 4 x 0.62/0.15
+   * - output pull-down
      - nfet_01v8
-     - 0.61/0.15
-     - 0.61/0.15
+     - 4 x 0.60/0.15
+     - 4 x 0.60/0.15
+   * - NMOS sleep
+     - nfet_01v8
+     - 2 x 0.60/0.15
+     - 3 x 0.60/0.15
 
 Running the decks
 ~~~~~~~~~~~~~~~~~
@@ -207,7 +257,10 @@ of your choice::
 The runner fails when ngspice exits with an error, when the log reports an
 error or a failed measurement, when a deck prints no figure, or when a
 figure is not a number. Every figure below was printed by
-``benches/review/run`` on the decks as they stand.
+``benches/review/run`` on the decks as they stand, one deck per call (for
+example ``benches/review/run build/review
+benches/review/case3_sleep_stack.sp``). Every case keeps the conclusion it
+had before the buffers were drawn with fingers.
 
 Case 1: a static input that changes during evaluate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,19 +288,19 @@ change on the other side of the edge.
      - stack of two
    * - X at the end of evaluate, A falling 200 ps after CLK rises
      - 100% of VDD
-     - 97% of VDD
+     - 100% of VDD
    * - setup, falling A to CLK rise
-     - -109 ps
-     - -159 ps
+     - -56 ps
+     - -83 ps
    * - hold, rising A to CLK fall
-     - -102 ps
-     - -124 ps
+     - -38 ps
+     - -18 ps
    * - peak of X 5 ps inside the setup and hold limits
-     - 2.4% and 5.9%
-     - 4.2% and 7.7%
+     - 2.0% and 4.0%
+     - 1.6% and 5.5%
    * - peak of X 5 ps outside the setup and hold limits
-     - 22% and 15%
-     - 17% and 12%
+     - 90% and 24%
+     - 94% and 18%
 
 The case held. It concerns Liberty, which is not built yet. The rule for the
 characteriser is that every data pin of a footed cell gets a non-sequential
@@ -280,18 +333,18 @@ of VDD for 2 ns from the next CLK rise.
    * - Figure
      - Value
    * - precharge delay of lbd_fbuf_1, CLK fall to X fall
-     - 145 ps
+     - 184 ps
    * - precharge delay of lbd_buf_1, A falling with CLK
-     - 158 ps
+     - 117 ps
    * - lbd_buf_1 during precharge, A fall to X fall, 5 fF load
-     - 96 ps
+     - 45 ps
    * - mean step along the chain
-     - 73 ps
+     - 48 ps
    * - CLK fall to the fall of the seventh output
-     - 582 ps, 3.7 times 158 ps
+     - 471 ps, 4.0 times 117 ps
    * - shortest CLK low time, 50% to 50%
-     - 654 ps, 4.1 times 158 ps
-   * - seventh output in the next evaluate after a low time of 475 ps (three cell delays)
+     - 505 ps, 4.3 times 117 ps
+   * - seventh output in the next evaluate after a low time of 352 ps (three cell delays)
      - 100% of VDD
 
 The case held. It concerns Liberty and the tree bench, which are not built
@@ -310,10 +363,9 @@ leak about as much as their pull-ups. This case is wrong at the
 specification's slow corner (ss, 100 °C, 1.6 V) with the drawn buffer sizes.
 
 ``case3_sleep_stack.sp`` holds the node of each cell at its end-state bias
-(10% of VDD) and takes the leakage of its pull-down and its pull-ups. It then
-sleeps the cells for 20 ms from a precharged node, once with no junction
-areas, as in a schematic, and once with 0.29 um of drain and source
-diffusion.
+(10% of VDD) and takes the leakage of its pull-down and its pull-ups, with the
+drawn junction areas. It then sleeps the cells for 20 ms from a precharged
+node, once with no junction areas and once with the drawn ones.
 
 .. list-table::
    :header-rows: 1
@@ -323,46 +375,47 @@ diffusion.
      - stack of two
      - stack of three
    * - pull-down leakage at 10% of VDD
-     - 4.84 pA
-     - 2.48 pA
-     - 1.66 pA
-   * - pull-down over pull-ups (0.11 pA)
-     - 43
-     - 22
-     - 15
+     - 24.1 pA
+     - 15.6 pA
+     - 14.2 pA
+   * - pull-down over pull-ups (2.31 pA)
+     - 10.5
+     - 6.8
+     - 6.1
    * - node after 20 ms, no junction areas
-     - 0.15% of VDD
-     - 0.30% of VDD
-     - 0.46% of VDD
+     - 0.032% of VDD
+     - 0.064% of VDD
+     - 0.095% of VDD
    * - node after 20 ms, with junction areas
-     - 1.6% of VDD
-     - 3.2% of VDD
-     - 4.1% of VDD
+     - 0.29% of VDD
+     - 0.44% of VDD
+     - 0.48% of VDD
    * - node through 10% of VDD, no junction areas
-     - 1.06 ms
-     - 1.94 ms
-     - 2.59 ms
+     - 0.30 ms
+     - 0.98 ms
+     - 1.60 ms
    * - node through 10% of VDD, with junction areas
-     - 1.00 ms
-     - 2.34 ms
-     - 3.34 ms
+     - 0.33 ms
+     - 0.72 ms
+     - 0.83 ms
 
 Every output reached 100% of VDD. The case took its currents from the
 off-current table of the architecture (section Leakage in SKY130), which is
 at 1.8 V with the drain at 0 V. The same deck reproduces those rows (3.54 pA for the stack of two at
 W 0.84 and 2.20 pA for the precharge device). Most of the hvt current is
 drain-to-bulk leakage, which falls steeply with voltage. At 1.6 V with the
-node at 10% of VDD, the drawn precharge device leaks 0.028 pA to its bulk and
-0.023 pA through its channel. Its bulk share is smaller than at W 0.42 um,
-because the kit's model gives the wider device less drain-to-bulk leakage.
+node at 10% of VDD, the drawn precharge device leaks 1.92 pA to its bulk and
+0.043 pA through its channel. Nearly all of the bulk current is leakage of the
+drawn drain junctions, which a device without junction areas does not have,
+and it sets most of the 2.31 pA of the pull-ups.
 
-The margin left is the run with junction areas, where the stack of three ends
-at 4.1% of VDD against a row of at most 10%. The rule is therefore kept as a
-sizing check: ``lbd_and2_1`` and ``lbd_and3_1`` meet the three-times leakage
-rule with all data low at every corner at 100 °C before they are drawn, and
-each gets a sleep row of its own with all data low. A sleep bench that
-includes them must wait at least three times 3.3 ms. The pending row is
-``review:case3``.
+The margin left is in the leakage ratio of the stack of three, 6.1 against the
+rule's three times, which the drawn junctions of the pull-ups bring down. The
+rule is therefore kept as a sizing check: ``lbd_and2_1`` and ``lbd_and3_1``
+meet the three-times leakage rule with all data low at every corner at 100 °C
+before they are drawn, and each gets a sleep row of its own with all data low.
+A sleep bench that includes them must wait at least three times 1.6 ms. The
+pending row is ``review:case3``.
 
 Note that the sleep decks set ``abstol`` to 1e-16 A and ``chgtol`` to
 1e-19 C. The defaults of 1 pA and 10 fC are the size of the currents and the
@@ -390,13 +443,13 @@ fall while CLK is high.
    * - Figure
      - Value
    * - node through 10% of VDD after sleep starts
-     - 438 us
+     - 73 us
    * - X 1 ns after wake, CLK still high and A low
      - 100% of VDD (the Liberty function gives 0)
    * - X after one precharge and evaluate
-     - 0.000013% of VDD
+     - 0.0013% of VDD
    * - X 0.2 ns after A falls during evaluate, both buffers
-     - 99.7% of VDD
+     - 100% of VDD
 
 The case held and is fixed in ``verilog/lbd_fbuf_1.v`` and
 ``verilog/lbd_buf_1.v``. X is x after sleep until CLK has been low with the
@@ -425,17 +478,17 @@ each on a supply of its own, at tt, 25 °C and 1.8 V.
    * - Figure
      - Value
    * - supply current with CLK low, lbd_buf_1 and the stack of two
-     - 58.0 uA and 55.7 uA
+     - 327 uA and 328 uA
    * - the same cells with their inputs low
-     - 14 pA and 13 pA
+     - 393 pA and 389 pA
    * - stack of two with CLK high
-     - 1.2 pA
+     - 1.3 pA
    * - saturation current of the precharge device alone
-     - 58.5 uA
+     - 331 uA
    * - eight bits while CLK is low
-     - 446 uA, or 401 uW at a 50% duty cycle
+     - 2.62 mA, or 2.36 mW at a 50% duty cycle
    * - node and output of the stack of two with CLK low
-     - 27% and 100% of VDD
+     - 6.6% and 100% of VDD
 
 The case held. No carry is wrong, because the output stays at 1, but the
 current is that of the precharge device in saturation, six orders above the
@@ -458,19 +511,19 @@ hand calculation.
      - Result
    * - setup and hold limits (case 1)
      - reruns 5 ps inside and outside each limit
-     - peak of X 2.4% to 7.7% of VDD inside, 12% to 22% outside
+     - peak of X 1.6% to 5.5% of VDD inside, 18% to 94% outside
    * - delays (case 2)
      - the precharge delay of lbd_fbuf_1 plus six lone lbd_buf_1 steps against the chain
-     - 145 + 6 x 96 = 721 ps against 582 ps, the lone step driving 5 fF
+     - 184 + 6 x 45 = 454 ps against 471 ps, the lone step driving 5 fF
    * - leakage currents (case 3)
      - the table rows at 1.8 V in the same deck against the architecture's table
      - 3.54 pA and 2.20 pA against 3.5 pA and 2.2 pA
    * - settling times (cases 3 and 4)
      - the transient repeated with gear integration, and C times the swing over the current
-     - Gear agrees within 0.2%. The node gives up about 7.0 fC on its 1.44 V swing, that is 2.0 fC on the output inverter's gate (0.16 um² at 8.3 fF/um²), 4.2 fC from the keeper's channel (0.84 um² at 8.3 fF/um², inverted down to a threshold of about 1.0 V) and about 0.8 fC of overlap. Over 4.73 pA that gives 1.5 ms against 1.06 ms, the estimate taking the least current of the swing.
+     - Gear agrees within 3%. The node of lbd_fbuf_1 gives up about 13 fC on its 1.44 V swing, that is 6.1 fC on the output inverter's gates (0.73 um² at 8.3 fF/um², each channel inverted over about 1 V of the swing), 1.5 fC from the keeper's channel (0.29 um² at 8.3 fF/um², inverted down to a threshold of about 1.0 V), about 2.6 fC on the drawn drain junctions and about 3 fC of overlap. Over 21.8 pA that gives 0.6 ms against 0.33 ms with junction areas, the estimate taking the least current of the swing.
    * - supply current (case 5)
      - the precharge device alone in saturation
-     - 58.5 uA against 58.0 uA
+     - 331 uA against 327 uA
    * - output levels (cases 1, 2 and 4)
      - the node against the output in the same run
-     - a discharged node with X at 100% (after wake the node is 3 mV below ground, -0.17% of VDD, coupled down as the NMOS sleep device turns on)
+     - a discharged node with X at 100% (after wake the node is 3 mV below ground, -0.16% of VDD, coupled down as the NMOS sleep device turns on)

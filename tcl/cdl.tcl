@@ -62,8 +62,14 @@ proc ::lbd::cdl::read {path} {
                     error "$path: $instance has no numeric [string toupper $key]"
                 }
             }
+
+            # Take the finger count, one finger when the line gives none
+            set fingers [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
+            if {![string is integer -strict $fingers] || $fingers < 1} {
+                error "$path: $instance has no whole finger count m"
+            }
             dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-                w [dict get $sizes w] l [dict get $sizes l]]
+                w [dict get $sizes w] l [dict get $sizes l] m $fingers]
         } elseif {$name ne ""} {
             error "$path: cannot read the line '$line'"
         }

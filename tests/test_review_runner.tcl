@@ -66,11 +66,17 @@ proc read_spice_cell {path cell} {
                 error "$path: $instance has no numeric [string toupper $key]"
             }
         }
+
+        # Take the finger count, one finger when the line gives none
+        set fingers [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "$path: $instance has no whole finger count m"
+        }
         if {[dict exists $devices $instance]} {
             error "$path: $instance appears twice in $cell"
         }
         dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-            w [dict get $sizes w] l [dict get $sizes l]]
+            w [dict get $sizes w] l [dict get $sizes l] m $fingers]
     }
     if {!$found} {
         error "$path has no subcircuit $cell"
@@ -109,6 +115,9 @@ proc schematic_differences {path schematic} {
                 lappend differences "$cell $name [string toupper $key] is [dict get $copy $key], the schematic has [dict get $device $key]"
             }
         }
+        if {[dict get $copy m] != [dict get $device m]} {
+            lappend differences "$cell $name m is [dict get $copy m], the schematic has [dict get $device m]"
+        }
     }
 
     # Report devices the schematic does not have
@@ -145,10 +154,14 @@ foreach schematic [list $fbuf $buf] {
     ::test::equal "[file tail $schematic]: cells.spice equals it" {schematic_differences $root/benches/review/cells.spice $schematic} {}
 }
 ::test::equal "evaluate L 0.005 um longer fails" {schematic_differences $cases/resized.spice $fbuf} \
-    {{lbd_fbuf_1 XMEVAL L is 0.505, the schematic has 0.5}}
+    {{lbd_fbuf_1 XMEVAL L is 0.155, the schematic has 0.15}}
 ::test::equal "the other buffer of that file still passes" {schematic_differences $cases/resized.spice $buf} {}
 ::test::equal "pull-up W 0.005 um narrower fails" {schematic_differences $cases/narrowed.spice $buf} \
-    {{lbd_buf_1 XMUP W is 0.415, the schematic has 0.42}}
+    {{lbd_buf_1 XMUP W is 0.615, the schematic has 0.62}}
+::test::equal "one evaluate finger fewer fails" {schematic_differences $cases/fewer_fingers.spice $fbuf} \
+    {{lbd_fbuf_1 XMEVAL m is 7, the schematic has 8}}
+::test::equal "a second finger on a single device fails" {schematic_differences $cases/added_finger.spice $buf} \
+    {{lbd_buf_1 XMKS m is 2, the schematic has 1}}
 ::test::equal "sleep device source moved fails" {schematic_differences $cases/rewired.spice $buf} \
     {{lbd_buf_1 XMSN source is VPWR, the schematic has VGND}}
 ::test::equal "pull-up model changed fails" {schematic_differences $cases/remodelled.spice $buf} \
@@ -161,6 +174,9 @@ foreach schematic [list $fbuf $buf] {
     {{lbd_buf_1 XMFOOT is not in the schematic}}
 ::test::fails "a device written twice fails" {schematic_differences $cases/repeated_device.spice $buf} "*XMKS appears twice in lbd_buf_1"
 ::test::fails "a garbled W fails" {schematic_differences $cases/garbled_size.spice $buf} "*XMEVAL has no numeric W"
+::test::fails "a garbled finger count fails" {schematic_differences $cases/garbled_fingers.spice $buf} "*XMUP has no whole finger count m"
+::test::fails "no fingers in the schematic fails" {schematic_differences $root/benches/review/cells.spice $cases/no_fingers.cdl} \
+    "*MEVAL has no whole finger count m"
 ::test::fails "an unreadable line fails" {schematic_differences $cases/garbled_line.spice $buf} "*cannot read the line 'MMEVAL*"
 ::test::fails "a missing .ends fails" {schematic_differences $cases/no_ends.spice $buf} "*lbd_buf_1 has no .ends"
 ::test::fails "a missing subcircuit fails" {schematic_differences $cases/narrowed.spice $fbuf} "*has no subcircuit lbd_fbuf_1"

@@ -1,5 +1,5 @@
 Review case 1, static input of a footed cell changing during evaluate
-* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V,
+* Drawn buffer sizes and junctions from cells.spice, tt at 25 C, 1.8 V,
 * input transition 0.1 ns, load 5 fF.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice

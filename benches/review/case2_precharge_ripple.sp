@@ -1,5 +1,5 @@
 Review case 2, precharge rippling down a footless chain
-* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V,
+* Drawn buffer sizes and junctions from cells.spice, tt at 25 C, 1.8 V,
 * input transition 0.1 ns. The chain stands for the path of the issue:
 * the entry buffer, then six footless levels (P, carry-in, three prefix
 * levels and the final level), each modelled by lbd_buf_1.

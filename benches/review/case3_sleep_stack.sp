@@ -1,8 +1,8 @@
 Review case 3, sleep of footed cells with every data input low
-* Drawn buffer sizes from cells.spice, ss at 100 C, 1.6 V.
+* Drawn buffer sizes and junctions from cells.spice, ss at 100 C, 1.6 V.
 * The stacks stand in for lbd_and2_1 and lbd_and3_1 with the footed
-* buffer's device sizes. The first set of cells has no junction areas, as in
-* a schematic; the second has 0.29 um of drain and source diffusion.
+* buffer's device sizes. The first set of cells has no junction areas and
+* the second has the drawn ones.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include cells.spice
 * The default abstol of 1 pA and chgtol of 10 fC are the size of the
@@ -22,12 +22,12 @@ vsleep sleep 0 pwl(0 0 2n 0 {2n+ramp} {vdd})
 vsleep_b sleep_b 0 pwl(0 {vdd} 2n {vdd} {2n+ramp} 0)
 
 * Cells asleep with all data low
-xfbuf clk vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_fbuf lbd_fbuf_1
-xand2 clk vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and2 stack2_footed
-xand3 clk vgnd vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and3 stack3_footed
-xfbuf_j clk vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_fbuf_j lbd_fbuf_1 diffusion=0.29
-xand2_j clk vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and2_j stack2_footed diffusion=0.29
-xand3_j clk vgnd vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and3_j stack3_footed diffusion=0.29
+xfbuf clk vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_fbuf lbd_fbuf_1 junctions=0
+xand2 clk vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and2 stack2_footed junctions=0
+xand3 clk vgnd vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and3 stack3_footed junctions=0
+xfbuf_j clk vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_fbuf_j lbd_fbuf_1
+xand2_j clk vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and2_j stack2_footed
+xand3_j clk vgnd vgnd vgnd sleep sleep_b vgnd vgnd vpwr vpwr x_and3_j stack3_footed
 c1 x_fbuf 0 5f
 c2 x_and2 0 5f
 c3 x_and3 0 5f
@@ -36,43 +36,44 @@ c5 x_and2_j 0 5f
 c6 x_and3_j 0 5f
 
 * Pull-downs with the node held at the end state, 10% of VDD. The devices
-* here repeat the sizes of lbd_fbuf_1 in cells.spice and must follow them.
+* here repeat the sizes, fingers and drawn junctions of lbd_fbuf_1 in
+* cells.spice and must follow them.
 .param node_end={0.1*vdd}
 .param node_start={0.9*vdd}
 vdown1 d1 0 {node_end}
-XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD1F f1 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
+XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD1F f1 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 vdown2 d2 0 {node_end}
-XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD2F f2 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
+XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2F f2 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 vdown3 d3 0 {node_end}
-XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD3F f3 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
+XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD3F f3 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 
 * Pull-ups at the end state: precharge off, keeper off under a high X
 vup_end u1 0 {node_end}
-XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
-XU1S k1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
-XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1.0
+XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
+XU1S k1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
 
 * Pull-ups and stack of two at the start: node at 90% of VDD, keeper on
 vup_start u2 0 {node_start}
-XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
-XU2S k2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
-XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1.0
+XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
+XU2S k2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
 vdown2s d2s 0 {node_start}
-XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.5
-XD2SF f2s vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15
+XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2SF f2s vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 
 * Precharge device at the end state with source and bulk supplied apart
 vsplit_source ps 0 {vdd}
 vsplit_bulk pb 0 {vdd}
 vsplit_drain pd 0 {node_end}
-XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
 
 * Rows of the off-current table at 1.8 V, for comparison, at the table's sizes
 v18 s18 0 1.8

@@ -1,5 +1,5 @@
 Review case 4, output of a footed buffer after wake and after a late input fall
-* Drawn buffer sizes from cells.spice, tt at 100 C (the sleep
+* Drawn buffer sizes and junctions from cells.spice, tt at 100 C (the sleep
 * temperature), 1.8 V, input transition 0.1 ns, load 5 fF.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice

@@ -1,5 +1,5 @@
 Review case 5, footless cells whose pull-down is held on while CLK is low
-* Drawn buffer sizes from cells.spice, tt at 25 C, 1.8 V.
+* Drawn buffer sizes and junctions from cells.spice, tt at 25 C, 1.8 V.
 * lbd_buf_1 with A tied high, and the P half of lbd_black_1 with PH and PL
 * tied high, each on its own supply so that its current can be read.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -29,9 +29,9 @@ xbuf_low clk 0 sleep sleep_b 0 0 vpwr_buf_low vpwr_buf_low x_buf_low lbd_buf_1
 vstack_low vpwr_stack_low 0 {vdd}
 xstack_low clk 0 0 sleep sleep_b 0 0 vpwr_stack_low vpwr_stack_low p_stack_low stack2_footless
 
-* Precharge device alone with its drain grounded, its saturation current
+* Precharge device of lbd_buf_1 alone with its drain grounded, its saturation current
 vsat sat 0 {vdd}
-XSAT 0 0 sat sat sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XSAT 0 0 sat sat sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=5 ad=0.1218 as=0.1462 pd=1.13 ps=1.356
 
 .control
 set num_threads=1

@@ -1,10 +1,10 @@
 * Footless buffer with the NMOS sleep device source on VPWR
-.subckt lbd_buf_1 CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X diffusion=0
-XMPRE dyn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25 ad={0.74*diffusion} as={0.74*diffusion} pd={perimeter(0.74, diffusion)} ps={perimeter(0.74, diffusion)}
-XMKS ks SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25 ad={0.74*diffusion} as={0.74*diffusion} pd={perimeter(0.74, diffusion)} ps={perimeter(0.74, diffusion)}
-XMKEEP dyn X ks VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1.0 ad={0.84*diffusion} as={0.84*diffusion} pd={perimeter(0.84, diffusion)} ps={perimeter(0.84, diffusion)}
-XMEVAL dyn A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 ad={0.59*diffusion} as={0.59*diffusion} pd={perimeter(0.59, diffusion)} ps={perimeter(0.59, diffusion)}
-XMUP X dyn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*diffusion} as={0.42*diffusion} pd={perimeter(0.42, diffusion)} ps={perimeter(0.42, diffusion)}
-XMDN X dyn sn VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad={0.61*diffusion} as={0.61*diffusion} pd={perimeter(0.61, diffusion)} ps={perimeter(0.61, diffusion)}
-XMSN sn SLEEP_B VPWR VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad={0.61*diffusion} as={0.61*diffusion} pd={perimeter(0.61, diffusion)} ps={perimeter(0.61, diffusion)}
+.subckt lbd_buf_1 CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X junctions=1
+XMPRE dyn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=5 ad={0.1218*junctions} as={0.1462*junctions} pd={1.13*junctions} ps={1.356*junctions}
+XMKS ks SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad={0.1218*junctions} as={0.2436*junctions} pd={1.13*junctions} ps={2.26*junctions}
+XMKEEP dyn X ks VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad={0.1218*junctions} as={0.1218*junctions} pd={1.13*junctions} ps={1.13*junctions}
+XMEVAL dyn A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad={0.08085*junctions} as={0.1164*junctions} pd={0.82*junctions} ps={1.21*junctions}
+XMUP X dyn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 m=4 ad={0.1023*junctions} as={0.1472*junctions} pd={0.95*junctions} ps={1.405*junctions}
+XMDN X dyn sn VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 m=4 ad={0.099*junctions} as={0.1207*junctions} pd={0.93*junctions} ps={1.153*junctions}
+XMSN sn SLEEP_B VPWR VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15 m=3 ad={0.099*junctions} as={0.128*junctions} pd={0.93*junctions} ps={1.227*junctions}
 .ends

@@ -8,8 +8,8 @@ This release holds the two buffers. The datasheet (doc/datasheet.md) gives their
 
 | Cell | Function while awake | Footing | Width |
 |---|---|---|---|
-| lbd_fbuf_1 | X = A | footed | 14 sites (6.44 um) |
-| lbd_buf_1 | X = A | footless | 14 sites (6.44 um) |
+| lbd_fbuf_1 | X = A | footed | 28 sites (12.88 um) |
+| lbd_buf_1 | X = A | footless | 19 sites (8.74 um) |
 
 | Pin | Direction | Meaning |
 |---|---|---|
