@@ -68,8 +68,19 @@ proc ::lbd::cdl::read {path} {
             if {![string is integer -strict $fingers] || $fingers < 1} {
                 error "$path: $instance has no whole finger count m"
             }
+            # Take the junctions of each finger, where the line gives them
+            set junctions {}
+            foreach key {ad as pd ps} {
+                if {![dict exists $sizes $key]} {
+                    continue
+                }
+                if {![string is double -strict [dict get $sizes $key]] || [dict get $sizes $key] < 0} {
+                    error "$path: $instance has [string toupper $key] '[dict get $sizes $key]', not a length or area"
+                }
+                dict set junctions $key [dict get $sizes $key]
+            }
             dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-                w [dict get $sizes w] l [dict get $sizes l] m $fingers]
+                w [dict get $sizes w] l [dict get $sizes l] m $fingers junctions $junctions]
         } elseif {$name ne ""} {
             error "$path: cannot read the line '$line'"
         }

@@ -75,8 +75,23 @@ proc read_spice_cell {path cell} {
         if {[dict exists $devices $instance]} {
             error "$path: $instance appears twice in $cell"
         }
+        # Take the junctions as written, {value*junctions} or a plain value
+        set junctions {}
+        foreach key {ad as pd ps} {
+            if {![dict exists $sizes $key]} {
+                continue
+            }
+            set value [dict get $sizes $key]
+            if {![regexp {^\{([0-9.eE+-]+)\*junctions\}$} $value -> number] && ![regexp {^([0-9.eE+-]+)$} $value -> number]} {
+                error "$path: $instance has [string toupper $key] '$value', not a number times junctions"
+            }
+            if {![string is double -strict $number]} {
+                error "$path: $instance has [string toupper $key] '$value', not a number times junctions"
+            }
+            dict set junctions $key $number
+        }
         dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-            w [dict get $sizes w] l [dict get $sizes l] m $fingers]
+            w [dict get $sizes w] l [dict get $sizes l] m $fingers junctions $junctions]
     }
     if {!$found} {
         error "$path has no subcircuit $cell"
@@ -117,6 +132,16 @@ proc schematic_differences {path schematic} {
         }
         if {[dict get $copy m] != [dict get $device m]} {
             lappend differences "$cell $name m is [dict get $copy m], the schematic has [dict get $device m]"
+        }
+        foreach key {ad as pd ps} {
+            set mine [expr {[dict exists $device junctions $key] ? [dict get $device junctions $key] : ""}]
+            set theirs [expr {[dict exists $copy junctions $key] ? [dict get $copy junctions $key] : ""}]
+            if {$mine eq "" && $theirs eq ""} {
+                continue
+            }
+            if {$mine eq "" || $theirs eq "" || abs($mine - $theirs) > 1e-9} {
+                lappend differences "$cell $name [string toupper $key] is '$theirs', the schematic has '$mine'"
+            }
         }
     }
 
@@ -162,6 +187,11 @@ foreach schematic [list $fbuf $buf] {
     {{lbd_fbuf_1 XMEVAL m is 7, the schematic has 8}}
 ::test::equal "a second finger on a single device fails" {schematic_differences $cases/added_finger.spice $buf} \
     {{lbd_buf_1 XMKS m is 2, the schematic has 1}}
+::test::equal "evaluate drain area 0.0001 um2 larger fails" {schematic_differences $cases/wrong_area.spice $fbuf} \
+    {{lbd_fbuf_1 XMEVAL AD is '0.09745', the schematic has '0.09735'}}
+::test::equal "a keeper without its source perimeter fails" {schematic_differences $cases/no_perimeter.spice $fbuf} \
+    {{lbd_fbuf_1 XMKEEP PS is '', the schematic has '1.13'}}
+::test::fails "a garbled junction fails" {schematic_differences $cases/garbled_junction.spice $fbuf} "*XMUP has PD '{0.95*junction}', not a number times junctions"
 ::test::equal "sleep device source moved fails" {schematic_differences $cases/rewired.spice $buf} \
     {{lbd_buf_1 XMSN source is VPWR, the schematic has VGND}}
 ::test::equal "pull-up model changed fails" {schematic_differences $cases/remodelled.spice $buf} \
