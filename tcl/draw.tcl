@@ -180,11 +180,13 @@ proc ::lbd::gate {name y {x ""} {contact ""}} {
     # Fill out to the stems on either side of a contact on the bar, so that no poly notch is left
     if {abs($contact - $y) < 1e-9} {
         foreach gate $gates {
-            if {$gate < $x - 1e-9 && $gate > $x - 0.5} {
-                set left [expr {min($left, $gate - $half)}]
+            set gap [expr {$left - ($gate + $half)}]
+            if {$gap > 1e-9 && $gap < 0.21 - 1e-9} {
+                set left [expr {$gate - $half}]
             }
-            if {$gate > $x + 1e-9 && $gate < $x + 0.5} {
-                set right [expr {max($right, $gate + $half)}]
+            set gap [expr {($gate - $half) - $right}]
+            if {$gap > 1e-9 && $gap < 0.21 - 1e-9} {
+                set right [expr {$gate + $half}]
             }
         }
     }
