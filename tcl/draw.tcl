@@ -215,6 +215,56 @@ proc ::lbd::link {lower upper} {
     }
 }
 
+# Draw the output stage, returning the columns of its nets
+#
+# The NMOS sleep fingers (MSN) share their last strip with four pull-down fingers (MDN),
+# and four pull-up fingers (MUP) stand over MDN on shared gate columns. An odd number
+# of sleep fingers starts on a VGND strip, an even number on sn.
+proc ::lbd::output_stage {sleep_fingers down_width up_width {x 0.52}} {
+    device MSN sky130_fd_pr__nfet_01v8 $down_width 0.15 $x $sleep_fingers
+    set first [expr {[lindex [at MSN strips] end] + [dict get [::lbd::template::finger_geometry 0.15 4] contact]}]
+    device MDN sky130_fd_pr__nfet_01v8 $down_width 0.15 [format %.3f $first] 4
+    device MUP sky130_fd_pr__pfet_01v8 $up_width 0.15 [format %.3f $first] 4
+
+    # Sort the sleep strips into VGND and sn
+    set ground {}
+    set sn {}
+    set index 0
+    foreach strip [at MSN strips] {
+        if {($index + $sleep_fingers) % 2} {
+            lappend ground $index
+        } else {
+            lappend sn $strip
+        }
+        incr index
+    }
+    lappend sn {*}[lmap {one two} [lrange [at MDN strips] 2 end] {set one}]
+    set sleep_b [strip MSN [expr {$sleep_fingers - 1}]]
+    set dyn [strip MDN 2]
+    set outputs [list [strip MDN 1] [strip MDN 3]]
+
+    # Gates: SLEEP_B and dyn contacts between the rows
+    gate MSN 1.165 $sleep_b
+    link MDN MUP
+    gate MDN 1.165 $dyn
+    mcon $dyn 1.165
+
+    # Supplies
+    strap MSN $ground VGND
+    strap MUP {0 2 4} VPWR
+
+    # sn on met1 below, X from each pull-down drain up to its pull-up drain
+    foreach strip $sn {
+        mcon $strip 0.60
+    }
+    m1 [lindex $sn 0] 0.60 [lindex $sn end] 0.60
+    foreach strip $outputs {
+        li $strip 0.70 $strip 2.20
+        mcon $strip 2.20
+    }
+    return [dict create sleep_b $sleep_b dyn $dyn outputs $outputs right [at MDN right]]
+}
+
 # Give the x of one of a device's diffusion strips, counted from the left
 proc ::lbd::strip {name index} {
     set strips [at $name strips]

@@ -173,6 +173,7 @@ proc build {cell layout} {
 ::test::equal "a keeper under 0.42 um fails the build" {build narrow_keeper narrow_keeper.tcl} {1 {layout: FAILED device W 0.41 is under the 0.42 um that every model here bins}}
 ::test::equal "a missing layout fails the build" {lindex [build missing missing.tcl] 0} 1
 ::test::equal "three strapped fingers build" {lindex [build fingers fingers.tcl] 0} 0
+::test::equal "an output stage of one sleep finger builds" {lindex [build output_stage output_stage.tcl] 0} 0
 ::test::equal "fingers past the right side fail the build" {build outside outside.tcl} {1 {layout: FAILED device MN spans 0.420 to 2.630 um and does not fit the 2.760 um cell}}
 ::test::equal "a column over the rule fails the build" {build wide_column wide_column.tcl} {1 {layout: FAILED lvt MN (0.59 um) under hvt MP (0.84 um) is 1.430 um in one column, over 1.375 um}}
 ::test::equal "no fingers fails the build" {build no_fingers no_fingers.tcl} {1 {layout: FAILED finger count '0' is not a positive whole number}}

@@ -2,10 +2,8 @@
 
 lbd::begin lbd_fbuf_1 26
 
-# Output stage: NMOS sleep fingers sharing a strip with the pull-down, pull-up over the pull-down
-lbd::device MSN   sky130_fd_pr__nfet_01v8     0.42 0.15 0.52 2
-lbd::device MDN   sky130_fd_pr__nfet_01v8     0.42 0.15 1.48 4
-lbd::device MUP   sky130_fd_pr__pfet_01v8     0.66 0.15 1.48 4
+# Output stage: two NMOS sleep fingers, pull-down of 0.42 um and pull-up of 0.66 um
+set stage [lbd::output_stage 2 0.42 0.66]
 
 # Precharge fingers, keeper and PMOS sleep device on one diffusion, the last dyn strip shared
 lbd::device MPRE  sky130_fd_pr__pfet_01v8_hvt 0.84 0.25 4.28 3
@@ -17,18 +15,15 @@ lbd::device MFOOT sky130_fd_pr__nfet_01v8_lvt 0.49 0.15 4.28 4
 lbd::device MEVAL sky130_fd_pr__nfet_01v8_lvt 0.59 0.15 8.23 6
 
 # Columns of the wiring
-set sleep_b [lbd::strip MSN 1]
-set dyn_gate [lbd::strip MDN 2]
-set outputs [list [lbd::strip MDN 1] [lbd::strip MDN 3]]
+set sleep_b [dict get $stage sleep_b]
+set dyn_gate [dict get $stage dyn]
+set outputs [dict get $stage outputs]
 set clk [expr {[lbd::at MFOOT left] - 0.275}]
 set keeper [expr {[lbd::at MKEEP gate] + 0.135}]
 set sleep [lbd::at MKS gate]
 set data [lbd::strip MEVAL 2]
 
-# Gates: SLEEP_B and dyn between the rows, CLK on two bars that meet at the left, A between the rows
-lbd::gate MSN 1.165 $sleep_b
-lbd::link MDN MUP
-lbd::gate MDN 1.165 $dyn_gate
+# Gates: CLK on two bars that meet at the left, A between the rows
 lbd::gate MPRE 1.275 $clk
 lbd::gate MFOOT 0.195 $clk 0.60
 lbd::gate MKEEP 1.275 $keeper
@@ -36,34 +31,20 @@ lbd::gate MKS 1.235 $sleep
 lbd::gate MEVAL 1.235 $data
 
 # Supplies
-lbd::strap MSN 1 VGND
 lbd::strap MFOOT {1 3} VGND
-lbd::strap MUP {0 2 4} VPWR
 lbd::strap MPRE {0 2} VPWR
 lbd::strap MKS right VPWR
 
 # CLK: the foot's contact up to the precharge's
 lbd::li $clk 0.60 $clk 1.275
 
-# sn: every sleep and pull-down strip between them on met1
-set sn [list [lbd::strip MSN 0] {*}[lmap {one two} [lbd::at MDN strips] {set one}]]
-foreach x $sn {
-    lbd::mcon $x 0.60
-}
-lbd::m1 [lindex $sn 0] 0.60 [lindex $sn end] 0.60
-
-# X: pull-down to pull-up drains, joined on met1 over the pull-up and run to the keeper gate
-foreach x $outputs {
-    lbd::li $x 0.70 $x 2.20
-    lbd::mcon $x 2.20
-}
+# X: joined on met1 over the pull-up and run to the keeper gate
 lbd::mcon $keeper 1.275
 lbd::m1 [lindex $outputs 0] 2.20 $keeper 2.20 $keeper 1.275
 
 # dyn: inverter gates and precharge drains over the rows, evaluate drains below
 set dyn_p [list [lbd::strip MPRE 1] [lbd::strip MPRE 3]]
 set dyn_n [lmap {one two} [lrange [lbd::at MEVAL strips] 1 end] {set one}]
-lbd::mcon $dyn_gate 1.165
 foreach x $dyn_p {
     lbd::mcon $x 1.75
 }

@@ -4,12 +4,12 @@ The rowdomino cells are leakage-biased domino gates for SKY130 that place in the
 
 ## Cells
 
-| Cell | Function while awake | Footing |
-|---|---|---|
-| lbd_fbuf_1 | X = A | footed |
-| lbd_buf_1 | X = A | footless |
+| Cell | Function while awake | Footing | Width | Area |
+|---|---|---|---|---|
+| lbd_fbuf_1 | X = A | footed | 26 sites (11.96 µm) | 32.531 µm² |
+| lbd_buf_1 | X = A | footless | 19 sites (8.74 µm) | 23.773 µm² |
 
-Both cells have the ports `CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X`, in that order.
+The kit's sky130_fd_sc_hd__buf_1 is 3 sites wide (3.754 µm²), so lbd_fbuf_1 takes 8.7 times and lbd_buf_1 6.3 times its area. Both cells have the ports `CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X`, in that order.
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -18,180 +18,191 @@ Both cells have the ports `CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X`, in that ord
 | SLEEP | input | high to sleep |
 | SLEEP_B | input | low to sleep, the complement of SLEEP |
 | X | output | static domino output |
-| VPWR, VGND | supply | rails |
+| VPWR, VGND | supply | met1 rails |
 | VPB, VNB | bias | n-well and p-substrate |
 
-The footed lbd_fbuf_1 accepts a static input. The footless lbd_buf_1 requires A to be low whenever CLK is low, which holds when another domino cell drives it.
+The footed lbd_fbuf_1 accepts a static input that has settled before CLK rises. It is the entry buffer of a block, and the only cell whose dynamic node must fall by leakage alone in sleep. The footless lbd_buf_1 requires A to be low whenever CLK is low, which holds when another domino cell drives it. In sleep its input rises with the output of the cell before it, so its node discharges through the evaluate fingers.
 
 ## Device sizes
 
-| Device | Model | lbd_fbuf_1 W/L (µm) | lbd_buf_1 W/L (µm) |
+Every device is drawn from Magic's generator in fingers. W is per finger and all sizes are in µm. The schematics (cells/lbd_fbuf_1/lbd_fbuf_1.cdl and cells/lbd_buf_1/lbd_buf_1.cdl) give each device as one line with `m` fingers and the junction area and perimeter of the drawn strips per finger, and the sign-off's LVS matches them to the layouts.
+
+| Device | Model | lbd_fbuf_1 | lbd_buf_1 |
 |---|---|---|---|
-| MPRE, precharge | sky130_fd_pr__pfet_01v8_hvt | 0.74 / 0.25 | 0.74 / 0.25 |
-| MKS, PMOS sleep device | sky130_fd_pr__pfet_01v8_hvt | 0.74 / 0.25 | 0.74 / 0.25 |
-| MKEEP, keeper | sky130_fd_pr__pfet_01v8_hvt | 0.84 / 1.0 | 0.84 / 1.0 |
-| MEVAL, evaluate | sky130_fd_pr__nfet_01v8_lvt | 0.59 / 0.5 | 0.59 / 0.15 |
-| MFOOT, foot | sky130_fd_pr__nfet_01v8_lvt | 0.59 / 0.15 | none |
-| MUP, static pull-up | sky130_fd_pr__pfet_01v8 | 0.48 / 0.15 | 0.42 / 0.15 |
-| MDN, static pull-down | sky130_fd_pr__nfet_01v8 | 0.61 / 0.15 | 0.61 / 0.15 |
-| MSN, NMOS sleep device | sky130_fd_pr__nfet_01v8 | 0.61 / 0.15 | 0.61 / 0.15 |
+| MPRE, precharge | sky130_fd_pr__pfet_01v8_hvt | 3 × 0.84 / 0.25 | 5 × 0.84 / 0.25 |
+| MKEEP, keeper | sky130_fd_pr__pfet_01v8_hvt | 0.84 / 0.5 | 0.84 / 0.35 |
+| MKS, PMOS sleep device | sky130_fd_pr__pfet_01v8_hvt | 0.84 / 0.25 | 0.84 / 0.25 |
+| MEVAL, evaluate | sky130_fd_pr__nfet_01v8_lvt | 6 × 0.59 / 0.15 | 4 × 0.49 / 0.15 |
+| MFOOT, foot | sky130_fd_pr__nfet_01v8_lvt | 4 × 0.49 / 0.15 | none |
+| MUP, static pull-up | sky130_fd_pr__pfet_01v8 | 4 × 0.66 / 0.15 | 4 × 0.62 / 0.15 |
+| MDN, static pull-down | sky130_fd_pr__nfet_01v8 | 4 × 0.42 / 0.15 | 4 × 0.60 / 0.15 |
+| MSN, NMOS sleep device | sky130_fd_pr__nfet_01v8 | 2 × 0.42 / 0.15 | 3 × 0.60 / 0.15 |
 
-Every device is a single finger. The schematics (cells/lbd_fbuf_1/lbd_fbuf_1.cdl and cells/lbd_buf_1/lbd_buf_1.cdl) hold these sizes, and the sign-off's LVS matches them to the layouts.
+The sizes follow the precedence of the architecture. The sleep budget of lbd_fbuf_1 sets how many precharge fingers it may have against its evaluate fingers, the evaluate delay is held under the kit's, and the precharge is then made as fast as the first two allow. The keepers are 0.84 µm wide, the least the architecture allows, and are weak through their length. The noise margins stay far above the specification's 10% of VDD with any keeper the rules allow (see Input noise margin).
 
-The sizes follow the method of the paper (section Evaluation Methodology), but most widths are set by what fits in the row:
+Three choices are less usual:
 
-- The lvt devices (MEVAL, MFOOT) are at most 0.59 µm wide. Their LVTN must stay 0.19 µm clear of the bottom edge, where the cell meets a flipped copy of itself, and 0.38 µm from HVTP, and the nfet diffusion must stay 0.34 µm below the n-well.
-- MPRE and MKS are 0.74 µm wide and share one diffusion. Above the lvt devices the hvt pfets must start 0.18 µm above the lower edge of HVTP, which lies 0.38 µm above LVTN, so 0.74 µm is the widest that fits.
-- MDN and MSN are 0.61 µm wide, so that the gate contact shared by MDN and MUP keeps 0.19 µm from the nfet diffusion and 0.235 µm from the plain pfet diffusion.
-- MUP was set last, so that the precharge and evaluate delays match on the extracted netlist at tt. It is 0.48 µm wide in lbd_fbuf_1 and 0.42 µm in lbd_buf_1.
-
-The keeper is the weakest that the architecture allows (W 0.84 µm, L 1.0 µm). It still holds the node against evaluate leakage at ff, and the buffers have no inner node on the evaluate path that could share charge with the dynamic node while it must hold.
-
-Two choices are less usual:
-
-- MEVAL of lbd_fbuf_1 is 0.5 µm long. At ss and 100 °C the off current of nfet_01v8_lvt rises with length up to about 0.5 µm, and ss has the least evaluate leakage of the three corners (compare the pull-down rows of the tables below). The slower evaluation is absorbed by the delay balance.
-- MKS is 0.25 µm long rather than long. A long MKS weakens the keeper path, so halving the keeper moves the noise margin less and the keeper fault is harder to catch. With MKS at L 1.0 µm, halving the keeper lowers the ff noise margin of lbd_buf_1 on the schematic by 0.8% of VDD (from 35.43% to 34.65%), against 1.4% at L 0.25 µm. See "Input noise margin" for how these runs are made.
+- The foot fingers of lbd_fbuf_1 and the evaluate fingers of lbd_buf_1 are 0.49 µm wide because they lie under 0.84 µm hvt fingers. An lvt finger and an hvt finger in one column may not exceed 1.375 µm together, and the threshold layers of the template allow 1.335 µm.
+- The output pull-down of lbd_fbuf_1 (MDN) and its NMOS sleep device are only 0.42 µm wide, and MSN has two fingers against four of MDN. The gates of MDN load the dynamic node, which slows the evaluate edge, while the precharge edge of this cell is set by its precharge fingers. Narrowing both from 0.60 µm, with MUP widened from 0.62 to 0.66 µm, took the extracted evaluate delay from 120.0 to 110.7 ps and the precharge from 226.1 to 236.7 ps (the last two drawings in How the cells were sized).
+- Adding evaluate fingers to lbd_fbuf_1 buys sleep margin and no speed, because each finger's drain loads the dynamic node. Six fingers carry three precharge fingers within the budget.
 
 ## Layout
 
-Each cell is 14 sites wide, 6.44 µm by 2.72 µm (17.517 µm² as LVS reports it). The devices are placed in four rows:
+The template places the devices in four rows, and the layout of each cell falls into three columns.
 
-| Row | Diffusion, in µm above the bottom edge | lbd_fbuf_1 | lbd_buf_1 |
-|---|---|---|---|
-| plain nfet | from 0.275 | MDN and MSN on one diffusion | MDN and MSN on one diffusion |
-| lvt nfet | 0.37 to 0.96 | MFOOT and MEVAL on one diffusion | MEVAL |
-| plain pfet | from 1.485 | MUP | MUP |
-| hvt pfet | up to 2.445 | MKEEP, then MKS and MPRE on one diffusion | MKEEP, then MKS and MPRE on one diffusion |
+| Row | Diffusion, µm above the bottom edge |
+|---|---|
+| plain nfet | from 0.275 |
+| lvt nfet | from 0.37 |
+| plain pfet | from 1.485 |
+| hvt pfet | down from 2.445 |
 
-The cells contain no tap. You must place the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 in each row, as for the kit's own tapless cells.
+| Columns, left to right | lbd_fbuf_1 | lbd_buf_1 |
+|---|---|---|
+| output stage | MSN and MDN on one diffusion, MUP over MDN on shared gate columns | the same |
+| precharge and keeper | MPRE over MFOOT, then MKEEP and MKS, on one diffusion whose last dyn strip MPRE and MKEEP share | MKS, MKEEP and MPRE on one diffusion, MEVAL under MPRE |
+| evaluate | MEVAL on a diffusion of its own | none |
 
-HVTP runs along the top edge across the whole cell, as in the rows of the kit's cells. It is notched from below round the plain pfet MUP. Its lower edge lies at 1.25 µm and is raised to 1.52 µm over the lvt devices, to keep 0.38 µm from their LVTN. LVTN covers only the lvt devices.
+The gates of a group of fingers are strapped by a poly bar between the two rows, or below the diffusion where the row above holds other gates (the foot of lbd_fbuf_1 and the evaluate fingers of lbd_buf_1). A contact sits between the rows where no other gate passes, or beside the diffusion at the end of its bar. The pins are the li1 pads of these contacts, and no met1 of the cell covers them. The pull-down of the output stage is drawn as series stacks of MDN and MSN that share no middle node, which the schematics show.
 
-The extracted wiring capacitance is 7.1 fF in lbd_fbuf_1 and 7.0 fF in lbd_buf_1. The capacitances and the areas come from `signoff run signoff/lbdomino.toml --only lvs,pex`, which prints the areas and writes the wiring capacitance (`wiring_fF`) to build/signoff/lbdomino/report.json.
+HVTP runs along the top edge across the whole cell, as in the rows of the kit's cells. It is notched from below round the plain pfets MUP and kept 0.38 µm from the LVTN round the lvt devices.
+
+The cells contain no tap. You must place the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 so that every diffusion lies within 15 µm of a tap. A row needs a tap at every 30 µm or so, not only one at each end.
+
+The extracted wiring capacitance (`wiring_fF`) is 14.3 fF in lbd_fbuf_1 and 10.5 fF in lbd_buf_1, with the wire resistance extracted as well (`parasitics = "rc"`). The areas and capacitances come from `signoff run signoff/lbdomino.toml --only lvs,pex`, which prints the areas and writes the capacitances to build/signoff/lbdomino/report.json.
 
 ## Figures
 
-Every figure below is printed by `signoff sim`, run from the repository root after `make views`. The schematic figures come from the hand-written CDL, which carries no diffusion areas and no wiring. The extracted figures come from the netlists that the sign-off extracts from the layouts, and they are the ones that the sign-off judges. The budget figures are taken at 100 °C at every corner's process and supply. Delays were run at tt only.
+Every figure below is printed by `signoff sim`, run from the repository root after `make views`. The schematic figures (`--schematic`) simulate the CDL, which carries the drawn junctions but no wiring. The extracted figures simulate the netlists that the sign-off extracts from the layouts with wire resistance, and they are the ones that the sign-off judges. Budget and sleep figures are taken at 100 °C at every corner. The cross corners sf_100C_1v80 and fs_100C_1v80 are the project's own, beside the three of the specification.
 
-The noise and delay commands exit with status 1, because the specification's rows for cells that are not drawn yet are printed as not measured.
+The commands exit with status 1, because the specification's rows for cells that are not drawn yet are printed as not measured.
 
-### On the schematics
+### Delays
 
-| Figure | Unit | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
-|---|---|---|---|---|
-| leak_down_lbd_fbuf_1, at 100 °C | pA | 11.68 | 4.823 | 27.53 |
-| leak_up_lbd_fbuf_1, at 100 °C | pA | 0.2735 | 0.1053 | 0.824 |
-| budget_lbd_fbuf_1, at 100 °C | ratio | 42.692 | 45.799 | 33.408 |
-| leak_down_lbd_buf_1, at 100 °C | pA | 12.55 | 2.489 | 60.69 |
-| leak_up_lbd_buf_1, at 100 °C | pA | 0.2735 | 0.1053 | 0.824 |
-| budget_lbd_buf_1, at 100 °C | ratio | 45.867 | 23.636 | 73.652 |
-| nm_lbd_fbuf_1 | % of VDD | 44.871 | 47.594 | 42.833 |
-| nm_lbd_buf_1 | % of VDD | 40.93 | 46.531 | 37.019 |
-| eval_lbd_fbuf_1 | ps | 224.88 | not run | not run |
-| pre_lbd_fbuf_1 | ps | 209.79 | not run | not run |
-| mismatch_lbd_fbuf_1 | % | 6.7092 | not run | not run |
-| eval_lbd_buf_1 | ps | 190.27 | not run | not run |
-| pre_lbd_buf_1 | ps | 158.33 | not run | not run |
-| mismatch_lbd_buf_1 | % | 16.789 | not run | not run |
+The delay bench drives CLK and A with straight ramps of 0.1 ns between 20% and 80% (0.167 ns from rail to rail) and loads X with 5 fF. Delays run between 50% points. For lbd_fbuf_1, A is held high, the evaluate delay runs from the CLK rise and the precharge delay from the CLK fall. For lbd_buf_1, the evaluate delay runs from the rise of A with CLK high, and A falls with CLK for the precharge delay. The mismatch is the difference of the two delays over the larger one.
+
+| Corner | lbd_fbuf_1 evaluate (ps) | lbd_fbuf_1 precharge (ps) | lbd_fbuf_1 mismatch (%) | lbd_buf_1 evaluate (ps) | lbd_buf_1 precharge (ps) | lbd_buf_1 mismatch (%) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80, schematic | 80.6 | 190.7 | 57.7 | 64.6 | 117.5 | 45.0 |
+| tt_025C_1v80, extracted | 110.7 | 236.7 | 53.2 | 89.6 | 143.7 | 37.7 |
+| ss_100C_1v60, schematic | 121.6 | 277.8 | 56.3 | 98.4 | 157.4 | 37.5 |
+| ss_100C_1v60, extracted | 159.2 | 343.8 | 53.7 | 126.7 | 192.8 | 34.3 |
+| ff_n40C_1v95, schematic | 54.5 | 143.4 | 62.0 | 42.3 | 93.7 | 54.9 |
+| ff_n40C_1v95, extracted | 81.2 | 179.4 | 54.7 | 64.8 | 115.2 | 43.8 |
+| sf_100C_1v80, schematic | 75.3 | 186.4 | 59.6 | 59.2 | 116.3 | 49.1 |
+| sf_100C_1v80, extracted | 106.2 | 231.4 | 54.1 | 84.4 | 141.6 | 40.4 |
+| fs_100C_1v80, schematic | 89.3 | 185.7 | 51.9 | 70.3 | 111.6 | 37.0 |
+| fs_100C_1v80, extracted | 117.2 | 229.5 | 48.9 | 93.2 | 137.9 | 32.4 |
 
 ```
-signoff sim signoff/lbdomino.toml budget --schematic --corner tt_025C_1v80 --at temp=100
-signoff sim signoff/lbdomino.toml budget --schematic --corner ss_100C_1v60 --at temp=100
-signoff sim signoff/lbdomino.toml budget --schematic --corner ff_n40C_1v95 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --schematic --corner tt_025C_1v80 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --schematic --corner ss_100C_1v60 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --schematic --corner ff_n40C_1v95 --at temp=100
-signoff sim signoff/lbdomino.toml noise --schematic
-signoff sim signoff/lbdomino.toml delay --schematic --corner tt_025C_1v80
+signoff sim signoff/lbdomino.toml delay --corner CORNER
+signoff sim signoff/lbdomino.toml delay --corner CORNER --schematic
 ```
 
-### On the extracted netlists
+The extraction with wire resistance adds 20 to 55% to every delay. The specification judges the mismatch at tt only, after extraction.
 
-| Figure | Unit | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
-|---|---|---|---|---|
-| leak_down_lbd_fbuf_1, at 100 °C | pA | 12.97 | 6.103 | 28.82 |
-| leak_up_lbd_fbuf_1, at 100 °C | pA | 6.312 | 6.147 | 6.857 |
-| budget_lbd_fbuf_1, at 100 °C | ratio | 2.055 | 0.993 | 4.204 |
-| leak_down_lbd_buf_1, at 100 °C | pA | 13.84 | 3.769 | 61.99 |
-| leak_up_lbd_buf_1, at 100 °C | pA | 6.312 | 6.147 | 6.857 |
-| budget_lbd_buf_1, at 100 °C | ratio | 2.192 | 0.613 | 9.040 |
-| nm_lbd_fbuf_1 | % of VDD | 44.95 | 47.749 | 42.912 |
-| nm_lbd_buf_1 | % of VDD | 40.982 | 46.633 | 37.054 |
-| eval_lbd_fbuf_1 | ps | 292.93 | not run | not run |
-| pre_lbd_fbuf_1 | ps | 296.99 | not run | not run |
-| mismatch_lbd_fbuf_1 | % | 1.3673 | not run | not run |
-| eval_lbd_buf_1 | ps | 238.52 | not run | not run |
-| pre_lbd_buf_1 | ps | 242.91 | not run | not run |
-| mismatch_lbd_buf_1 | % | 1.806 | not run | not run |
+### Speed against the kit
 
-```
-signoff sim signoff/lbdomino.toml budget --corner tt_025C_1v80 --at temp=100
-signoff sim signoff/lbdomino.toml budget --corner ss_100C_1v60 --at temp=100
-signoff sim signoff/lbdomino.toml budget --corner ff_n40C_1v95 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --corner tt_025C_1v80 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --corner ss_100C_1v60 --at temp=100
-signoff sim signoff/lbdomino.toml budget_buf --corner ff_n40C_1v95 --at temp=100
-signoff sim signoff/lbdomino.toml noise
-signoff sim signoff/lbdomino.toml delay --corner tt_025C_1v80
-```
+The speed ratio is the evaluate delay over the larger of the rise and fall delays of the kit's sky130_fd_sc_hd__buf_1 at the same point (0.1 ns, 5 fF, tt). The delay bench prints the kit's figures beside the domino delays, read from the kit's typical Liberty by bilinear interpolation in input transition and load (benches/kit.tcl). The rows speed_lbd_fbuf_1 and speed_lbd_buf_1 hold each ratio at 1 or less.
 
-The budget command at tt_025C_1v80 and ss_100C_1v60 also exits with status 1, because the row budget_lbd_fbuf_1 misses there (see below).
-
-Extraction changes two things that matter:
-
-- The leakage budget of lbd_fbuf_1 falls to 2.1 at tt, 1.0 at ss and 4.2 at ff, under the 3 of the rule at tt and ss. The pull-down leakage rises only from 4.8 pA to 6.1 pA at ss, but the pull-up leakage rises from 0.11 pA to 6.1 pA, because the hvt pull-ups' diffusions on dyn and ks (MPRE, MKEEP and MKS) leak through junctions for which the schematic has no area. The rule is met on the schematic, which is where the architecture checks it ("LB-Domino Library Architecture", section Leakage in SKY130). The extracted miss stands in signoff/pending. The bench takes the keeper as on. In the end state of sleep X is high and the keeper is off, which removes the ks junctions from the sum, so the node can still settle low; the sleep bench, which is not built yet, will judge that.
-- The delays at tt grow by 25% to 53%, and the precharge edge slows more than the evaluate edge. MUP was balanced on the extracted netlists, so the mismatch at tt is 1.4% in lbd_fbuf_1 and 1.8% in lbd_buf_1. On the schematics the same sizes give 6.7% and 16.8%, and `signoff sim --schematic` prints the row of lbd_buf_1 as missed. The sign-off judges the extracted figure.
-
-The noise margins move by less than 0.2% of VDD.
-
-### Sleep leakage budget
-
-In sleep the dynamic node of lbd_fbuf_1 must fall by leakage alone. Its off evaluate path (A low, CLK high, so the foot is on) must leak at least three times as much as the precharge device and the keeper path together, with the node at 10% of VDD, at every corner at 100 °C. The keeper path is the PMOS sleep device (off, SLEEP high) in series with the keeper, which is taken as fully on (X low), so the keeper supply node ks settles between them.
-
-The bench script benches/budget.tcl reads the netlist that signoff passes it, finds the devices on the node `dyn`, and writes a DC deck that biases each leaking branch on its own. It prints the currents in pA and the ratio. Each branch current is written to the run's command.log under build/signoff/lbdomino.sim.budget/spec/ (or lbdomino.sim.budget_buf), with the device and its size. lbd_buf_1 is given for information only, because in the tree its input rises in sleep and its node discharges through the evaluate device when it is on.
-
-On an extracted netlist the deck keeps each device's drain and source areas, so the junctions of MPRE, MKEEP and MKS on dyn and ks are counted.
-
-The branch currents were compared once with the off-current probe of "LB-Domino Library Architecture" (section Leakage in SKY130), moved to the same bias in benches/offcurrent.sp. The probe's table itself was taken with 1.8 V across each device, which is a different bias.
-
-| Device at tt, 100 °C, drain at 0.18 V | budget_buf on the schematic (pA) | benches/offcurrent.sp (pA) |
+| Kit cell at 0.1 ns and 5 fF | Rise (ps) | Fall (ps) |
 |---|---|---|
-| MEVAL, nfet_01v8_lvt 0.59 / 0.15 | 12.55 | 12.55 |
-| MPRE, pfet_01v8_hvt 0.74 / 0.25 | 0.1633 | 0.1633 |
-| MKS 0.74 / 0.25 behind MKEEP 0.84 / 1.0, pfet_01v8_hvt | 0.1102 | 0.1102 |
+| buf_1 from the kit's typical Liberty | 113.5 | 122.3 |
+| buf_1 from ngspice on the kit's netlist | 103.1 | 108.4 |
 
-The probe column comes from this command:
+| Cell | Evaluate, extracted (ps) | Speed ratio |
+|---|---|---|
+| lbd_fbuf_1 | 110.7 | 0.91 |
+| lbd_buf_1 | 89.6 | 0.73 |
+
+The simulated kit figures are 9 to 11% faster than its Liberty, because the kit's netlist has neither junction areas nor wiring. With 1 fF of wire added (6 fF of load, the last command below) the simulation gives 112.6 ps and 112.8 ps. The ratios use the Liberty, which is what a static timer of a block would use.
 
 ```
-mkdir -p build && sed "s#\$PDK_ROOT#$PDK_ROOT#" benches/offcurrent.sp > build/offcurrent.sp && ngspice -b build/offcurrent.sp
+echo 'source benches/kit.tcl; puts [::kit::figures lbd_buf_1]' | tclsh
+mkdir -p build/kit && sed "s#\$PDK_ROOT#$PDK_ROOT#g" benches/kit_buf_1.sp > build/kit/kit_buf_1.sp && (cd build/kit && ngspice -b kit_buf_1.sp)
+signoff sim signoff/lbdomino.toml delay --corner tt_025C_1v80
+(cd build/kit && sed 's/^cx x 0 5f/cx x 0 6f/' kit_buf_1.sp > kit_buf_1_6f.sp && ngspice -b kit_buf_1_6f.sp)
 ```
+
+### Precharge and the mismatch aim
+
+Neither buffer meets the specification's mismatch aim of 10% at tt, and both rows stand in signoff/pending. The architecture never slows evaluate to meet it.
+
+The precharge of lbd_fbuf_1 charges the dynamic node and, through the evaluate fingers whose A is high, the foot node. Each precharge finger adds leakage on the node that must fall in sleep. Three fingers leave a budget of 4.5 at fs_100C_1v80, and the first drawn cells gave 470 ps with one finger and 292 ps with two (extracted, tt). The schematic sizing runs in benches/sizing reach 10% only with eight precharge fingers, where the budget falls to 0.89 and the node stalls in sleep, and where evaluate has slowed to 120 ps.
+
+The precharge of lbd_buf_1 starts only when A, falling with CLK, drops below the threshold of the evaluate fingers, which fight the precharge until then. Five precharge fingers give 143.7 ps (three gave 169.8 ps, extracted, tt). The sizing runs reach 10% only with evaluate slowed past 100 ps on the schematic.
 
 ### Input noise margin
 
 The input noise margin is the highest DC level on A, as a share of VDD, at which X stays below 10% of VDD, with CLK high, the node precharged and the keeper on. The noise bench ramps A from 0 to VDD over 2 µs and finds the level of A where X crosses 10% of VDD.
 
-The paper sets the noise margin to 10% of VDD with the keeper. In SKY130 the lvt threshold and the inverter's trip point lie far above that, and the keeper moves the figure by only a few percent of VDD. The specification's rows of at least 10% hold with margin, and the miss of "set to 10%" stands with this reason. Each cell will be rated later at its worst-corner extracted figure.
-
-To show what the keeper fault is expected to do, the noise bench was run on the schematics with MKEEP halved to W 0.42 µm (L 1.0 µm). The fault itself and the rated noise margins are not built yet, so no row judges these figures.
-
-| Corner | nm_lbd_fbuf_1, keeper 0.84 (% of VDD) | nm_lbd_fbuf_1, keeper 0.42 (% of VDD) | nm_lbd_buf_1, keeper 0.84 (% of VDD) | nm_lbd_buf_1, keeper 0.42 (% of VDD) |
+| Corner | lbd_fbuf_1 schematic | lbd_fbuf_1 extracted | lbd_buf_1 schematic | lbd_buf_1 extracted |
 |---|---|---|---|---|
-| tt_025C_1v80 | 44.871 | 41.413 | 40.93 | 39.301 |
-| ss_100C_1v60 | 47.594 | 43.531 | 46.531 | 44.382 |
-| ff_n40C_1v95 | 42.833 | 39.875 | 37.019 | 35.621 |
+| tt_025C_1v80 | 36.58 | 36.84 | 39.09 | 39.14 |
+| ss_100C_1v60 | 41.32 | 41.43 | 44.68 | 44.66 |
+| ff_n40C_1v95 | 32.98 | 33.32 | 35.20 | 35.22 |
+| sf_100C_1v80 | 29.32 | 29.48 | 31.85 | 31.85 |
+| fs_100C_1v80 | 39.49 | 39.63 | 43.24 | 43.15 |
 
-At the worst corner (ff) halving the keeper lowers the figure by 3.0% of VDD in lbd_fbuf_1 and by 1.4% in lbd_buf_1, both more than the 0.5% step to which a rating is rounded. The halved runs are made in a copy of the repository, so that the project's schematics stay untouched:
+All figures are in % of VDD.
 
 ```
-rsync -a --exclude build --exclude .git ./ build/keeper/ && cd build/keeper
-sed -i 's/^\(MKEEP .*\)W=0.84/\1W=0.42/' cells/*/*.cdl
+signoff sim signoff/lbdomino.toml noise
 signoff sim signoff/lbdomino.toml noise --schematic
 ```
 
-For the runs with a long MKS quoted under "Device sizes", the copy also gets `sed -i 's/^\(MKS .*\)L=0.25/\1L=1.0/' cells/*/*.cdl` and is run at `--corner ff_n40C_1v95`, once with each keeper width.
+The paper sets the noise margin to 10% of VDD with the keeper. In SKY130 the lvt threshold and the inverter's trip point lie far above that, so the specification's rows of at least 10% hold with margin and the miss of "set to 10%" stands with this reason. Each cell will be rated later at its worst-corner figure.
 
-### Evaluate and precharge delays
+### Sleep leakage budget
 
-The delay bench drives CLK and A with straight ramps of 0.1 ns between 20% and 80% (0.167 ns from rail to rail) and loads X with 5 fF. Delays run between 50% points. For lbd_fbuf_1, A is held high, the evaluate delay runs from the CLK rise and the precharge delay from the CLK fall. For lbd_buf_1, the evaluate delay runs from the rise of A with CLK high, and A falls with CLK for the precharge delay. The mismatch is the difference of the two delays over the larger one, and it must be at most 10% at tt.
+In sleep (CLK high, SLEEP high, SLEEP_B low, A low) the dynamic node of lbd_fbuf_1 must fall by leakage alone. Its off evaluate fingers, in series with the foot, must leak at least three times as much as the precharge fingers and the keeper path together, in both states the node passes through. While the node is above the static inverter's trip point, X is low and the keeper conducts behind the off PMOS sleep device. Below it, X is high and the keeper is off. The bench takes the first state at the trip point of the awake inverter, which lies below the level at which X rises in sleep, because the pull-down is cut then. A lower node gives less pull-down and more pull-up leakage, so the figure is on the safe side. It takes the second state at 10% of VDD.
 
-The precharge of lbd_fbuf_1 is slower than that of lbd_buf_1 because, with A high, MPRE also charges the node between MEVAL and MFOOT.
+The bench script benches/budget.tcl reads the netlist that signoff passes it, finds the devices on the node structurally, and writes a DC deck that biases each leaking branch on its own. The junctions of every drain and source on the node count, so the schematic, which carries the drawn junctions, gives the same figures as the extracted netlist to four digits.
+
+| Corner, 100 °C | Trip (V) | Keeper on: down / up (pA) | Budget on | Keeper off: down / up (pA) | Budget off |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.947 | 179.5 / 2.188 | 82.0 | 78.44 / 1.747 | 44.9 |
+| ss_100C_1v60 | 0.853 | 35.34 / 2.012 | 17.6 | 18.07 / 1.417 | 12.8 |
+| ff_n40C_1v95 | 1.026 | 876.8 / 2.908 | 301.6 | 367.3 / 2.712 | 135.4 |
+| sf_100C_1v80 | 0.829 | 966.1 / 1.993 | 484.7 | 467.3 / 1.553 | 300.9 |
+| fs_100C_1v80 | 1.065 | 34.92 / 3.738 | 9.3 | 15.21 / 3.345 | 4.5 |
+
+```
+signoff sim signoff/lbdomino.toml budget
+signoff sim signoff/lbdomino.toml budget --schematic
+```
+
+The corner fs, where the lvt nfets leak least and the hvt pfets most, is the worst at both states, and the state with the keeper off is the binding one.
+
+### Sleep transient
+
+The sleep bench (benches/sleep_fbuf.sp) precharges lbd_fbuf_1, raises CLK with A low, asserts SLEEP and deasserts SLEEP_B, and runs 5 ms. It prints dyn and X at 5 ms and the time from the SLEEP edge at which dyn fell through 10% of VDD.
+
+| Corner, 100 °C | dyn at 5 ms, schematic / extracted (% of VDD) | X at 5 ms (% of VDD) | dyn through 10%, schematic / extracted (µs) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.080 / 0.080 | 100 | 85 / 122 |
+| ss_100C_1v60 | 0.256 / 0.256 | 100 | 382 / 543 |
+| ff_n40C_1v95 | 0.027 / 0.027 | 100 | 19 / 27 |
+| sf_100C_1v80 | 0.013 / 0.012 | 100 | 14 / 21 |
+| fs_100C_1v80 | 0.761 / 0.761 | 100 | 466 / 673 |
+
+```
+signoff sim signoff/lbdomino.toml sleep_fbuf
+signoff sim signoff/lbdomino.toml sleep_fbuf --schematic
+```
+
+The rows sleep_dyn_lbd_fbuf_1 (at most 10% of VDD) and sleep_x_lbd_fbuf_1 (at least 90%) hold at every corner. The slowest node takes 0.67 ms, so the 5 ms of the bench is more than seven times the slowest settling.
+
+## How the cells were sized
+
+The decks in benches/sizing model each buffer on the schematic with the strips of the planned layout and sweep its finger counts and lengths with `alterparam`, at the three corners of the specification for the delays and noise margins and at the five corners at 100 °C for the budgets and the sleep transient. Their headers say how to run them. They showed that the sleep budget, which the architecture expected to need eight to twelve evaluate fingers, holds with three, because the shared strips leave one hvt drain on the node. They also showed that more evaluate fingers slow the evaluate edge, and that neither buffer reaches the mismatch aim without slowing evaluate.
+
+The final finger counts were then set on the drawn cells, where the wiring of a wider cell and the resistance of its extraction move every delay. Five drawings of lbd_fbuf_1 were extracted on the way, and their figures at tt were as below. The first four had four MUP fingers of 0.62 µm and an output pull-down of 0.60 µm, and the first three a keeper of 0.84 / 0.35 µm.
+
+| lbd_fbuf_1 drawing | Evaluate, extracted (ps) | Precharge, extracted (ps) | Least budget at 100 °C | Width |
+|---|---|---|---|---|
+| 8 evaluate, 4 foot, 1 precharge finger | 111.7 | 470.0 | not taken | 27 sites |
+| 8 evaluate, 4 foot, 2 precharge fingers | 114.7 | 292.0 | 5.6 | 28 sites |
+| 6 evaluate, 3 foot, 3 precharge fingers | 128.5 | 222.1 | 4.6 | 25 sites |
+| 6 evaluate, 4 foot, 3 precharge fingers | 120.0 | 226.1 | 4.5 | 26 sites |
+| 6 evaluate, 4 foot, 3 precharge fingers, output stage narrowed | 110.7 | 236.7 | 4.5 | 26 sites |
