@@ -64,4 +64,4 @@ After a deliberate layout change, `make update-views` copies the rebuilt LEF ove
 
 ## Specification
 
-The specification is signoff/lbdomino.limits.toml, an exact copy of a locked file that the project never edits. Its rows name the corners (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95) and the figures of the noise, delay, tree and sleep benches. The project's own configuration, signoff/lbdomino.toml, includes it and adds the cells, benches and views.
+The specification is signoff/lbdomino.limits.toml, an exact copy of a locked file that the project never edits. Its rows name the corners (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95) and the figures of the noise, delay, tree and sleep benches. The project's own configuration, signoff/lbdomino.toml, includes it and adds the cells, benches and views, the rows of the project's own (the speed of each buffer against the kit's buf_1, and the sleep budgets and sleep state of the entry buffer), and the cross corners sf_100C_1v80 and fs_100C_1v80, at which every row is judged as well.
