@@ -497,12 +497,15 @@ proc ::budget::deck {netlist nodes header vdd} {
     return [dict create text "[join $text \n]\n" trips $trips probes $probes]
 }
 
-# Read a value printed under a name
-proc ::budget::printed {output name} {
+# Read one number printed under a name, failing where it is missing or garbled
+proc ::budget::printed {output name missing garbled} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $output -> value]} {
-        return {}
+        error "no $missing in the simulator output"
     }
-    return [list $value]
+    if {![number $value]} {
+        error "$garbled is {$value}"
+    }
+    return $value
 }
 
 # Read each node's trip point from the simulator output
@@ -510,14 +513,7 @@ proc ::budget::trips {output trips vdd} {
     set result {}
     foreach trip $trips {
         lassign $trip prefix node
-        set value [printed $output $prefix]
-        if {[llength $value] == 0} {
-            error "no trip point for node $node in the simulator output"
-        }
-        set value [lindex $value 0]
-        if {![number $value]} {
-            error "trip point of node $node is {$value}"
-        }
+        set value [printed $output $prefix "trip point for node $node" "trip point of node $node"]
         if {$value <= 0 || $value >= $vdd} {
             error "trip point of node $node is $value V, outside 0 to $vdd V"
         }
@@ -533,24 +529,10 @@ proc ::budget::currents {output probes biases} {
     foreach probe $probes {
         lassign $probe prefix node state sense names
         set label "$prefix ($state: $sense $node [join $names])"
-        set value [printed $output $prefix]
-        if {[llength $value] == 0} {
-            error "no current for branch $label in the simulator output"
-        }
-        set value [lindex $value 0]
-        if {![number $value]} {
-            error "current of branch $prefix is {$value}"
-        }
+        set value [printed $output $prefix "current for branch $label" "current of branch $prefix"]
 
         # check that the branch sat where it was meant to
-        set volts [printed $output ${prefix}_bias]
-        if {[llength $volts] == 0} {
-            error "no bias for branch $label in the simulator output"
-        }
-        set volts [lindex $volts 0]
-        if {![number $volts]} {
-            error "bias of branch $prefix is {$volts}"
-        }
+        set volts [printed $output ${prefix}_bias "bias for branch $label" "bias of branch $prefix"]
         set wanted [dict get $biases $state $node]
         if {abs($volts - $wanted) > $tolerance} {
             error "branch $label sits at $volts V, not at $wanted V"
