@@ -47,9 +47,9 @@ Findings
        three corners of the specification and at sf and fs, on the schematic
        with the drawn junctions and on the extracted netlist. The rows
        budget_on_lbd_fbuf_1 and budget_off_lbd_fbuf_1 hold it at 3 or more
-       after extraction, and the least is 5.6 (off, fs_100C_1v80), from
+       after extraction, and the least is 4.5 (off, fs_100C_1v80), from
        ``signoff sim signoff/lbdomino.toml budget``. The sleep row
-       sleep_dyn_lbd_fbuf_1 (``benches/sleep_fbuf.sp``) ends at 0.56% of VDD
+       sleep_dyn_lbd_fbuf_1 (``benches/sleep_fbuf.sp``) ends at 0.76% of VDD
        or lower at 5 ms at the five corners. The tree's sleep bench is order
        of work, step 7.
      - built for the entry buffer
@@ -150,7 +150,7 @@ Findings
        evaluate and precharge delays with the kit's buf_1 beside them, read
        from the kit's typical Liberty by ``benches/kit.tcl``
        (``tests/test_kit.tcl``, which also compares them with a simulation of
-       the kit's netlist). The rows speed_lbd_fbuf_1 (0.94) and
+       the kit's netlist). The rows speed_lbd_fbuf_1 (0.91) and
        speed_lbd_buf_1 (0.73) pass at tt. The precharge of both buffers misses
        the mismatch aim and stands in ``signoff/pending`` with its figures.
        tree_ratio and the footing of the black cell come with the tree and
@@ -210,7 +210,7 @@ same footing. Their figures will move once those cells are sized.
      - lbd_buf_1
    * - precharge
      - pfet_01v8_hvt
-     - 2 x 0.84/0.25
+     - 3 x 0.84/0.25
      - 5 x 0.84/0.25
    * - PMOS sleep
      - pfet_01v8_hvt
@@ -218,11 +218,11 @@ same footing. Their figures will move once those cells are sized.
      - 0.84/0.25
    * - keeper
      - pfet_01v8_hvt
-     - 0.84/0.35
+     - 0.84/0.50
      - 0.84/0.35
    * - evaluate
      - nfet_01v8_lvt
-     - 8 x 0.59/0.15
+     - 6 x 0.59/0.15
      - 4 x 0.49/0.15
    * - foot
      - nfet_01v8_lvt
@@ -230,15 +230,15 @@ same footing. Their figures will move once those cells are sized.
      - none
    * - output pull-up
      - pfet_01v8
-     - 4 x 0.62/0.15
+     - 4 x 0.66/0.15
      - 4 x 0.62/0.15
    * - output pull-down
      - nfet_01v8
-     - 4 x 0.60/0.15
+     - 4 x 0.42/0.15
      - 4 x 0.60/0.15
    * - NMOS sleep
      - nfet_01v8
-     - 2 x 0.60/0.15
+     - 2 x 0.42/0.15
      - 3 x 0.60/0.15
 
 Running the decks
@@ -259,8 +259,9 @@ error or a failed measurement, when a deck prints no figure, or when a
 figure is not a number. Every figure below was printed by
 ``benches/review/run`` on the decks as they stand, one deck per call (for
 example ``benches/review/run build/review
-benches/review/case3_sleep_stack.sp``). Every case keeps the conclusion it
-had before the buffers were drawn with fingers.
+benches/review/case3_sleep_stack.sp``). No case changed its conclusion when
+``lbd_fbuf_1`` was redrawn to the sizes in the table above, nor when the
+buffers were first drawn with fingers.
 
 Case 1: a static input that changes during evaluate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -290,17 +291,17 @@ change on the other side of the edge.
      - 100% of VDD
      - 100% of VDD
    * - setup, falling A to CLK rise
-     - -56 ps
-     - -83 ps
+     - -55 ps
+     - -78 ps
    * - hold, rising A to CLK fall
-     - -38 ps
-     - -18 ps
+     - -34 ps
+     - -20 ps
    * - peak of X 5 ps inside the setup and hold limits
-     - 2.0% and 4.0%
-     - 1.6% and 5.5%
+     - 1.9% and 4.4%
+     - 1.7% and 5.4%
    * - peak of X 5 ps outside the setup and hold limits
-     - 90% and 24%
-     - 94% and 18%
+     - 90% and 23%
+     - 94% and 19%
 
 The case held. It concerns Liberty, which is not built yet. The rule for the
 characteriser is that every data pin of a footed cell gets a non-sequential
@@ -333,7 +334,7 @@ of VDD for 2 ns from the next CLK rise.
    * - Figure
      - Value
    * - precharge delay of lbd_fbuf_1, CLK fall to X fall
-     - 184 ps
+     - 151 ps
    * - precharge delay of lbd_buf_1, A falling with CLK
      - 117 ps
    * - lbd_buf_1 during precharge, A fall to X fall, 5 fF load
@@ -341,9 +342,9 @@ of VDD for 2 ns from the next CLK rise.
    * - mean step along the chain
      - 48 ps
    * - CLK fall to the fall of the seventh output
-     - 471 ps, 4.0 times 117 ps
+     - 438 ps, 3.7 times 117 ps
    * - shortest CLK low time, 50% to 50%
-     - 505 ps, 4.3 times 117 ps
+     - 472 ps, 4.0 times 117 ps
    * - seventh output in the next evaluate after a low time of 352 ps (three cell delays)
      - 100% of VDD
 
@@ -375,46 +376,46 @@ node, once with no junction areas and once with the drawn ones.
      - stack of two
      - stack of three
    * - pull-down leakage at 10% of VDD
-     - 24.1 pA
-     - 15.6 pA
-     - 14.2 pA
-   * - pull-down over pull-ups (2.31 pA)
-     - 10.5
-     - 6.8
-     - 6.1
+     - 18.1 pA
+     - 11.8 pA
+     - 10.7 pA
+   * - pull-down over pull-ups (1.42 pA)
+     - 12.8
+     - 8.3
+     - 7.6
    * - node after 20 ms, no junction areas
-     - 0.032% of VDD
-     - 0.064% of VDD
-     - 0.095% of VDD
+     - 0.063% of VDD
+     - 0.13% of VDD
+     - 0.19% of VDD
    * - node after 20 ms, with junction areas
-     - 0.29% of VDD
-     - 0.44% of VDD
-     - 0.48% of VDD
+     - 0.25% of VDD
+     - 0.38% of VDD
+     - 0.41% of VDD
    * - node through 10% of VDD, no junction areas
-     - 0.30 ms
-     - 0.98 ms
-     - 1.60 ms
+     - 0.40 ms
+     - 1.14 ms
+     - 1.91 ms
    * - node through 10% of VDD, with junction areas
-     - 0.33 ms
-     - 0.72 ms
+     - 0.40 ms
      - 0.83 ms
+     - 0.96 ms
 
 Every output reached 100% of VDD. The case took its currents from the
 off-current table of the architecture (section Leakage in SKY130), which is
 at 1.8 V with the drain at 0 V. The same deck reproduces those rows (3.54 pA for the stack of two at
 W 0.84 and 2.20 pA for the precharge device). Most of the hvt current is
 drain-to-bulk leakage, which falls steeply with voltage. At 1.6 V with the
-node at 10% of VDD, the drawn precharge device leaks 1.92 pA to its bulk and
-0.043 pA through its channel. Nearly all of the bulk current is leakage of the
+node at 10% of VDD, the drawn precharge device leaks 0.99 pA to its bulk and
+0.065 pA through its channel. Nearly all of the bulk current is leakage of the
 drawn drain junctions, which a device without junction areas does not have,
-and it sets most of the 2.31 pA of the pull-ups.
+and it sets most of the 1.42 pA of the pull-ups.
 
-The margin left is in the leakage ratio of the stack of three, 6.1 against the
+The margin left is in the leakage ratio of the stack of three, 7.6 against the
 rule's three times, which the drawn junctions of the pull-ups bring down. The
 rule is therefore kept as a sizing check: ``lbd_and2_1`` and ``lbd_and3_1``
 meet the three-times leakage rule with all data low at every corner at 100 °C
 before they are drawn, and each gets a sleep row of its own with all data low.
-A sleep bench that includes them must wait at least three times 1.6 ms. The
+A sleep bench that includes them must wait at least three times 1.9 ms. The
 pending row is ``review:case3``.
 
 Note that the sleep decks set ``abstol`` to 1e-16 A and ``chgtol`` to
@@ -443,11 +444,11 @@ fall while CLK is high.
    * - Figure
      - Value
    * - node through 10% of VDD after sleep starts
-     - 73 us
+     - 88 us
    * - X 1 ns after wake, CLK still high and A low
      - 100% of VDD (the Liberty function gives 0)
    * - X after one precharge and evaluate
-     - 0.0013% of VDD
+     - 0.0020% of VDD
    * - X 0.2 ns after A falls during evaluate, both buffers
      - 100% of VDD
 
@@ -478,7 +479,7 @@ each on a supply of its own, at tt, 25 °C and 1.8 V.
    * - Figure
      - Value
    * - supply current with CLK low, lbd_buf_1 and the stack of two
-     - 327 uA and 328 uA
+     - 327 uA and 327 uA
    * - the same cells with their inputs low
      - 393 pA and 389 pA
    * - stack of two with CLK high
@@ -486,9 +487,9 @@ each on a supply of its own, at tt, 25 °C and 1.8 V.
    * - saturation current of the precharge device alone
      - 331 uA
    * - eight bits while CLK is low
-     - 2.62 mA, or 2.36 mW at a 50% duty cycle
+     - 2.61 mA, or 2.35 mW at a 50% duty cycle
    * - node and output of the stack of two with CLK low
-     - 6.6% and 100% of VDD
+     - 9.0% and 100% of VDD
 
 The case held. No carry is wrong, because the output stays at 1, but the
 current is that of the precharge device in saturation, six orders above the
@@ -511,19 +512,19 @@ hand calculation.
      - Result
    * - setup and hold limits (case 1)
      - reruns 5 ps inside and outside each limit
-     - peak of X 1.6% to 5.5% of VDD inside, 18% to 94% outside
+     - peak of X 1.7% to 5.4% of VDD inside, 19% to 94% outside
    * - delays (case 2)
      - the precharge delay of lbd_fbuf_1 plus six lone lbd_buf_1 steps against the chain
-     - 184 + 6 x 45 = 454 ps against 471 ps, the lone step driving 5 fF
+     - 151 + 6 x 45 = 421 ps against 438 ps, the lone step driving 5 fF
    * - leakage currents (case 3)
      - the table rows at 1.8 V in the same deck against the architecture's table
      - 3.54 pA and 2.20 pA against 3.5 pA and 2.2 pA
    * - settling times (cases 3 and 4)
      - the transient repeated with gear integration, and C times the swing over the current
-     - Gear agrees within 3%. The node of lbd_fbuf_1 gives up about 13 fC on its 1.44 V swing, that is 6.1 fC on the output inverter's gates (0.73 um² at 8.3 fF/um², each channel inverted over about 1 V of the swing), 1.5 fC from the keeper's channel (0.29 um² at 8.3 fF/um², inverted down to a threshold of about 1.0 V), about 2.6 fC on the drawn drain junctions and about 3 fC of overlap. Over 21.8 pA that gives 0.6 ms against 0.33 ms with junction areas, the estimate taking the least current of the swing.
+     - Gear agrees within 6%, and within 2% with junction areas. The node of lbd_fbuf_1 gives up about 12 fC on its 1.44 V swing, that is 5.4 fC on the output inverter's gates (0.65 um² at 8.3 fF/um², each channel inverted over about 1 V of the swing), 2.1 fC from the keeper's channel (0.42 um² at 8.3 fF/um², inverted down to a threshold of about 1.0 V), about 1.5 fC on the drawn drain junctions (area and field edge, from the ss junction parameters) and about 3 fC of overlap. Over 16.7 pA that gives 0.7 ms against 0.40 ms with junction areas, the estimate taking the least current of the swing.
    * - supply current (case 5)
      - the precharge device alone in saturation
      - 331 uA against 327 uA
    * - output levels (cases 1, 2 and 4)
      - the node against the output in the same run
-     - a discharged node with X at 100% (after wake the node is 3 mV below ground, -0.16% of VDD, coupled down as the NMOS sleep device turns on)
+     - a discharged node with X at 100% (after wake the node is 1 mV below ground, -0.053% of VDD, coupled down as the NMOS sleep device turns on)

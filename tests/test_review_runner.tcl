@@ -184,14 +184,14 @@ foreach schematic [list $fbuf $buf] {
 ::test::equal "pull-up W 0.005 um narrower fails" {schematic_differences $cases/narrowed.spice $buf} \
     {{lbd_buf_1 XMUP W is 0.615, the schematic has 0.62}}
 ::test::equal "one evaluate finger fewer fails" {schematic_differences $cases/fewer_fingers.spice $fbuf} \
-    {{lbd_fbuf_1 XMEVAL m is 7, the schematic has 8}}
+    {{lbd_fbuf_1 XMEVAL m is 5, the schematic has 6}}
 ::test::equal "a second finger on a single device fails" {schematic_differences $cases/added_finger.spice $buf} \
     {{lbd_buf_1 XMKS m is 2, the schematic has 1}}
 ::test::equal "evaluate drain area 0.0001 um2 larger fails" {schematic_differences $cases/wrong_area.spice $fbuf} \
     {{lbd_fbuf_1 XMEVAL AD is '0.09745', the schematic has '0.09735'}}
 ::test::equal "a keeper without its source perimeter fails" {schematic_differences $cases/no_perimeter.spice $fbuf} \
     {{lbd_fbuf_1 XMKEEP PS is '', the schematic has '1.13'}}
-::test::fails "a garbled junction fails" {schematic_differences $cases/garbled_junction.spice $fbuf} "*XMUP has PD '{0.95*junction}', not a number times junctions"
+::test::fails "a garbled junction fails" {schematic_differences $cases/garbled_junction.spice $fbuf} "*XMUP has PD '{0.99*junction}', not a number times junctions"
 ::test::equal "sleep device source moved fails" {schematic_differences $cases/rewired.spice $buf} \
     {{lbd_buf_1 XMSN source is VPWR, the schematic has VGND}}
 ::test::equal "pull-up model changed fails" {schematic_differences $cases/remodelled.spice $buf} \

@@ -41,39 +41,39 @@ c6 x_and3_j 0 5f
 .param node_end={0.1*vdd}
 .param node_start={0.9*vdd}
 vdown1 d1 0 {node_end}
-XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD1A d1 0 f1 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
 XD1F f1 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 vdown2 d2 0 {node_end}
-XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
-XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2A d2 0 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
+XD2B m2 0 f2 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
 XD2F f2 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 vdown3 d3 0 {node_end}
-XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
-XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
-XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD3A d3 0 m3a 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
+XD3B m3a 0 m3b 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
+XD3C m3b 0 f3 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
 XD3F f3 vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 
 * Pull-ups at the end state: precharge off, keeper off under a high X
 vup_end u1 0 {node_end}
-XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
+XU1P u1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=3 ad=0.1218 as=0.1624 pd=1.13 ps=1.507
 XU1S k1 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
+XU1K u1 vpwr k1 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
 
 * Pull-ups and stack of two at the start: node at 90% of VDD, keeper on
 vup_start u2 0 {node_start}
-XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
+XU2P u2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=3 ad=0.1218 as=0.1624 pd=1.13 ps=1.507
 XU2S k2 vpwr vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
+XU2K u2 0 k2 vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
 vdown2s d2s 0 {node_start}
-XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
-XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=8 ad=0.09735 as=0.1187 pd=0.92 ps=1.14
+XD2SA d2s 0 m2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
+XD2SB m2s 0 f2s 0 sky130_fd_pr__nfet_01v8_lvt w=0.59 l=0.15 m=6 ad=0.09735 as=0.1259 pd=0.92 ps=1.213
 XD2SF f2s vpwr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 m=4 ad=0.1164 as=0.08085 pd=1.21 ps=0.82
 
 * Precharge device at the end state with source and bulk supplied apart
 vsplit_source ps 0 {vdd}
 vsplit_bulk pb 0 {vdd}
 vsplit_drain pd 0 {node_end}
-XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=2 ad=0.1827 as=0.2436 pd=1.695 ps=2.26
+XSPLIT pd vpwr ps pb sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 m=3 ad=0.1218 as=0.1624 pd=1.13 ps=1.507
 
 * Rows of the off-current table at 1.8 V, for comparison, at the table's sizes
 v18 s18 0 1.8
