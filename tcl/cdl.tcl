@@ -57,30 +57,8 @@ proc ::lbd::cdl::read {path} {
                 }
                 dict set sizes [string tolower $key] $value
             }
-            foreach key {w l} {
-                if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
-                    error "$path: $instance has no numeric [string toupper $key]"
-                }
-            }
-
-            # Take the finger count, one finger when the line gives none
-            set fingers [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
-            if {![string is integer -strict $fingers] || $fingers < 1} {
-                error "$path: $instance has no whole finger count m"
-            }
-            # Take the junctions of each finger, where the line gives them
-            set junctions {}
-            foreach key {ad as pd ps} {
-                if {![dict exists $sizes $key]} {
-                    continue
-                }
-                if {![string is double -strict [dict get $sizes $key]] || [dict get $sizes $key] < 0} {
-                    error "$path: $instance has [string toupper $key] '[dict get $sizes $key]', not a length or area"
-                }
-                dict set junctions $key [dict get $sizes $key]
-            }
-            dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-                w [dict get $sizes w] l [dict get $sizes l] m $fingers junctions $junctions]
+            dict set devices $instance [dict merge [dict create drain $drain gate $gate source $source bulk $bulk model $model] \
+                [sizes $path $instance $sizes]]
         } elseif {$name ne ""} {
             error "$path: cannot read the line '$line'"
         }
@@ -92,6 +70,43 @@ proc ::lbd::cdl::read {path} {
         error "$path: .SUBCKT $name has no .ENDS"
     }
     return [list $name $ports $devices]
+}
+
+# Check a device line's W, L, finger count and junctions, giving them as a dict
+#
+# scale names a parameter that junctions may be multiplied by, as {0.12*junctions},
+# in a deck that can switch them off; a schematic gives plain values.
+proc ::lbd::cdl::sizes {path instance sizes {scale ""}} {
+    foreach key {w l} {
+        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
+            error "$path: $instance has no numeric [string toupper $key]"
+        }
+    }
+
+    # Take the finger count, one finger when the line gives none
+    set fingers [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$path: $instance has no whole finger count m"
+    }
+
+    # Take the junctions of each finger, where the line gives them
+    set junctions {}
+    foreach key {ad as pd ps} {
+        if {![dict exists $sizes $key]} {
+            continue
+        }
+        set value [dict get $sizes $key]
+        set number $value
+        if {$scale ne ""} {
+            regexp "^\\{(\\S+)\\*$scale\\}\$" $value -> number
+        }
+        if {![string is double -strict $number] || $number < 0} {
+            set what [expr {$scale eq "" ? "not a length or area" : "not a number times $scale"}]
+            error "$path: $instance has [string toupper $key] '$value', $what"
+        }
+        dict set junctions $key $number
+    }
+    return [dict create w [dict get $sizes w] l [dict get $sizes l] m $fingers junctions $junctions]
 }
 
 # Check the port order against the kit's rule

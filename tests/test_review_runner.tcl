@@ -61,37 +61,11 @@ proc read_spice_cell {path cell} {
             }
             dict set sizes [string tolower $key] $value
         }
-        foreach key {w l} {
-            if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
-                error "$path: $instance has no numeric [string toupper $key]"
-            }
-        }
-
-        # Take the finger count, one finger when the line gives none
-        set fingers [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "$path: $instance has no whole finger count m"
-        }
         if {[dict exists $devices $instance]} {
             error "$path: $instance appears twice in $cell"
         }
-        # Take the junctions as written, {value*junctions} or a plain value
-        set junctions {}
-        foreach key {ad as pd ps} {
-            if {![dict exists $sizes $key]} {
-                continue
-            }
-            set value [dict get $sizes $key]
-            if {![regexp {^\{([0-9.eE+-]+)\*junctions\}$} $value -> number] && ![regexp {^([0-9.eE+-]+)$} $value -> number]} {
-                error "$path: $instance has [string toupper $key] '$value', not a number times junctions"
-            }
-            if {![string is double -strict $number]} {
-                error "$path: $instance has [string toupper $key] '$value', not a number times junctions"
-            }
-            dict set junctions $key $number
-        }
-        dict set devices $instance [dict create drain $drain gate $gate source $source bulk $bulk model $model \
-            w [dict get $sizes w] l [dict get $sizes l] m $fingers junctions $junctions]
+        dict set devices $instance [dict merge [dict create drain $drain gate $gate source $source bulk $bulk model $model] \
+            [::lbd::cdl::sizes $path $instance $sizes junctions]]
     }
     if {!$found} {
         error "$path has no subcircuit $cell"
