@@ -47,7 +47,7 @@ endif
 $(BUILD)/gds/%.gds: cells/%/layout.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(BUILD)/logs
 	@rm -f $(call views_of,$*)
-	CELL=$* BUILD=$(BUILD) $(MAGIC) tcl/build.tcl > $(BUILD)/logs/$*.layout.log 2>&1 \
+	@CELL=$* BUILD=$(BUILD) $(MAGIC) tcl/build.tcl > $(BUILD)/logs/$*.layout.log 2>&1 \
 		|| { tail -n 20 $(BUILD)/logs/$*.layout.log; rm -f $(call views_of,$*); exit 1; }
 	@grep '^layout:' $(BUILD)/logs/$*.layout.log
 
