@@ -19,14 +19,23 @@ BUILD := build
 
 CELLS := lbd_fbuf_1 lbd_buf_1
 LAYOUT_SOURCES := tcl/template.tcl tcl/draw.tcl tcl/build.tcl
+CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl
+
+# Liberty corners: the specification's three, then the cross corners of the sleep rows
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_100C_1v80 fs_100C_1v80
+TYPICAL := tt_025C_1v80
+JOBS ?= $(shell nproc)
+LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corner).lib)
+EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
+MODELS := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
 
 # Views of one cell in the build folder
 views_of = $(BUILD)/mag/$(1).mag $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef
 
-.PHONY: all views gds extract unit signoff pending test update-views clean
+.PHONY: all views gds extract lib verilog unit signoff pending test update-views clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views verilog
 
 views: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
@@ -52,17 +61,39 @@ $(BUILD)/gds/%.gds: cells/%/layout.tcl $(LAYOUT_SOURCES)
 	@grep '^layout:' $(BUILD)/logs/$*.layout.log
 
 # Netlists with parasitics, as the sign-off simulates them
-extract: views
-	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+extract: $(EXTRACTED)
 
-# Copy rebuilt abstracts over the committed ones after a deliberate layout change
-update-views: views
+.SECONDEXPANSION:
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
+	$(SIGNOFF) extract $(CONFIG) $* > $(BUILD)/logs/$*.extract.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/logs/$*.extract.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+# Liberty, one ngspice session for each corner, never more at once than JOBS
+lib: $(EXTRACTED)
+	@$(MAKE) --no-print-directory -j$(JOBS) $(LIBS)
+
+$(BUILD)/lib/lbdomino__%.lib: $(CHAR_SOURCES) $(EXTRACTED)
+	@mkdir -p $(BUILD)/lib $(BUILD)/char/$*
+	@tclsh char/char.tcl $* $@ $(BUILD)/char/$* $(CELLS)
+
+# Verilog models with the delays of the typical Liberty
+verilog: $(MODELS)
+
+$(BUILD)/verilog/%.v: cells/%/model.v char/verilog.tcl benches/kit.tcl $(BUILD)/lib/lbdomino__$(TYPICAL).lib
+	@tclsh char/verilog.tcl $(BUILD)/lib/lbdomino__$(TYPICAL).lib $(BUILD)/verilog $*
+
+# Copy rebuilt views over the committed ones after a deliberate change
+update-views: views lib verilog
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	@mkdir -p lib
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
 
 unit:
 	$(UNIT)
 
-signoff: views
+signoff: views lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -75,6 +106,9 @@ pending:
 test:
 	@scripts/timed "unit tests" $(UNIT)
 	@scripts/timed "layout and abstracts" $(MAKE) --no-print-directory views
+	@scripts/timed "extraction" $(MAKE) --no-print-directory extract
+	@scripts/timed "characterisation" $(MAKE) --no-print-directory lib
+	@scripts/timed "Verilog" $(MAKE) --no-print-directory verilog
 	@mkdir -p $(BUILD)
 	@scripts/timed "sign-off" bash -c '$(SIGNOFF) run $(CONFIG) | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}'; \
 		status=$$?; \

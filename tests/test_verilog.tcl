@@ -44,7 +44,7 @@ proc simulate {bench cells {defines {}}} {
     set bench_file [file join $::cases $bench.v]
     set files [list $bench_file]
     foreach cell $cells {
-        lappend files [file join $::root verilog $cell.v]
+        lappend files [file join $::root cells $cell model.v]
     }
     need_files {*}$files
 
@@ -161,7 +161,7 @@ set powered {
 
 # Read both models in Yosys
 foreach cell {lbd_fbuf_1 lbd_buf_1} {
-    set path [file join $root verilog $cell.v]
+    set path [file join $root cells $cell model.v]
     puts "reading $cell in yosys"
     ::test::equal "$cell reads in yosys" {yosys_reads $path} ok
     ::test::equal "$cell reads in yosys with power pins" {yosys_reads $path USE_POWER_PINS} ok
@@ -196,7 +196,7 @@ puts "checking failures"
     with_tool yosys no-such-yosys { yosys_reads [file join $root verilog lbd_fbuf_1.v] }
 } "yosys not found*"
 ::test::fails "missing bench fails" {simulate no_such_bench lbd_fbuf_1} "missing file*no_such_bench.v"
-::test::fails "missing model fails" {simulate fbuf_awake lbd_nocell_1} "missing file*lbd_nocell_1.v"
+::test::fails "missing model fails" {simulate fbuf_awake lbd_nocell_1} "missing file*lbd_nocell_1/model.v"
 ::test::fails "missing model fails in yosys" {
     yosys_reads [file join $root verilog lbd_nocell_1.v]
 } "missing file*"

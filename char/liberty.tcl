@@ -1,0 +1,350 @@
+# Liberty writer
+
+namespace eval ::liberty {
+    variable library lbdomino
+    variable lef_folder build/lef
+    variable max_transition 1.0
+}
+
+# Final input levels of a run: its start state after the edges before the measured one
+proc ::liberty::state {run} {
+    set levels [dict get $run levels]
+    foreach {pin edge} [dict get $run before] {
+        dict set levels $pin [expr {$edge eq "rise" ? 1 : 0}]
+    }
+    return $levels
+}
+
+# Liberty condition of a state, leaving out the sleep pins
+proc ::liberty::when {levels} {
+    set terms {}
+    dict for {pin level} $levels {
+        if {$pin in $::cells::sleep_pins} {
+            continue
+        }
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms "&"]
+}
+
+# Fetch one measured value
+proc ::liberty::value {values name} {
+    if {![dict exists $values $name]} {
+        error "measurement failed: [::char::describe $name]"
+    }
+    return [dict get $values $name]
+}
+
+# Turn the measurements of one corner into tables per cell
+#   delays and slews in ns, energies in pJ, capacitances in pF, leakage in nW
+proc ::liberty::tables {corner runs values} {
+    set vdd [dict get $corner vdd]
+    set tables {}
+    foreach run $runs {
+        dict set tables [dict get $run cell] {arcs {} capacitance {} leakage {}}
+    }
+    foreach run $runs {
+        set cell [dict get $run cell]
+        set id [dict get $run id]
+        switch -- [dict get $run kind] {
+            arc {
+                set delays {}
+                set slews {}
+                set energies {}
+                set t 0
+                foreach transition $::cells::transitions {
+                    incr t
+                    set times [::char::timing [expr {$transition * 1e-9}]]
+                    set window [expr {[dict get $times stop] - [dict get $times edge]}]
+                    set l 0
+                    set delay_row {}
+                    set slew_row {}
+                    set energy_row {}
+                    foreach load $::cells::loads {
+                        incr l
+                        set point ${t}_$l
+                        set delay [value $values d_${id}_$point]
+                        set slew [value $values s_${id}_$point]
+                        # Allow a negative delay, as the precharge of a footless cell can
+                        # beat a slow falling input past its midpoint, but not an output
+                        # that moved before the input began to
+                        if {$delay <= -[dict get $times ramp] / 2.0 || $slew <= 0} {
+                            error "measurement out of range: [::char::describe d_${id}_$point] gives delay $delay s and slew $slew s"
+                        }
+                        set charge [value $values q_${id}_$point]
+                        set current [value $values i_${id}_$point]
+                        set energy [expr {-$charge * $vdd + $current * $vdd * $window}]
+                        if {[dict get $run edge] eq "rise"} {
+                            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                        }
+                        lappend delay_row [expr {$delay * 1e9}]
+                        lappend slew_row [expr {$slew * 1e9}]
+                        lappend energy_row [expr {$energy * 1e12}]
+                    }
+                    lappend delays $delay_row
+                    lappend slews $slew_row
+                    lappend energies $energy_row
+                }
+                set arcs [dict get $tables $cell arcs]
+                lappend arcs [dict create \
+                    output [dict get $run output] pin [dict get $run pin] \
+                    edge [dict get $run edge] type [dict get $run type] \
+                    delay $delays slew $slews energy $energies]
+                dict set tables $cell arcs $arcs
+            }
+            capacitance {
+                set pin [dict get $run pin]
+                set source_charge [value $values c_$id]
+                set capacitance [expr {-$source_charge / $vdd * 1e12}]
+                if {[dict get $run edge] eq "fall"} {
+                    set capacitance [expr {-$capacitance}]
+                }
+                if {$capacitance <= 0} {
+                    error "measurement out of range: capacitance of $cell pin $pin is $capacitance pF"
+                }
+                set key [list $pin [dict get $run edge]]
+                set known [expr {[dict exists $tables $cell capacitance $key] ? [dict get $tables $cell capacitance $key] : 0}]
+                dict set tables $cell capacitance $key [expr {max($known, $capacitance)}]
+            }
+            leakage {
+                set current [value $values l_$id]
+                set power [expr {-$current * $vdd * 1e9}]
+                set leakage [dict get $tables $cell leakage]
+                lappend leakage [list [when [state $run]] $power]
+                dict set tables $cell leakage $leakage
+            }
+        }
+    }
+    return $tables
+}
+
+# Cell area from its LEF abstract
+proc ::liberty::area {cell} {
+    variable lef_folder
+    set path [file join $lef_folder $cell.lef]
+    if {![file isfile $path]} {
+        error "missing LEF $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "$path has no SIZE line"
+    }
+    return [format %.3f [expr {$width * $height}]]
+}
+
+# Format a number list for Liberty
+proc ::liberty::numbers {list} {
+    set text {}
+    foreach value $list {
+        lappend text [format %.6f $value]
+    }
+    return "\"[join $text {, }]\""
+}
+
+# Format one table group
+proc ::liberty::table {indent name template rows} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{"]
+    lappend lines "$pad    index_1([numbers $::cells::transitions]);"
+    lappend lines "$pad    index_2([numbers $::cells::loads]);"
+    set formatted {}
+    foreach row $rows {
+        lappend formatted [numbers $row]
+    }
+    lappend lines "$pad    values([join $formatted ", \\\n$pad        "]);"
+    lappend lines "$pad\}"
+    return [join $lines "\n"]
+}
+
+# Capacitance of one pin, the larger of any state for each edge
+proc ::liberty::capacitance {tables cell pin} {
+    set rise {}
+    set fall {}
+    if {[dict exists $tables $cell capacitance [list $pin rise]]} {
+        set rise [dict get $tables $cell capacitance [list $pin rise]]
+    }
+    if {[dict exists $tables $cell capacitance [list $pin fall]]} {
+        set fall [dict get $tables $cell capacitance [list $pin fall]]
+    }
+    if {$rise eq "" && $fall eq ""} {
+        error "no capacitance run for $cell pin $pin"
+    }
+    if {$rise eq ""} {
+        set rise $fall
+    }
+    if {$fall eq ""} {
+        set fall $rise
+    }
+    return [list [expr {max($rise, $fall)}] $rise $fall]
+}
+
+# Write the Liberty of one corner
+proc ::liberty::write {path corner cells tables} {
+    variable library
+    variable max_transition
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set max_load [lindex $::cells::loads end]
+    set count [llength $::cells::transitions]
+    set size [llength $::cells::loads]
+
+    # Library header
+    set out {}
+    lappend out "/* Generated by char/char.tcl from build/extracted at $name; do not edit. */"
+    lappend out "library (\"${library}__$name\") \{"
+    lappend out "    technology (\"cmos\");"
+    lappend out "    delay_model : \"table_lookup\";"
+    lappend out "    time_unit : \"1ns\";"
+    lappend out "    voltage_unit : \"1V\";"
+    lappend out "    current_unit : \"1mA\";"
+    lappend out "    leakage_power_unit : \"1nW\";"
+    lappend out "    pulling_resistance_unit : \"1kohm\";"
+    lappend out "    capacitive_load_unit (1.0, \"pf\");"
+    foreach edge {rise fall} {
+        lappend out "    input_threshold_pct_$edge : 50.0;"
+        lappend out "    output_threshold_pct_$edge : 50.0;"
+        lappend out "    slew_lower_threshold_pct_$edge : 20.0;"
+        lappend out "    slew_upper_threshold_pct_$edge : 80.0;"
+    }
+    lappend out "    slew_derate_from_library : 1.0;"
+    lappend out "    default_max_transition : $max_transition;"
+    lappend out "    nom_process : 1.0;"
+    lappend out "    nom_temperature : $temp;"
+    lappend out "    nom_voltage : $vdd;"
+    lappend out "    operating_conditions (\"$name\") \{"
+    lappend out "        process : 1.0;"
+    lappend out "        temperature : $temp;"
+    lappend out "        voltage : $vdd;"
+    lappend out "    \}"
+    lappend out "    default_operating_conditions : \"$name\";"
+    lappend out "    lu_table_template (\"delay_${count}x$size\") \{"
+    lappend out "        variable_1 : \"input_net_transition\";"
+    lappend out "        variable_2 : \"total_output_net_capacitance\";"
+    lappend out "        index_1([numbers $::cells::transitions]);"
+    lappend out "        index_2([numbers $::cells::loads]);"
+    lappend out "    \}"
+    lappend out "    power_lut_template (\"energy_${count}x$size\") \{"
+    lappend out "        variable_1 : \"input_transition_time\";"
+    lappend out "        variable_2 : \"total_output_net_capacitance\";"
+    lappend out "        index_1([numbers $::cells::transitions]);"
+    lappend out "        index_2([numbers $::cells::loads]);"
+    lappend out "    \}"
+
+    foreach cell $cells {
+        if {![dict exists $tables $cell]} {
+            error "no measurements for $cell"
+        }
+        set entry [dict get $::cells::cells $cell]
+        set leakage [dict get $tables $cell leakage]
+        set total 0.0
+        foreach item $leakage {
+            set total [expr {$total + [lindex $item 1]}]
+        }
+        lappend out "    cell (\"$cell\") \{"
+        lappend out "        area : [area $cell];"
+        lappend out "        cell_leakage_power : [format %.6f [expr {$total / [llength $leakage]}]];"
+        foreach item $leakage {
+            lassign $item condition power
+            lappend out "        leakage_power () \{"
+            lappend out "            value : [format %.6f $power];"
+            lappend out "            when : \"$condition\";"
+            lappend out "        \}"
+        }
+        foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+            lappend out "        pg_pin (\"$pin\") \{"
+            lappend out "            pg_type : \"$type\";"
+            lappend out "            voltage_name : \"$pin\";"
+            lappend out "        \}"
+        }
+
+        # Inputs
+        foreach pin [dict get $entry inputs] {
+            lassign [capacitance $tables $cell $pin] capacitance rise fall
+            lappend out "        pin (\"$pin\") \{"
+            lappend out "            direction : \"input\";"
+            if {$pin eq [dict get $entry clock]} {
+                lappend out "            clock : \"true\";"
+            }
+            lappend out "            capacitance : [format %.6f $capacitance];"
+            lappend out "            rise_capacitance : [format %.6f $rise];"
+            lappend out "            fall_capacitance : [format %.6f $fall];"
+            lappend out "            max_transition : $max_transition;"
+            lappend out "            related_ground_pin : \"VGND\";"
+            lappend out "            related_power_pin : \"VPWR\";"
+            lappend out "        \}"
+        }
+
+        # Outputs with their arcs and energies
+        foreach output [dict get $entry outputs] {
+            lappend out "        pin (\"$output\") \{"
+            lappend out "            direction : \"output\";"
+            lappend out "            function : \"[dict get $entry function $output]\";"
+            lappend out "            max_capacitance : $max_load;"
+            lappend out "            related_ground_pin : \"VGND\";"
+            lappend out "            related_power_pin : \"VPWR\";"
+            set groups [groups [dict get $tables $cell arcs] $output]
+            dict for {key arcs} $groups {
+                lassign $key pin type
+                lappend out "            timing () \{"
+                lappend out "                related_pin : \"$pin\";"
+                lappend out "                timing_type : \"$type\";"
+                if {$type in {combinational combinational_rise combinational_fall}} {
+                    lappend out "                timing_sense : \"positive_unate\";"
+                }
+                foreach arc $arcs {
+                    set edge [dict get $arc edge]
+                    lappend out [table 16 cell_$edge delay_${count}x$size [dict get $arc delay]]
+                    lappend out [table 16 ${edge}_transition delay_${count}x$size [dict get $arc slew]]
+                }
+                lappend out "            \}"
+            }
+            dict for {pin arcs} [energy_groups [dict get $tables $cell arcs] $output] {
+                lappend out "            internal_power () \{"
+                lappend out "                related_pin : \"$pin\";"
+                foreach arc $arcs {
+                    set edge [dict get $arc edge]
+                    lappend out [table 16 ${edge}_power energy_${count}x$size [dict get $arc energy]]
+                }
+                lappend out "            \}"
+            }
+            lappend out "        \}"
+        }
+        lappend out "    \}"
+    }
+    lappend out "\}"
+
+    set file [open $path w]
+    puts $file [join $out "\n"]
+    close $file
+}
+
+# Arcs of one output grouped by related pin and timing type, rise before fall
+proc ::liberty::groups {arcs output} {
+    set groups {}
+    foreach edge {rise fall} {
+        foreach arc $arcs {
+            if {[dict get $arc output] ne $output || [dict get $arc edge] ne $edge} {
+                continue
+            }
+            dict lappend groups [list [dict get $arc pin] [dict get $arc type]] $arc
+        }
+    }
+    return $groups
+}
+
+# Arcs of one output grouped by related pin for internal power, rise before fall
+proc ::liberty::energy_groups {arcs output} {
+    set groups {}
+    foreach edge {rise fall} {
+        foreach arc $arcs {
+            if {[dict get $arc output] ne $output || [dict get $arc edge] ne $edge} {
+                continue
+            }
+            dict lappend groups [dict get $arc pin] $arc
+        }
+    }
+    return $groups
+}
