@@ -4,7 +4,7 @@ namespace eval ::cells {
     # Grid of every delay, slew and energy table: input transition (ns, 20% to 80%)
     # and output load (pF). The reference point of the datasheet, 0.1 ns and
     # 0.005 pF, is a grid point.
-    variable transitions {0.01 0.04 0.1 0.3 1.0}
+    variable transitions {0.01 0.04 0.1 0.3 0.6 1.0}
     variable loads {0.0005 0.002 0.005 0.015 0.05}
     variable reference {0.1 0.005}
 
