@@ -8,6 +8,14 @@ namespace eval ::cells {
     variable loads {0.0005 0.002 0.005 0.015 0.05}
     variable reference {0.1 0.005}
 
+    # Grid of the setup and hold tables: related pin transition by constrained pin
+    # transition (ns), the offsets searched on either side of the related edge (ns),
+    # and the halvings of the search
+    variable related_transitions {0.04 0.1 0.3}
+    variable constrained_transitions {0.04 0.1 0.3}
+    variable constraint_range 0.5
+    variable halvings 10
+
     # Pins and levels of an awake cell
     variable awake {SLEEP 0 SLEEP_B 1}
     variable sleep_pins {SLEEP SLEEP_B}
@@ -25,6 +33,9 @@ namespace eval ::cells {
 #     with     pin edges that end as the measured edge starts
 #   capacitances: {pin edge start before} runs, one edge of one pin
 #   leakage: {start before} awake states
+#   constraints: {name pin edge related related_edge type start before window}
+#     the output must stay below 10% of VDD in the window, which is after the
+#     related edge, before it, all of the run, or the end of the run
 proc ::cells::cell {name args} {
     variable cells
     dict set cells $name $args
@@ -56,6 +67,10 @@ proc ::cells::cell {name args} {
         {{CLK 0 A 0} {CLK rise}}
         {{CLK 1 A 1} {}}
         {{CLK 0 A 1} {}}
+    } \
+    constraints {
+        {setup A fall CLK rise setup_rising {CLK 0 A 1} {} after}
+        {hold A rise CLK fall hold_falling {CLK 0 A 0} {CLK rise} all}
     }
 
 ::cells::cell lbd_buf_1 \
@@ -78,4 +93,8 @@ proc ::cells::cell {name args} {
         {{CLK 0 A 0} {}}
         {{CLK 0 A 0} {CLK rise}}
         {{CLK 1 A 1} {}}
+    } \
+    constraints {
+        {setup A fall CLK rise setup_rising {CLK 1 A 1} {CLK fall} end}
+        {hold A rise CLK rise hold_rising {CLK 0 A 0} {} before}
     }

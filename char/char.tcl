@@ -11,6 +11,10 @@ namespace eval ::char {
     variable prepare_transition 0.1e-9
     variable edge_at 0.6e-9
     variable settle 5e-9
+    variable settle_constraint 2e-9
+
+    # An output above this fraction of VDD fails a setup or hold
+    variable fail_level 0.1
 
     # Thresholds as fractions of VDD
     variable delay_level 0.5
@@ -158,6 +162,26 @@ proc ::char::runs {cells} {
             lappend runs [dict create kind leakage cell $cell id ${cell}_leak[incr index] \
                 pin {} edge {} levels [levels $cell $start] before $before with {}]
         }
+        if {[dict exists $entry constraints]} {
+            foreach run [dict get $entry constraints] {
+                if {[llength $run] != 9} {
+                    error "$cell: constraint {$run} does not have nine fields"
+                }
+                lassign $run name pin edge related related_edge type start before window
+                if {$window ni {after before all end}} {
+                    error "$cell: constraint $name has an unknown window $window"
+                }
+                foreach {other other_edge} $before {
+                    if {$other eq $pin} {
+                        error "$cell: constraint $name moves $other before its edges"
+                    }
+                }
+                lappend runs [dict create kind constraint cell $cell id ${cell}_$name arc $name \
+                    pin $pin edge $edge related $related related_edge $related_edge type $type \
+                    levels [levels $cell $start] before $before with {} window $window \
+                    output [lindex [dict get $entry outputs] 0]]
+            }
+        }
     }
     return $runs
 }
@@ -221,15 +245,16 @@ proc ::char::plan {runs} {
     set slots {}
     set arcs {}
     set others {}
+    set checks {}
     foreach run $runs {
         set cell [dict get $run cell]
-        if {[dict get $run kind] eq "arc"} {
-            dict lappend arcs $cell $run
-        } else {
-            dict lappend others $cell $run
+        switch -- [dict get $run kind] {
+            arc {dict lappend arcs $cell $run}
+            constraint {dict lappend checks $cell $run}
+            default {dict lappend others $cell $run}
         }
     }
-    foreach cell [dict keys $others] {
+    foreach cell [concat [dict keys $others] [dict keys $checks]] {
         if {![dict exists $arcs $cell]} {
             error "$cell has no arc to characterise"
         }
@@ -238,6 +263,7 @@ proc ::char::plan {runs} {
     # Slots of each cell
     set grid {}
     set extra {}
+    set constraints {}
     dict for {cell list} $arcs {
         set count [llength $list]
         for {set index 1} {$index <= $count} {incr index} {
@@ -256,8 +282,17 @@ proc ::char::plan {runs} {
                 incr index
             }
         }
+        set index 0
+        if {[dict exists $checks $cell]} {
+            foreach run [dict get $checks $cell] {
+                set round [expr {$index / $count}]
+                set slot ${cell}_s[expr {$index % $count + 1}]
+                dict lappend constraints $round [dict replace $run slot $slot]
+                incr index
+            }
+        }
     }
-    return [dict create slots $slots grid $grid extra $extra]
+    return [dict create slots $slots grid $grid extra $extra constraints $constraints]
 }
 
 # Lines that set every slot of a round to its run's waveforms and load
@@ -359,8 +394,173 @@ proc ::char::deck {corner cells} {
         }
         lappend lines "destroy all"
     }
+    # Setup and hold, searched by halving at each point of their grid
+    set rindex 0
+    foreach related $::cells::related_transitions {
+        incr rindex
+        set cindex 0
+        foreach constrained $::cells::constrained_transitions {
+            incr cindex
+            set point "${rindex}_$cindex"
+            dict for {round list} [dict get $plan constraints] {
+                lappend lines "echo constraint round [expr {$round + 1}] point $point related $related constrained $constrained"
+                foreach {line name} [search $list $vdd $related $constrained $point] {
+                    lappend lines $line
+                    if {$name ne ""} {
+                        lappend expected $name
+                    }
+                }
+            }
+        }
+    }
     lappend lines "quit" ".endc" ".end"
     return [dict create text [join $lines "\n"]\n expected $expected runs $runs]
+}
+
+# Times of a constraint run: the related edge's midpoint, the end and the ramps (s)
+proc ::char::constraint_timing {related constrained} {
+    variable prepare_at
+    variable prepare_transition
+    variable settle_constraint
+    set range [expr {$::cells::constraint_range * 1e-9}]
+    set related_ramp [ramp [expr {$related * 1e-9}]]
+    set constrained_ramp [ramp [expr {$constrained * 1e-9}]]
+    set prepared [expr {$prepare_at + [ramp $prepare_transition] + 0.1e-9}]
+    set middle [expr {$prepared + $range + $constrained_ramp + $related_ramp / 2.0}]
+    set stop [expr {$middle + $range + $constrained_ramp + $settle_constraint}]
+    return [dict create middle $middle stop $stop range $range \
+        related_ramp $related_ramp constrained_ramp $constrained_ramp]
+}
+
+# Waveform of a pin of a constraint run other than the constrained one
+proc ::char::constraint_waveform {run pin vdd times} {
+    variable prepare_at
+    variable prepare_transition
+    set level [dict get $run levels $pin]
+    set points [list 0 [expr {$level * $vdd}]]
+    set edges {}
+    foreach {name edge} [dict get $run before] {
+        if {$name eq $pin} {
+            lappend edges $edge $prepare_at [expr {$prepare_at + [ramp $prepare_transition]}]
+        }
+    }
+    if {$pin eq [dict get $run related]} {
+        set half [expr {[dict get $times related_ramp] / 2.0}]
+        set middle [dict get $times middle]
+        lappend edges [dict get $run related_edge] [expr {$middle - $half}] [expr {$middle + $half}]
+    }
+    foreach {edge from to} $edges {
+        set target [expr {$edge eq "rise" ? 1 : 0}]
+        if {$target == $level} {
+            error "[dict get $run cell]: $pin cannot $edge from $level"
+        }
+        lappend points $from [expr {$level * $vdd}] $to [expr {$target * $vdd}]
+        set level $target
+    }
+    return $points
+}
+
+# Control lines that search the setup or hold of every run of a round by
+# halving the offset, after checking that the two ends of the range bracket it
+proc ::char::search {runs vdd related constrained point} {
+    variable fail_level
+    set times [constraint_timing $related $constrained]
+    set middle [dict get $times middle]
+    set stop [dict get $times stop]
+    set range [dict get $times range]
+    set ramp [dict get $times constrained_ramp]
+    set threshold [format %.6g [expr {$fail_level * $vdd}]]
+    set result {}
+
+    # Fixed pins and loads
+    lassign $::cells::reference reference_transition reference_load
+    foreach run $runs {
+        set slot [dict get $run slot]
+        foreach pin [dict keys [dict get $run levels]] {
+            if {$pin eq [dict get $run pin]} {
+                continue
+            }
+            set points [constraint_waveform $run $pin $vdd $times]
+            lappend result "alter @[source_name $slot $pin]\[pwl\] = \[ [pwl $points] \]" {}
+        }
+        lappend result "alter c[node $slot [dict get $run output]] = [format %.6g [expr {$reference_load * 1e-12}]]" {}
+    }
+
+    # Offset of the constrained edge's midpoint before the related one for a
+    # setup, after it for a hold
+    set steps {}
+    foreach run $runs {
+        set slot [dict get $run slot]
+        set sign [expr {[string match setup* [dict get $run type]] ? "-" : "+"}]
+        set level [dict get $run levels [dict get $run pin]]
+        set target [expr {[dict get $run edge] eq "rise" ? 1 : 0}]
+        if {$target == $level} {
+            error "[dict get $run cell]: [dict get $run pin] cannot [dict get $run edge] from $level"
+        }
+        set from [format %.6g [expr {$level * $vdd}]]
+        set to [format %.6g [expr {$target * $vdd}]]
+        switch -- [dict get $run window] {
+            after {set window [list $middle $stop]}
+            before {set window [list 0 $middle]}
+            all {set window [list 0 $stop]}
+            end {set window [list [expr {$stop - 0.2e-9}] $stop]}
+        }
+        lassign $window start end
+        dict set steps $slot [list \
+            "let begin_$slot = [format %.6g [expr {$middle - $ramp / 2.0}]] $sign offset_$slot" \
+            "let end_$slot = begin_$slot + [format %.6g $ramp]" \
+            "alter @[source_name $slot [dict get $run pin]]\[pwl\] = \[ 0 $from \$&begin_$slot $from \$&end_$slot $to \]" \
+            "meas tran peak_$slot max v([node $slot [dict get $run output]]) from=[format %.6g $start] to=[format %.6g $end]"]
+    }
+    set transient "tran 10p [format %.6g $stop] 0 20p"
+
+    # Both ends of the range
+    foreach {side offset} [list f -$range p $range] {
+        foreach run $runs {
+            set slot [dict get $run slot]
+            lappend result "let offset_$slot = [format %.6g $offset]" {}
+            foreach line [lrange [dict get $steps $slot] 0 2] {
+                lappend result $line {}
+            }
+        }
+        lappend result $transient {}
+        foreach run $runs {
+            set slot [dict get $run slot]
+            set name ${side}_[dict get $run id]_$point
+            lappend result [lindex [dict get $steps $slot] 3] {}
+            lappend result "echo $name = \$&peak_$slot" $name
+        }
+        lappend result "destroy all" {}
+    }
+
+    # Halvings
+    foreach run $runs {
+        set slot [dict get $run slot]
+        lappend result "set low_$slot = -[format %.6g $range]" {} "set high_$slot = [format %.6g $range]" {}
+    }
+    lappend result "repeat $::cells::halvings" {}
+    foreach run $runs {
+        set slot [dict get $run slot]
+        lappend result "let offset_$slot = (\$low_$slot + \$high_$slot) / 2" {}
+        lappend result "set middle_$slot = \"\$&offset_$slot\"" {}
+        foreach line [lrange [dict get $steps $slot] 0 2] {
+            lappend result $line {}
+        }
+    }
+    lappend result $transient {}
+    foreach run $runs {
+        set slot [dict get $run slot]
+        lappend result [lindex [dict get $steps $slot] 3] {}
+        lappend result "if peak_$slot > $threshold" {} "set low_$slot = \"\$middle_$slot\"" {} \
+            "else" {} "set high_$slot = \"\$middle_$slot\"" {} "end" {}
+    }
+    lappend result "destroy all" {} "end" {}
+    foreach run $runs {
+        set slot [dict get $run slot]
+        set name k_[dict get $run id]_$point
+        lappend result "echo $name = \$high_$slot" $name
+    }
+    return $result
 }
 
 # Vectors that the measures read
@@ -453,8 +653,15 @@ proc ::char::results {text expected} {
 
 # Name the cell, arc and grid point of a measurement
 proc ::char::describe {name} {
-    set kinds {d delay s slew q energy i "end current" c capacitance l leakage}
+    set kinds {d delay s slew q energy i "end current" c capacitance l leakage
+        k constraint f "output at the early end of the search"
+        p "output at the late end of the search"}
     set kind [dict get $kinds [string index $name 0]]
+    if {[regexp {^[kfp]_(.+)_(setup|hold)_([0-9]+)_([0-9]+)$} $name -> cell arc r c]} {
+        set related [lindex $::cells::related_transitions [expr {$r - 1}]]
+        set constrained [lindex $::cells::constrained_transitions [expr {$c - 1}]]
+        return "$kind of $cell $arc at related transition $related ns, constrained transition $constrained ns"
+    }
     if {[regexp {^[dsqi]_(.+)_([a-z]+_[a-z]+)_([0-9]+)_([0-9]+)$} $name -> cell arc t l]} {
         set transition [lindex $::cells::transitions [expr {$t - 1}]]
         set load [lindex $::cells::loads [expr {$l - 1}]]

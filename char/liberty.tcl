@@ -41,7 +41,7 @@ proc ::liberty::tables {corner runs values} {
     set vdd [dict get $corner vdd]
     set tables {}
     foreach run $runs {
-        dict set tables [dict get $run cell] {arcs {} capacitance {} leakage {}}
+        dict set tables [dict get $run cell] {arcs {} capacitance {} leakage {} constraints {}}
     }
     foreach run $runs {
         set cell [dict get $run cell]
@@ -106,6 +106,32 @@ proc ::liberty::tables {corner runs values} {
                 set known [expr {[dict exists $tables $cell capacitance $key] ? [dict get $tables $cell capacitance $key] : 0}]
                 dict set tables $cell capacitance $key [expr {max($known, $capacitance)}]
             }
+            constraint {
+                set rows {}
+                set threshold [expr {$::char::fail_level * $vdd}]
+                set r 0
+                foreach related $::cells::related_transitions {
+                    incr r
+                    set c 0
+                    set row {}
+                    foreach constrained $::cells::constrained_transitions {
+                        incr c
+                        set point ${r}_$c
+                        set early [value $values f_${id}_$point]
+                        set late [value $values p_${id}_$point]
+                        if {$early <= $threshold || $late >= $threshold} {
+                            error "not bracketed: [::char::describe k_${id}_$point]: the output peaks at $early V at the early end and $late V at the late end of the search, against $threshold V"
+                        }
+                        lappend row [expr {[value $values k_${id}_$point] * 1e9}]
+                    }
+                    lappend rows $row
+                }
+                set constraints [dict get $tables $cell constraints]
+                lappend constraints [dict create pin [dict get $run pin] \
+                    related [dict get $run related] type [dict get $run type] \
+                    edge [dict get $run edge] values $rows]
+                dict set tables $cell constraints $constraints
+            }
             leakage {
                 set current [value $values l_$id]
                 set power [expr {-$current * $vdd * 1e9}]
@@ -149,6 +175,21 @@ proc ::liberty::table {indent name template rows} {
     set lines [list "$pad$name (\"$template\") \{"]
     lappend lines "$pad    index_1([numbers $::cells::transitions]);"
     lappend lines "$pad    index_2([numbers $::cells::loads]);"
+    set formatted {}
+    foreach row $rows {
+        lappend formatted [numbers $row]
+    }
+    lappend lines "$pad    values([join $formatted ", \\\n$pad        "]);"
+    lappend lines "$pad\}"
+    return [join $lines "\n"]
+}
+
+# Format one constraint table
+proc ::liberty::constraint_table {indent name template rows} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{"]
+    lappend lines "$pad    index_1([numbers $::cells::related_transitions]);"
+    lappend lines "$pad    index_2([numbers $::cells::constrained_transitions]);"
     set formatted {}
     foreach row $rows {
         lappend formatted [numbers $row]
@@ -226,6 +267,15 @@ proc ::liberty::write {path corner cells tables} {
     lappend out "        index_1([numbers $::cells::transitions]);"
     lappend out "        index_2([numbers $::cells::loads]);"
     lappend out "    \}"
+    set related_count [llength $::cells::related_transitions]
+    set constrained_count [llength $::cells::constrained_transitions]
+    set constraint_template constraint_${related_count}x$constrained_count
+    lappend out "    lu_table_template (\"$constraint_template\") \{"
+    lappend out "        variable_1 : \"related_pin_transition\";"
+    lappend out "        variable_2 : \"constrained_pin_transition\";"
+    lappend out "        index_1([numbers $::cells::related_transitions]);"
+    lappend out "        index_2([numbers $::cells::constrained_transitions]);"
+    lappend out "    \}"
     lappend out "    power_lut_template (\"energy_${count}x$size\") \{"
     lappend out "        variable_1 : \"input_transition_time\";"
     lappend out "        variable_2 : \"total_output_net_capacitance\";"
@@ -274,6 +324,16 @@ proc ::liberty::write {path corner cells tables} {
             lappend out "            max_transition : $max_transition;"
             lappend out "            related_ground_pin : \"VGND\";"
             lappend out "            related_power_pin : \"VPWR\";"
+            foreach check [dict get $tables $cell constraints] {
+                if {[dict get $check pin] ne $pin} {
+                    continue
+                }
+                lappend out "            timing () \{"
+                lappend out "                related_pin : \"[dict get $check related]\";"
+                lappend out "                timing_type : \"[dict get $check type]\";"
+                lappend out [constraint_table 16 [dict get $check edge]_constraint $constraint_template [dict get $check values]]
+                lappend out "            \}"
+            }
             lappend out "        \}"
         }
 
