@@ -4,7 +4,6 @@ namespace eval ::char {
     variable here [file dirname [file normalize [info script]]]
     variable ngspice ngspice
     variable extracted build/extracted
-    variable lef lef
 
     # Fixed edges before the measured one, and the settling time after it (s)
     variable prepare_at 0.1e-9
@@ -32,7 +31,7 @@ proc ::char::say {text} {
 
 # Read process, temperature and VDD from a corner name such as ss_100C_1v60
 proc ::char::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process sign degrees volts hundredths]} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]{2})$} $name -> process sign degrees volts hundredths]} {
         error "corner $name is not of the form PROCESS_TEMPC_VvHH (tt_025C_1v80)"
     }
     set temp [expr {[scan $degrees %d] * ($sign eq "n" ? -1 : 1)}]
@@ -608,8 +607,6 @@ proc ::char::measures {run vdd times point} {
             }
             set name q_${id}_$point
             lappend result "meas tran $name integ $supply from=$from to=$stop" $name
-            set name i_${id}_$point
-            lappend result "meas tran $name find $supply at=$stop" $name
         }
         capacitance {
             set source [source_name $slot [dict get $run pin]]
@@ -624,6 +621,11 @@ proc ::char::measures {run vdd times point} {
     return $result
 }
 
+# Tell whether a value is one finite number, as ngspice prints it
+proc ::char::finite {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Read the measured values from an ngspice log
 proc ::char::results {text expected} {
     set values {}
@@ -635,7 +637,7 @@ proc ::char::results {text expected} {
         if {[lsearch -exact $expected $name] < 0} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "garbled measurement line: $line"
         }
         if {[dict exists $values $name]} {
@@ -653,7 +655,7 @@ proc ::char::results {text expected} {
 
 # Name the cell, arc and grid point of a measurement
 proc ::char::describe {name} {
-    set kinds {d delay s slew q energy i "end current" c capacitance l leakage
+    set kinds {d delay s slew q energy c capacitance l leakage
         k constraint f "output at the early end of the search"
         p "output at the late end of the search"}
     set kind [dict get $kinds [string index $name 0]]
@@ -662,7 +664,7 @@ proc ::char::describe {name} {
         set constrained [lindex $::cells::constrained_transitions [expr {$c - 1}]]
         return "$kind of $cell $arc at related transition $related ns, constrained transition $constrained ns"
     }
-    if {[regexp {^[dsqi]_(.+)_([a-z]+_[a-z]+)_([0-9]+)_([0-9]+)$} $name -> cell arc t l]} {
+    if {[regexp {^[dsq]_(.+)_([a-z]+_[a-z]+)_([0-9]+)_([0-9]+)$} $name -> cell arc t l]} {
         set transition [lindex $::cells::transitions [expr {$t - 1}]]
         set load [lindex $::cells::loads [expr {$l - 1}]]
         return "$kind of $cell arc $arc at transition $transition ns, load $load pF"

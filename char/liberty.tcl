@@ -15,6 +15,15 @@ proc ::liberty::state {run} {
     return $levels
 }
 
+# Input levels at the end of an arc run
+proc ::liberty::ended {run} {
+    set levels [state $run]
+    foreach {pin edge} [concat [dict get $run with] [list [dict get $run pin] [dict get $run edge]]] {
+        dict set levels $pin [expr {$edge eq "rise" ? 1 : 0}]
+    }
+    return $levels
+}
+
 # Liberty condition of a state, leaving out the sleep pins
 proc ::liberty::when {levels} {
     set terms {}
@@ -43,11 +52,25 @@ proc ::liberty::tables {corner runs values} {
     foreach run $runs {
         dict set tables [dict get $run cell] {arcs {} capacitance {} leakage {} constraints {}}
     }
+
+    # Leakage of every state first, so that each arc's energy can leave out its own
+    set leaking {}
+    foreach run $runs {
+        if {[dict get $run kind] eq "leakage"} {
+            set current [value $values l_[dict get $run id]]
+            dict set leaking [dict get $run cell] [when [state $run]] [expr {-$current}]
+        }
+    }
     foreach run $runs {
         set cell [dict get $run cell]
         set id [dict get $run id]
         switch -- [dict get $run kind] {
             arc {
+                set final [when [ended $run]]
+                if {![dict exists $leaking $cell $final]} {
+                    error "no leakage run of $cell in the state $final that arc [dict get $run arc] ends in"
+                }
+                set leakage [dict get $leaking $cell $final]
                 set delays {}
                 set slews {}
                 set energies {}
@@ -72,8 +95,11 @@ proc ::liberty::tables {corner runs values} {
                             error "measurement out of range: [::char::describe d_${id}_$point] gives delay $delay s and slew $slew s"
                         }
                         set charge [value $values q_${id}_$point]
-                        set current [value $values i_${id}_$point]
-                        set energy [expr {-$charge * $vdd + $current * $vdd * $window}]
+                        set supplied [expr {-$charge * $vdd}]
+                        if {$supplied <= 0} {
+                            error "measurement out of range: [::char::describe q_${id}_$point] gives a supply charge of $charge C"
+                        }
+                        set energy [expr {$supplied - $leakage * $vdd * $window}]
                         if {[dict get $run edge] eq "rise"} {
                             set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
                         }

@@ -32,14 +32,27 @@ Findings
      - ``signoff/lbdomino.toml`` gives both cells ``legal = "!SLEEP & SLEEP_B"``
        and ``precharge = "!CLK"``, and ``signoff run`` prints that logic ran
        with them. ``tests/test_verilog.tcl`` checks that each model gives x in
-       sleep. The SLEEP pin capacitance bench is not built yet (next work
-       item).
-     - partly built
+       sleep. The characteriser (``char/char.tcl``) measures the SLEEP and
+       SLEEP_B capacitance as charge over swing on the extracted netlist, and
+       ``tests/test_gatecap.tcl`` holds the typical Liberty's figure within 0.6
+       to 1.2 times a hand calculation from the drawn gate areas and the kit's
+       oxide and overlap parameters (``benches/gatecap.tcl``). Swapped pins of
+       lbd_fbuf_1 are a listed miss of that test, because its two sleep pins
+       differ by only 4%.
+     - built
    * - R2
      - clock arcs of footless cells
-     - Not built yet. The footless model of lbd_buf_1 is settled in the next
-       work item, and its logic items stand in ``signoff/pending``.
-     - not built yet
+     - Settled by ``signoff run signoff/lbdomino.toml --only
+       logic,liberty,arcs`` on lbd_buf_1. Its ``[[cell]]`` entry adds
+       ``CLK | !A`` to the legal expression, its function is ``(A)``, and it has
+       one combinational arc from A (rise and fall) and no arc from CLK. Logic,
+       liberty and arcs pass at the five corners. The arcs check cannot step
+       A down after CLK, so the fall arc and the energy of lbd_buf_1 are
+       compared with a hand-written deck by ``tests/test_char.tcl``, and
+       ``project:tool:unsimulated_arcs`` in ``signoff/pending`` says what the
+       check left out. A clock arc of lbd_buf_1 is not a listed miss, because
+       the cell has none to give.
+     - built
    * - R3
      - sleep leakage budget
      - The budget bench (``benches/budget.tcl``, ``tests/test_budget.tcl``)
@@ -95,9 +108,9 @@ Findings
    * - R12
      - ngspice threads
      - ``tests/test_decks.tcl`` checks that every deck under ``benches/`` sets
-       ``num_threads=1``. The characteriser's generated decks come with the
-       next work item.
-     - partly built
+       ``num_threads=1``, and ``tests/test_char.tcl`` checks every deck that
+       the characteriser writes.
+     - built
    * - R13
      - rebuild time of faults
      - ``make gds CELL=name`` draws one cell and stops, and
@@ -114,14 +127,19 @@ Findings
      -
    * - Case 1
      - a static input that changes during evaluate
-     - ``benches/review/case1_static_input.sp``. The Liberty constraints of
-       footed data pins stand in ``review:case1``.
-     - not built yet
+     - ``benches/review/case1_static_input.sp``. The Liberty gives every data
+       pin a setup and a hold, which the characteriser finds by halving
+       the offset of the data edge until the output stays under 10% of VDD. A
+       simulation of each just inside and just outside its limit stands in
+       ``review:case1``.
+     - partly built
    * - Case 2
      - precharge ripples down a footless chain
-     - ``benches/review/case2_precharge_ripple.sp``. The footless precharge
-       arcs and the CLK low time stand in ``review:case2``.
-     - not built yet
+     - ``benches/review/case2_precharge_ripple.sp``. lbd_buf_1 has its
+       data-fall arc in the Liberty (combinational, taken with CLK low). The
+       library's minimum CLK low time and the tree bench's run stand in
+       ``review:case2``.
+     - partly built
    * - Case 3
      - sleep of footed cells with every data input low
      - ``benches/review/case3_sleep_stack.sp``. The sizing and sleep rows of

@@ -8,7 +8,7 @@ This release holds the two buffers. The datasheet (doc/datasheet.md) gives their
 
 | Cell | Function while awake | Footing | Width |
 |---|---|---|---|
-| lbd_fbuf_1 | X = A | footed | 28 sites (12.88 um) |
+| lbd_fbuf_1 | X = A | footed | 26 sites (11.96 um) |
 | lbd_buf_1 | X = A | footless | 19 sites (8.74 um) |
 
 | Pin | Direction | Meaning |
@@ -30,9 +30,11 @@ A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A
 | layout | build/gds, build/mag | Magic in batch, from tcl/ and cells/CELL/layout.tcl |
 | schematic | cells/CELL/CELL.cdl | written as source, apart from the layout |
 | abstract | lef/ | Magic `lef write`, committed and compared with the rebuilt one |
-| model | verilog/ | written as source |
+| extracted netlist | build/extracted | `signoff extract`, from the GDS, with wire resistance |
+| Liberty | lib/lbdomino__CORNER.lib | char/char.tcl, from the extracted netlists, committed and compared with the rebuilt one |
+| model | verilog/ | char/verilog.tcl, from cells/CELL/model.v and the delays of the typical Liberty, committed and compared with the rebuilt one |
 
-GDS is never committed. You rebuild it with `make`.
+The Liberty comes at the three corners of the specification (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) and at the two cross corners sf_100C_1v80 and fs_100C_1v80. GDS, extracted netlists and the characteriser's decks are never committed. You rebuild them with `make`.
 
 ## Tools
 
@@ -42,7 +44,7 @@ You need a machine with these tools on the PATH and the SKY130 kit in the folder
 |---|---|
 | magic | layout, GDS and LEF |
 | netgen, klayout | called by the sign-off for LVS and DRC |
-| ngspice | sizing benches and the sign-off's simulations |
+| ngspice | characterisation, sizing benches and the sign-off's simulations |
 | iverilog, yosys | Verilog model tests |
 | tclsh, make, gawk | the build and the unit tests |
 | signoff | the project's sign-off command |
@@ -58,9 +60,9 @@ On a fresh machine of this kind, from the repository root:
     make
     make test
 
-`make` draws every cell and writes its GDS, Magic layout and LEF into build/. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error.
+`make` draws every cell and writes its GDS, Magic layout and LEF into build/, extracts each cell with `signoff extract`, characterises the library at every corner and writes the Verilog models. Characterisation runs one ngspice session per corner, with at most JOBS sessions at once (`make lib JOBS=2`; the default is the number of cores), and takes about two minutes a corner. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error.
 
-After a deliberate layout change, `make update-views` copies the rebuilt LEF over the committed one, so that the sign-off's rebuilt check compares the new abstract.
+After a deliberate change to a layout, a schematic, the characteriser or a model, `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, so that the sign-off's rebuilt check compares the new views.
 
 ## Specification
 
