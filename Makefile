@@ -15,6 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 SIGNOFF := signoff
 CONFIG := signoff/lbdomino.toml
 UNIT := tests/run
+VIEW_TESTS := tests/run 'tests/views_*.tcl'
 BUILD := build
 
 CELLS := lbd_fbuf_1 lbd_buf_1
@@ -25,7 +26,7 @@ CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_100C_1v80 fs_100C_1v80
 TYPICAL := tt_025C_1v80
 JOBS ?= $(shell nproc)
-LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corner).lib)
+LIBS := $(if $(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corner).lib))
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 MODELS := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
 
@@ -71,7 +72,7 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 
 # Liberty, one ngspice session for each corner, never more at once than JOBS
 lib: $(EXTRACTED)
-	@$(MAKE) --no-print-directory -j$(JOBS) $(LIBS)
+	@$(if $(LIBS),$(MAKE) --no-print-directory -j$(JOBS) $(LIBS),true)
 
 $(BUILD)/lib/lbdomino__%.lib: $(CHAR_SOURCES) $(EXTRACTED)
 	@mkdir -p $(BUILD)/lib $(BUILD)/char/$*
@@ -109,6 +110,7 @@ test:
 	@scripts/timed "extraction" $(MAKE) --no-print-directory extract
 	@scripts/timed "characterisation" $(MAKE) --no-print-directory lib
 	@scripts/timed "Verilog" $(MAKE) --no-print-directory verilog
+	@scripts/timed "tests of the built views" $(VIEW_TESTS)
 	@mkdir -p $(BUILD)
 	@scripts/timed "sign-off" bash -c '$(SIGNOFF) run $(CONFIG) | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}'; \
 		status=$$?; \

@@ -10,7 +10,7 @@ namespace eval ::figures {
     variable load 5.0
 
     # list the cells, each arc as {input timing_type edge}
-    # The kit leaves out the internal power of some arcs, so its energies may be missing.
+    # The kit need not give the internal power of every arc, so a kit energy may be missing.
     variable cells {
         lbd_fbuf_1 {
             library domino output X pins {CLK A SLEEP SLEEP_B} energies required

@@ -120,7 +120,7 @@ close $file
 # before the last and the last line
 proc verdict {args} {
     global scratch cases
-    set result [make_run test CELLS= UNIT=true BUILD=$scratch/verdict "SIGNOFF=$args"]
+    set result [make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict "SIGNOFF=$args"]
     set lines [split [dict get $result stdout] \n]
     list [expr {[dict get $result status] != 0}] [lindex $lines end-1] [lindex $lines end]
 }
@@ -138,7 +138,7 @@ set last [lindex $rows end]
 ::test::equal "a missing sign-off command fails" {verdict $scratch/nokit/signoff} \
     [list 1 $last {no SIGNOFF verdict: the last line of the sign-off was ''}]
 ::test::equal "the verdict is printed twice" {
-    set result [make_run test CELLS= UNIT=true BUILD=$scratch/verdict "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
+    set result [make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
     llength [lsearch -all [split [dict get $result stdout] \n] {SIGNOFF OPEN x}]
 } 2
 

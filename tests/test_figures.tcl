@@ -1,0 +1,196 @@
+# Datasheet figure tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+source [file join $root char figures.tcl]
+set cases [file join $root tests cases figures]
+set domino [file join $cases domino.lib]
+set kit [file join $cases kit.lib]
+
+# Collect the script's lines instead of printing them
+set said {}
+proc ::figures::say {text} {
+    lappend ::said $text
+}
+
+# Find the one row of a printed table that begins with the given columns
+proc row {text heading start} {
+    set found {}
+    foreach table [split [string map {\n\n \x02} $text] \x02] {
+        set lines [split $table \n]
+        if {[string first "| $heading |" [lindex $lines 0]] < 0} {
+            continue
+        }
+        foreach line [lrange $lines 2 end] {
+            set cells {}
+            foreach cell [lrange [split [string map {\\| \x01} $line] |] 1 end-1] {
+                lappend cells [string map {\x01 |} [string trim $cell]]
+            }
+            if {[lrange $cells 0 [llength $start]-1] eq $start} {
+                lappend found $cells
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] rows begin with {$start} in the table of $heading"
+    }
+    return [lindex $found 0]
+}
+
+# Pick one column of a printed row
+proc column {text heading start index} {
+    return [lindex [row $text $heading $start] $index]
+}
+
+# Read one cell of a test library with a spec of its own
+proc gather {path name spec} {
+    return [::figures::gather $name $spec [::figures::open_library $path]]
+}
+
+# Find the arc of one input and edge in gathered figures
+proc arc {figures input edge} {
+    foreach arc [dict get $figures arcs] {
+        if {[dict get $arc input] eq $input && [dict get $arc edge] eq $edge} {
+            return $arc
+        }
+    }
+    error "no $input $edge arc"
+}
+
+puts "reading figures at a grid point"
+# Every table of domino.lib runs over 0.05, 0.1 and 0.2 ns and 0.002, 0.005 and 0.008 pF,
+# so the reference point is the middle entry of each.
+set text [::figures::run $domino $kit]
+::test::equal "CLK rise delay and slew" {lrange [row $text {Delay (ps)} {lbd_fbuf_1 CLK rising_edge {X rise}}] 4 5} {111.000 41.000}
+::test::equal "CLK fall delay and slew" {lrange [row $text {Delay (ps)} {lbd_fbuf_1 CLK falling_edge {X fall}}] 4 5} {222.000 62.000}
+::test::equal "A rise delay and slew" {lrange [row $text {Delay (ps)} {lbd_fbuf_1 A combinational_rise {X rise}}] 4 5} {93.000 43.000}
+::test::equal "buffer rise" {lrange [row $text {Delay (ps)} {lbd_buf_1 A combinational {X rise}}] 4 5} {89.000 44.000}
+::test::equal "buffer fall" {lrange [row $text {Delay (ps)} {lbd_buf_1 A combinational {X fall}}] 4 5} {70.000 40.000}
+::test::equal "CLK rise energy" {column $text {Energy (fJ)} {lbd_fbuf_1 CLK rising_edge {X rise}} 4} 21.000
+::test::equal "CLK fall energy" {column $text {Energy (fJ)} {lbd_fbuf_1 CLK falling_edge {X fall}} 4} 67.000
+::test::equal "A rise energy" {column $text {Energy (fJ)} {lbd_fbuf_1 A combinational_rise {X rise}} 4} 30.000
+::test::equal "buffer energies" {list [column $text {Energy (fJ)} {lbd_buf_1 A combinational {X rise}} 4] \
+    [column $text {Energy (fJ)} {lbd_buf_1 A combinational {X fall}} 4]} {32.000 79.000}
+::test::equal "area" {row $text {Library} {lbd_fbuf_1 figures_domino}} {lbd_fbuf_1 figures_domino 32.5000}
+::test::equal "rise and fall capacitance where they differ" {row $text {Pin} {lbd_fbuf_1 CLK}} {lbd_fbuf_1 CLK 7.900 7.900 7.800}
+::test::equal "one capacitance where rise equals fall" {row $text {Pin} {lbd_fbuf_1 SLEEP_B}} {lbd_fbuf_1 SLEEP_B 1.300 {} {}}
+::test::equal "one capacitance where only one is given" {row $text {Pin} {lbd_buf_1 A}} {lbd_buf_1 A 3.500 {} {}}
+::test::equal "cell leakage in pW" {column $text {Leakage (pW)} {lbd_fbuf_1 cell_leakage_power} 3} 650.000
+::test::equal "state leakage in pW" {column $text {Leakage (pW)} {lbd_fbuf_1 leakage_power CLK&A} 3} 1.700
+::test::equal "a state with an OR kept whole" {column $text {Leakage (pW)} {lbd_buf_1 leakage_power !A|!CLK} 3} 706.500
+::test::equal "five tables" {regexp -all -line {^\|---} $text} 5
+
+puts "interpolating between points"
+# buf_1 of kit.lib has entries at 0.05 and 0.2 ns and at 0.002 and 0.008 pF only. The
+# reference point lies a third of the way along the transition and half way along the load.
+#   cell_rise 0.06 0.09 / 0.12 0.18:  rows 0.075 and 0.150, so 0.075 + (0.150 - 0.075) / 3 = 0.100 ns
+#   cell_fall 0.08 0.10 / 0.14 0.16:  rows 0.090 and 0.150, so 0.110 ns
+#   rise_transition 0.02 0.05 / 0.05 0.08:  rows 0.035 and 0.065, so 0.045 ns
+#   fall_transition 0.01 0.03 / 0.04 0.06:  rows 0.020 and 0.050, so 0.030 ns
+#   rise_power 0.004 0.006 / 0.007 0.009:  rows 0.005 and 0.008, so 0.006 pJ
+#   fall_power 0.001 0.003 / 0.004 0.006:  rows 0.002 and 0.005, so 0.003 pJ
+set buffer [gather $kit sky130_fd_sc_hd__buf_1 [dict get $::figures::cells sky130_fd_sc_hd__buf_1]]
+::test::near "rise delay between points" {dict get [arc $buffer A rise] delay} 100.0 1e-9
+::test::near "fall delay between points" {dict get [arc $buffer A fall] delay} 110.0 1e-9
+::test::near "rise slew between points" {dict get [arc $buffer A rise] slew} 45.0 1e-9
+::test::near "fall slew between points" {dict get [arc $buffer A fall] slew} 30.0 1e-9
+::test::near "rise energy between points" {dict get [arc $buffer A rise] energy} 6.0 1e-9
+::test::near "fall energy between points" {dict get [arc $buffer A fall] energy} 3.0 1e-9
+::test::equal "printed kit row" {row $text {Delay (ps)} {sky130_fd_sc_hd__buf_1 A combinational {X rise}}} \
+    {sky130_fd_sc_hd__buf_1 A combinational {X rise} 100.000 45.000}
+::test::equal "kit leakage read in pW" {column $text {Leakage (pW)} {sky130_fd_sc_hd__buf_1 cell_leakage_power} 3} 1200.000
+::test::equal "kit energy given" {column $text {Energy (fJ)} {sky130_fd_sc_hd__and2_1 A combinational {X rise}} 4} 10.000
+::test::equal "kit energy not given" {column $text {Energy (fJ)} {sky130_fd_sc_hd__and2_1 B combinational {X rise}} 4} {not given}
+::test::equal "kit edge not given" {column $text {Energy (fJ)} {sky130_fd_sc_hd__and2_1 A combinational {X fall}} 4} {not given}
+
+puts "a library in other units"
+# domino_ps.lib holds the two buffers of domino.lib in ps, fF, pW and mV
+set said {}
+::test::equal "same tables from ps, fF, pW and mV" {::figures::run [file join $cases domino_ps.lib] $kit} $text
+::test::equal "units read from the header" {lindex $said 1} \
+    "figures_domino: time unit 1 ps, load unit 1 fF, energy unit 1e-06 fJ, leakage unit 1 pW"
+
+puts "the slower of two inputs"
+# A is slower on the rise (150 against 140 ps) and B on the fall (170 against 160 ps)
+foreach cell {sky130_fd_sc_hd__and2_1 kit_and2_turned} {
+    foreach order {{A B} {B A}} {
+        set spec [dict get $::figures::cells sky130_fd_sc_hd__and2_1]
+        dict set spec slower $order
+        set figures [gather $kit $cell $spec]
+        ::test::equal "$cell, inputs $order, both edges" {lmap arc [dict get $figures slower] {
+            list [dict get $arc input] [dict get $arc edge] [format %.3f [dict get $arc delay]]
+        }} {{A rise 150.000} {B fall 170.000}}
+    }
+}
+::test::equal "printed slower rise" {lrange [row $text {Delay (ps)} {sky130_fd_sc_hd__and2_1 {A (slower of A, B)}}] 3 5} {{X rise} 150.000 60.000}
+::test::equal "printed slower fall" {lrange [row $text {Delay (ps)} {sky130_fd_sc_hd__and2_1 {B (slower of A, B)}}] 3 5} {{X fall} 170.000 41.000}
+set arcs {{input A edge rise delay 2.0} {input B edge rise delay 3.0} {input A edge fall delay 5.0} {input B edge fall delay 4.0}}
+::test::equal "B slower, listed first" {dict get [::figures::slower $arcs {B A} rise] input} B
+::test::equal "B slower, listed second" {dict get [::figures::slower $arcs {A B} rise] input} B
+::test::equal "A slower, listed first" {dict get [::figures::slower $arcs {A B} fall] input} A
+::test::equal "A slower, listed second" {dict get [::figures::slower $arcs {B A} fall] input} A
+::test::fails "no arc of the inputs" {::figures::slower $arcs {C D} rise} "no rise arc from any of {C D}"
+
+puts "the edges of the tables"
+set single {library domino output X pins {A} energies required arcs {{A combinational rise}}}
+::test::near "point on the last corner" {dict get [arc [gather $domino lbd_edge $single] A rise] delay} 89.0 1e-9
+::test::fails "transition just past the table" {gather $domino lbd_short_transition $single} \
+    "input transition 0.1 is outside the table (0.05 to 0.0999) of cell_rise of lbd_short_transition A*"
+::test::fails "load just past the table" {gather $domino lbd_short_load $single} \
+    "output load 0.005 is outside the table (0.002 to 0.00499) of cell_rise of lbd_short_load A*"
+::test::fails "load just past the energy table" {gather $domino lbd_short_energy $single} \
+    "output load 0.005 is outside the table (0.002 to 0.00499) of rise_power of lbd_short_energy A*"
+
+puts "missing and garbled inputs"
+set buffer [dict get $::figures::cells lbd_buf_1]
+set both {library domino output X pins {A} energies required arcs {{A combinational rise} {A combinational fall}}}
+::test::fails "missing Liberty" {::figures::run [file join $cases none.lib] $kit} "no Liberty file *none.lib"
+::test::fails "missing kit Liberty" {::figures::run $domino [file join $cases nokit.lib]} "no Liberty file *nokit.lib"
+::test::fails "missing cell" {gather $domino lbd_and2_1 $buffer} "no cell lbd_and2_1 in *domino.lib"
+::test::fails "missing pin" {gather $domino lbd_no_sleep_b $buffer} "no pin SLEEP_B in cell lbd_no_sleep_b"
+::test::fails "missing arc" {gather $domino lbd_no_fall $both} "no arc A (combinational) to X fall in cell lbd_no_fall"
+::test::fails "missing slew" {gather $domino lbd_no_slew $single} "no rise_transition table in lbd_no_slew A*"
+::test::fails "missing energy" {gather $domino lbd_no_energy $both} "no fall_power from A to X in cell lbd_no_energy"
+::test::fails "kit energy required of our cells" {
+    set spec [dict get $::figures::cells sky130_fd_sc_hd__and2_1]
+    dict set spec energies required
+    gather $kit sky130_fd_sc_hd__and2_1 $spec
+} "no fall_power from A to X in cell sky130_fd_sc_hd__and2_1"
+::test::fails "garbled value" {gather $domino lbd_garbled $single} "garbled table: {0.O89} is not a number*"
+::test::fails "row one value short" {gather $domino lbd_short_row $single} "garbled table: a row of 2 values against 3*"
+::test::fails "garbled area" {gather $domino lbd_garbled_area $single} "garbled Liberty: area of lbd_garbled_area is {1.2.3}, not a number"
+::test::fails "arc not listed" {gather $domino lbd_extra $single} "lbd_extra has an arc SLEEP (combinational) to X fall that the figures do not list"
+::test::fails "arc given twice" {gather $domino lbd_twice $single} "arc A (combinational) to X rise is given 2 times in cell lbd_twice"
+::test::fails "constraint arc" {gather $domino lbd_setup $single} "lbd_setup A to X is a setup_rising arc*"
+::test::fails "cell never closed" {gather [file join $cases unclosed.lib] lbd_buf_1 $buffer} "garbled Liberty: group at *unclosed.lib:* never closed"
+::test::fails "no leakage unit" {::figures::open_library [file join $cases no_leakage_unit.lib]} "no leakage_power_unit in the header of *"
+::test::fails "unknown voltage unit" {::figures::open_library [file join $cases kilovolt.lib]} "unknown unit {1 kv} in *kilovolt.lib"
+::test::fails "old internal power unit" {::figures::open_library [file join $cases internal_unit.lib]} "*gives internal_power_unit*"
+::test::fails "three arguments" {::figures::main {a b c}} "usage: *"
+if {[info exists ::env(PDK_ROOT)]} {
+    set kept $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    ::test::fails "no PDK_ROOT" {::figures::main {}} "PDK_ROOT is not set*"
+    set ::env(PDK_ROOT) $kept
+}
+
+puts "the committed typical Liberty"
+set typical [file join $root lib lbdomino__tt_025C_1v80.lib]
+set library [::kit::library $typical]
+set entry {}
+foreach timing [::kit::find [::kit::pin [::kit::cell $library lbd_fbuf_1] lbd_fbuf_1 X] group timing] {
+    set body [lindex $timing 3]
+    if {[::kit::attribute $body related_pin CLK] eq "CLK" && [::kit::attribute $body timing_type CLK] eq "rising_edge"} {
+        set table [::kit::table $library $body cell_rise "lbd_fbuf_1 CLK to X"]
+        set row [lsearch -exact -real [dict get $table transition] 0.1]
+        set column [lsearch -exact -real [dict get $table load] 0.005]
+        set entry [format %.3f [expr {[lindex [dict get $table values] $row $column] * 1000}]]
+    }
+}
+puts "  table entry at 0.1 ns and 0.005 pF: $entry ps"
+::test::equal "CLK rise delay of lbd_fbuf_1 against its table" {
+    set printed [::figures::run $typical [file join $::env(PDK_ROOT) $::figures::kit_liberty]]
+    column $printed {Delay (ps)} {lbd_fbuf_1 CLK rising_edge {X rise}} 4
+} $entry
+
+::test::finish figures

@@ -193,6 +193,104 @@ signoff sim signoff/lbdomino.toml sleep_fbuf --schematic
 
 The rows sleep_dyn_lbd_fbuf_1 (at most 10% of VDD) and sleep_x_lbd_fbuf_1 (at least 90%) hold at every corner. The slowest node takes 0.67 ms, so the 5 ms of the bench is more than seven times the slowest settling.
 
+## Liberty and Verilog
+
+### How the cells are characterised
+
+The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). Each session takes about 100 s on one core.
+
+| Item | Value |
+|---|---|
+| corners | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_100C_1v80, fs_100C_1v80 |
+| input transition (ns, 20% to 80%) | 0.01, 0.04, 0.1, 0.3, 0.6, 1.0 |
+| output load (pF) | 0.0005, 0.002, 0.005, 0.015, 0.05 |
+| setup and hold grid (ns) | CLK transition 0.04, 0.1, 0.3 by data transition 0.04, 0.1, 0.3 |
+| thresholds | 50% for delays, 20% and 80% for slews |
+| input edge | a straight ramp from rail to rail over the transition divided by 0.6 |
+| reference point | 0.1 ns and 0.005 pF, a point of the grid |
+
+The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.3 ns of input transition, where a slow data edge has already turned on the evaluate fingers at its 50% point, and a simulation between the points (a run outside the project, at 0.2, 0.45, 0.6 and 0.8 ns) showed the 5 by 5 tables up to 11% fast at 0.6 ns. A point at 0.6 ns brought every delay between points within 3.5%, apart from the fall arc of lbd_buf_1, whose delay is close to zero at slow edges and is 2.3 ps (10%) fast at 0.8 ns and 1 fF.
+
+| Cell | Arc | Liberty | Condition while taken |
+|---|---|---|---|
+| lbd_fbuf_1 | CLK rise to X rise | `rising_edge` | A high |
+| lbd_fbuf_1 | CLK fall to X fall | `falling_edge` | A high, so the node was discharged |
+| lbd_fbuf_1 | A rise to X rise | `combinational_rise` | CLK high |
+| lbd_buf_1 | A rise to X rise | `combinational` | CLK high |
+| lbd_buf_1 | A fall to X fall | `combinational` | CLK has just fallen, ending its 0.1 ns edge as A starts to fall |
+
+The function of lbd_fbuf_1 is `(A&CLK)`. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (69.8 ps at the reference point).
+
+Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. A run fails when X rises above 10% of VDD in the window that the check guards.
+
+| Cell | Check | Liberty | The data edge must | Window of the 10% limit |
+|---|---|---|---|---|
+| lbd_fbuf_1 | setup | `setup_rising`, `fall_constraint` | fall before CLK rises | after the CLK edge |
+| lbd_fbuf_1 | hold | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
+| lbd_buf_1 | setup | `setup_rising`, `fall_constraint` | fall before CLK rises, so that the node precharges | the end of the run |
+| lbd_buf_1 | hold | `hold_rising`, `rise_constraint` | rise after CLK rises | while CLK is low |
+
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/test_char.tcl compares the fall arc and an energy with a hand-written deck.
+
+Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (CLK with A low and high, A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and A low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
+
+The Verilog models (verilog/) are written by char/verilog.tcl from the hand-written models in cells/CELL/model.v. Each `specify` path takes its delay from the typical Liberty at the reference point: `(posedge CLK => (X : CLK))` and `(negedge CLK => (X : CLK))` for the CLK arcs of lbd_fbuf_1, and `(A => X)` for the data arcs, with one value where the arc has one edge. The setups and holds are not in the models, because the simulators that read them ignore timing checks.
+
+### Figures at the reference point
+
+The tables below give the typical Liberty (lib/lbdomino__tt_025C_1v80.lib, written by `make lib`) at 0.1 ns and 5 fF, beside the kit's sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__and2_1 from the kit's typical Liberty at the same point. `tclsh char/figures.tcl` prints them, interpolating the kit's tables bilinearly.
+
+| Figure | lbd_fbuf_1 | lbd_buf_1 | buf_1 | and2_1 |
+|---|---|---|---|---|
+| area (µm²) | 32.531 | 23.773 | 3.754 | 6.256 |
+| data pin capacitance (fF) | 5.788 (A) | 3.480 (A) | 2.103 (A) | 1.462 (A), 1.496 (B) |
+| CLK capacitance (fF) | 7.909 | 6.897 | | |
+| SLEEP / SLEEP_B capacitance (fF) | 1.447 / 1.379 | 1.477 / 2.671 | | |
+| X rise delay (ps) | 110.7 from CLK, 94.6 from A | 89.7 from A | 113.5 | 146.0 (B, the slower) |
+| X fall delay (ps) | 236.8 from CLK | 69.8 from A | 122.3 | 186.0 (B, the slower) |
+| X rise / fall slew (ps) | 44.3 / 71.9 (CLK arcs) | 44.4 / 39.6 | 70.9 / 39.5 | 67.3 / 45.5 (B) |
+| leakage, mean of the states (pW) | 649.3 | 471.8 | 1.181 | 2.665 |
+| leakage, evaluated (CLK&A) (pW) | 1.751 | 2.375 | | |
+
+The A pin of lbd_fbuf_1 draws 5.8 fF when it rises with CLK high, where it discharges the node, and 2.9 fF with CLK low. The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which sleep leaves every cell with its dynamic node low, leaks 1.8 and 2.4 pW. Leakage at the other corners is in their Liberty files.
+
+| Cell | Arc | Energy (fJ) |
+|---|---|---|
+| lbd_fbuf_1 | CLK rise, X rise | 21.8 |
+| lbd_fbuf_1 | CLK fall, X fall | 67.7 |
+| lbd_fbuf_1 | A rise, X rise | 30.6 |
+| lbd_buf_1 | A rise, X rise | 32.1 |
+| lbd_buf_1 | A fall, X fall | 79.2 |
+| sky130_fd_sc_hd__buf_1 | A rise, X rise / A fall, X fall | 12.3 / 3.5 |
+| sky130_fd_sc_hd__and2_1 | B rise, X rise / B fall, X fall | 17.1 / 3.3 |
+
+A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
+
+| Cell, typical, CLK and A at 0.1 ns | Setup (ps) | Hold (ps) |
+|---|---|---|
+| lbd_fbuf_1 | −79.1 (A may fall 79 ps after CLK rises) | −44.9 (A may rise 45 ps before CLK falls) |
+| lbd_buf_1 | 69.3 (A must fall 69 ps before CLK rises) | −79.1 (A may rise 79 ps before CLK rises) |
+
+These come from the same Liberty. The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage.
+
+### SLEEP capacitance by hand
+
+The sign-off cannot toggle SLEEP in a legal state, so the Liberty's SLEEP and SLEEP_B figures are checked against a hand calculation. For every device gated by the pin, benches/gatecap.tcl adds the oxide capacitance of W times L and the gate-source and gate-drain overlap along W, with the oxide thickness, permittivity and overlap parameters of the device's bin read from the kit's model files.
+
+| Cell, pin | Device | Hand (fF) | Liberty (fF) | Liberty over hand |
+|---|---|---|---|---|
+| lbd_fbuf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.447 | 0.80 |
+| lbd_fbuf_1 SLEEP_B | MSN, nfet_01v8 2 × 0.42 / 0.15 | 1.460 | 1.379 | 0.94 |
+| lbd_buf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.477 | 0.81 |
+| lbd_buf_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.671 | 0.85 |
+
+```
+tclsh benches/gatecap.tcl tt lbd_fbuf_1 SLEEP SLEEP_B
+tclsh benches/gatecap.tcl tt lbd_buf_1 SLEEP SLEEP_B
+```
+
+A full swing draws less than the full oxide capacitance, because the channel is off for part of it, and the wiring adds 0.2 to 0.3 fF. tests/test_gatecap.tcl holds the Liberty between 0.6 and 1.2 times the hand figure, so a factor of 2 fails.
+
 ## How the cells were sized
 
 The decks in benches/sizing model each buffer on the schematic with the strips of the planned layout and sweep its finger counts and lengths with `alterparam`, at the three corners of the specification for the delays and noise margins and at the five corners at 100 °C for the budgets and the sleep transient. Their headers say how to run them. They showed that the sleep budget, which the architecture expected to need eight to twelve evaluate fingers, holds with three, because the shared strips leave one hvt drain on the node. They also showed that more evaluate fingers slow the evaluate edge, and that neither buffer reaches the mismatch aim without slowing evaluate.
