@@ -36,7 +36,7 @@ views_of = $(BUILD)/mag/$(1).mag $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef
 .PHONY: all views gds extract lib verilog unit signoff pending test update-views clean
 .DELETE_ON_ERROR:
 
-all: views verilog
+all: views lib verilog
 
 views: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
