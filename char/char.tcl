@@ -460,7 +460,9 @@ proc ::char::constraint_waveform {run pin vdd times} {
 }
 
 # Control lines that search the setup or hold of every run of a round by
-# halving the offset, after checking that the two ends of the range bracket it
+# halving the offset, after checking that the two ends of the range bracket it.
+# A run fails on the highest output in its window or at the window's end, since
+# a maximum over time points misses an output still rising as the window closes.
 proc ::char::search {runs vdd related constrained point} {
     variable fail_level
     set times [constraint_timing $related $constrained]
@@ -509,9 +511,15 @@ proc ::char::search {runs vdd related constrained point} {
             "let begin_$slot = [format %.6g [expr {$middle - $ramp / 2.0}]] $sign offset_$slot" \
             "let end_$slot = begin_$slot + [format %.6g $ramp]" \
             "alter @[source_name $slot [dict get $run pin]]\[pwl\] = \[ 0 $from \$&begin_$slot $from \$&end_$slot $to \]" \
-            "meas tran peak_$slot max v([node $slot [dict get $run output]]) from=[format %.6g $start] to=[format %.6g $end]"]
+            [list \
+                "meas tran peak_$slot max v([node $slot [dict get $run output]]) from=[format %.6g $start] to=[format %.6g $end]" \
+                "meas tran last_$slot find v([node $slot [dict get $run output]]) at=[format %.6g $end]" \
+                "let worst_$slot = peak_$slot" \
+                "if last_$slot > worst_$slot" \
+                "let worst_$slot = last_$slot" \
+                "end"]]
     }
-    set transient "tran 10p [format %.6g $stop] 0 20p"
+    set transient "tran 2p [format %.6g $stop] 0 5p"
 
     # Both ends of the range
     foreach {side offset} [list f -$range p $range] {
@@ -526,8 +534,10 @@ proc ::char::search {runs vdd related constrained point} {
         foreach run $runs {
             set slot [dict get $run slot]
             set name ${side}_[dict get $run id]_$point
-            lappend result [lindex [dict get $steps $slot] 3] {}
-            lappend result "echo $name = \$&peak_$slot" $name
+            foreach line [lindex [dict get $steps $slot] 3] {
+                lappend result $line {}
+            }
+            lappend result "echo $name = \$&worst_$slot" $name
         }
         lappend result "destroy all" {}
     }
@@ -549,8 +559,10 @@ proc ::char::search {runs vdd related constrained point} {
     lappend result $transient {}
     foreach run $runs {
         set slot [dict get $run slot]
-        lappend result [lindex [dict get $steps $slot] 3] {}
-        lappend result "if peak_$slot > $threshold" {} "set low_$slot = \"\$middle_$slot\"" {} \
+        foreach line [lindex [dict get $steps $slot] 3] {
+            lappend result $line {}
+        }
+        lappend result "if worst_$slot > $threshold" {} "set low_$slot = \"\$middle_$slot\"" {} \
             "else" {} "set high_$slot = \"\$middle_$slot\"" {} "end" {}
     }
     lappend result "destroy all" {} "end" {}

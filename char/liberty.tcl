@@ -41,7 +41,11 @@ proc ::liberty::value {values name} {
     if {![dict exists $values $name]} {
         error "measurement failed: [::char::describe $name]"
     }
-    return [dict get $values $name]
+    set value [dict get $values $name]
+    if {![::char::finite $value]} {
+        error "garbled measurement: [::char::describe $name] is {$value}"
+    }
+    return $value
 }
 
 # Turn the measurements of one corner into tables per cell

@@ -48,7 +48,7 @@ Findings
        one combinational arc from A (rise and fall) and no arc from CLK. Logic,
        liberty and arcs pass at the five corners. The arcs check cannot step
        A down after CLK, so the fall arc and the energy of lbd_buf_1 are
-       compared with a hand-written deck by ``tests/test_char.tcl``, and
+       compared with a hand-written deck by ``tests/views_char.tcl``, and
        ``project:tool:unsimulated_arcs`` in ``signoff/pending`` says what the
        check left out. A clock arc of lbd_buf_1 is not a listed miss, because
        the cell has none to give.
@@ -108,7 +108,7 @@ Findings
    * - R12
      - ngspice threads
      - ``tests/test_decks.tcl`` checks that every deck under ``benches/`` sets
-       ``num_threads=1``, and ``tests/test_char.tcl`` checks every deck that
+       ``num_threads=1``, and ``tests/views_char.tcl`` checks every deck that
        the characteriser writes.
      - built
    * - R13
@@ -129,10 +129,11 @@ Findings
      - a static input that changes during evaluate
      - ``benches/review/case1_static_input.sp``. The Liberty gives every data
        pin a setup and a hold, which the characteriser finds by halving
-       the offset of the data edge until the output stays under 10% of VDD. A
-       simulation of each just inside and just outside its limit stands in
-       ``review:case1``.
-     - partly built
+       the offset of the data edge until the output stays under 10% of VDD.
+       ``tests/views_char.tcl`` simulates each of them 3 ps inside and 3 ps
+       outside its limit with a hand-written deck
+       (``tests/cases/char/constraints.sp``), at tt and 0.1 ns.
+     - built for the buffers
    * - Case 2
      - precharge ripples down a footless chain
      - ``benches/review/case2_precharge_ripple.sp``. lbd_buf_1 has its

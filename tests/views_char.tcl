@@ -1,0 +1,631 @@
+# Characteriser tests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here harness.tcl]
+source [file join $root char char.tcl]
+source [file join $root benches kit.tcl]
+set cases [file join $here cases char]
+cd $root
+
+# Search setup and hold at the reference transition only, which keeps the run near half a minute
+set ::cells::related_transitions {0.1}
+set ::cells::constrained_transitions {0.1}
+
+set cells {lbd_fbuf_1 lbd_buf_1}
+set typical tt_025C_1v80
+set scratch [file join $root build tests char_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Read a text file
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Copy one extracted netlist into the scratch folder, extracting it first if it is missing
+proc snapshot {cell} {
+    set netlist [file join $::root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        puts "  running signoff extract for $cell"
+        if {[catch {exec signoff extract signoff/lbdomino.toml $cell 2>@1} message]} {
+            error "signoff extract failed on $cell: $message"
+        }
+    }
+    file copy -force $netlist [file join $::scratch extracted $cell.spice]
+    return ok
+}
+
+# Run the command line and give its exit status and the last line it printed
+proc command {args} {
+    set status [catch {exec tclsh [file join $::root char char.tcl] {*}$args 2>@1} output options]
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set code [lindex [dict get $options -errorcode] 2]
+        return [list $code [lindex [split [string trim $output] "\n"] end]]
+    }
+    return [list 0 {}]
+}
+
+# Name a grid point by its indexes, as the messages do
+proc point {t l} {
+    set transition [lindex $::cells::transitions [expr {$t - 1}]]
+    set load [lindex $::cells::loads [expr {$l - 1}]]
+    return "transition $transition ns, load $load pF"
+}
+
+# Give a log with one measurement line removed, or its value replaced
+proc edited {log name {value ""}} {
+    set pattern "^$name\\s*=.*\$"
+    set replacement [expr {$value eq "" ? "" : "$name = $value"}]
+    if {[regsub -all -line $pattern $log $replacement result] != 1} {
+        error "the log does not print $name exactly once"
+    }
+    return $result
+}
+
+# Give the measured values of the typical run with some replaced
+proc measured {args} {
+    set values $::values
+    foreach {name value} $args {
+        if {![dict exists $values $name]} {
+            error "no measurement $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Turn values into tables, and tell whether they pass
+proc tables {values} {
+    ::liberty::tables $::corner [dict get $::deck runs] $values
+    return ok
+}
+
+# Write the Liberty of one log and give its text
+proc liberty {log name} {
+    set values [::char::results $log [dict get $::deck expected]]
+    set tables [::liberty::tables $::corner [dict get $::deck runs] $values]
+    set path [file join $::scratch $name.lib]
+    ::liberty::write $path $::corner $::cells $tables
+    return [slurp $path]
+}
+
+# Give the simulator settings of a deck: threads, gmin, models, temperature and supply
+proc settings {text} {
+    set lines [split $text "\n"]
+    set start [lsearch -exact $lines .control]
+    set end [lsearch -exact $lines .endc]
+    if {$start < 0 || $end < $start} {
+        error "the deck has no control block"
+    }
+
+    # Read the thread settings inside and outside the control block
+    set inside [lsearch -all -inline -regexp [lrange $lines $start $end] {num_threads}]
+    set outside [lsearch -all -inline -regexp [concat [lrange $lines 0 $start] [lrange $lines $end end]] {num_threads}]
+    set gmin {}
+    foreach line [lsearch -all -inline -regexp $lines {^\.option}] {
+        foreach {- value} [regexp -all -inline {(?:^|\s)gmin=(\S+)} $line] {
+            lappend gmin $value
+        }
+    }
+    if {![regexp -line {^\.lib\s+"?([^"\s]+)"?\s+(\S+)$} $text -> models section]} {
+        error "the deck has no .lib line"
+    }
+    if {![regexp -line {^\.temp\s+(\S+)$} $text -> temp]} {
+        error "the deck has no .temp line"
+    }
+    if {![regexp -line {^v\S+_vdd\s+\S+\s+0\s+(\S+)$} $text -> vdd]} {
+        error "the deck has no supply"
+    }
+    return [list threads $inside elsewhere $outside gmin $gmin models $models section $section temp $temp vdd $vdd]
+}
+
+# Give one table of a Liberty file: its two indexes and its rows over the first
+proc table {path cell output related type kind} {
+    set library [::kit::library $path]
+    set pin [::kit::pin [::kit::cell $library $cell] $cell $output]
+
+    # Find the one timing or internal_power group of the related pin
+    set found {}
+    if {$type eq "power"} {
+        set groups [::kit::find $pin group internal_power]
+    } else {
+        set groups [::kit::find $pin group timing]
+    }
+    foreach group $groups {
+        set body [lindex $group 3]
+        if {[::kit::attribute $body related_pin $cell] ne $related} {
+            continue
+        }
+        if {$type ne "power" && [::kit::attribute $body timing_type $cell] ne $type} {
+            continue
+        }
+        lappend found $body
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] groups of $cell $related to $output ($type) in $path"
+    }
+    set tables [::kit::find [lindex $found 0] group $kind]
+    if {[llength $tables] != 1} {
+        error "[llength $tables] $kind tables in $cell $related to $output ($type)"
+    }
+    set body [lindex $tables 0 3]
+
+    # Read the indexes and the rows
+    set what "$kind of $cell $related to $output"
+    set result [dict create]
+    foreach key {index_1 index_2} {
+        set lists [::kit::find $body complex $key]
+        dict set result $key [::kit::numbers [lindex $lists 0 2 0] $what]
+    }
+    set rows {}
+    foreach row [lindex [::kit::find $body complex values] 0 2] {
+        lappend rows [::kit::numbers $row $what]
+    }
+    dict set result values $rows
+    return $result
+}
+
+# Give the entry of a table at one grid point
+proc entry {table first second} {
+    set row [lsearch -exact -real [dict get $table index_1] $first]
+    set column [lsearch -exact -real [dict get $table index_2] $second]
+    if {$row < 0 || $column < 0} {
+        error "$first and $second is not a grid point"
+    }
+    return [lindex [dict get $table values] $row $column]
+}
+
+# Give the energy of one arc at one grid point of the tables
+proc energy {tables cell pin edge t l} {
+    set found {}
+    foreach arc [dict get $tables $cell arcs] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc edge] eq $edge} {
+            lappend found [lindex [dict get $arc energy] [expr {$t - 1}] [expr {$l - 1}]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] arcs of $cell with $pin $edge"
+    }
+    return [lindex $found 0]
+}
+
+# Give the runs of the deck without one
+proc without {id} {
+    set runs {}
+    foreach run [dict get $::deck runs] {
+        if {[dict get $run id] ne $id} {
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
+# Give the rows of a table that carry a code 10 * t + l at each grid point, scaled
+proc coded {scale} {
+    set rows {}
+    for {set t 1} {$t <= [llength $::cells::transitions]} {incr t} {
+        set row {}
+        for {set l 1} {$l <= [llength $::cells::loads]} {incr l} {
+            lappend row [expr {(10 * $t + $l) * $scale}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Tell whether two tables agree entry by entry
+proc same {rows expected} {
+    foreach row $rows other $expected {
+        foreach value $row reference $other {
+            if {$value eq "" || $reference eq "" || abs($value - $reference) > 1e-9} {
+                return "differ: {$rows}"
+            }
+        }
+    }
+    return same
+}
+
+# Read the figures a hand deck printed, each exactly once
+proc figures {text names} {
+    set result {}
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name\\s*=\\s*(\\S+)" $text]
+        if {[llength $found] != 2} {
+            error "the deck printed $name [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        if {![::kit::number $value]} {
+            error "garbled figure $name = $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Tell whether a Liberty figure agrees with the second simulation
+proc agrees {value reference} {
+    return [expr {abs($value - $reference) <= abs($reference) * 0.05}]
+}
+
+puts "preparing the extracted netlists"
+file mkdir [file join $scratch extracted]
+foreach cell $cells {
+    ::test::equal "extracted netlist of $cell" {snapshot $cell} ok
+}
+set ::char::extracted [file join $scratch extracted]
+set ::liberty::lef_folder [file join $root build lef]
+
+# Start the second simulation, which runs while the characteriser does
+set reference [file join $scratch reference]
+file mkdir $reference
+file copy [file join $cases reference.sp] $reference
+foreach cell $cells {
+    catch {file copy [file join $scratch extracted $cell.spice] $reference}
+}
+if {[catch {open "|[list ngspice -b [file join $reference reference.sp]] 2>@1" r} hand]} {
+    set hand_error "cannot start the second simulation: $hand"
+    set hand ""
+}
+
+puts "characterising both cells at $typical"
+set output [file join $scratch $typical.lib]
+set run [file join $scratch $typical]
+::test::equal "characteriser writes the Liberty" {
+    ::char::main [list $typical $output $run {*}$cells]
+    file isfile $output
+} 1
+if {![file isfile $output]} {
+    puts "  the remaining cases read this run"
+    ::test::finish char
+}
+set corner [::char::corner $typical]
+set deck [::char::deck $corner $cells]
+set log [slurp [file join $run char.log]]
+set values [::char::results $log [dict get $deck expected]]
+catch {exec ngspice -b [file join $cases failed.sp] 2>@1} failed
+set last [llength $::cells::transitions]
+
+# Start the setup and hold deck at the limits of this Liberty, which runs while the cases below do
+puts "starting the setup and hold deck at the limits of this Liberty"
+set checks {
+    fbuf_setup lbd_fbuf_1 setup setup_rising fall_constraint
+    fbuf_hold lbd_fbuf_1 hold hold_falling rise_constraint
+    buf_setup lbd_buf_1 setup setup_rising fall_constraint
+    buf_hold lbd_buf_1 hold hold_rising rise_constraint
+}
+set limits {}
+set check_hand ""
+set check_folder [file join $scratch constraints]
+if {[catch {
+    set parameters {}
+    foreach {key cell check type kind} $checks {
+        dict set limits $key [entry [table $output $cell A CLK $type $kind] 0.1 0.1]
+        lappend parameters "$key=[dict get $limits $key]n"
+    }
+    file mkdir $check_folder
+    file copy [file join $cases constraints.sp] $check_folder
+    foreach cell $cells {
+        file copy [file join $scratch extracted $cell.spice] $check_folder
+    }
+    set handle [open [file join $check_folder limits.sp] w]
+    puts $handle ".param [join $parameters]"
+    close $handle
+    set check_hand [open "|[list ngspice -b [file join $check_folder constraints.sp]] 2>@1" r]
+} message]} {
+    set check_error "cannot start the setup and hold deck: $message"
+}
+
+puts "missing and failed measurements"
+::test::fails "missing delay" {::char::results [edited $log d_lbd_fbuf_1_clk_rise_3_3] [dict get $deck expected]} \
+    "measurement failed: delay of lbd_fbuf_1 arc clk_rise at [point 3 3]"
+::test::fails "missing slew" {::char::results [edited $log s_lbd_buf_1_a_fall_${last}_1] [dict get $deck expected]} \
+    "measurement failed: slew of lbd_buf_1 arc a_fall at [point $last 1]"
+::test::fails "missing energy" {::char::results [edited $log q_lbd_fbuf_1_a_rise_1_5] [dict get $deck expected]} \
+    "measurement failed: energy of lbd_fbuf_1 arc a_rise at [point 1 5]"
+::test::fails "missing capacitance" {::char::results [edited $log c_lbd_fbuf_1_cap3] [dict get $deck expected]} \
+    "measurement failed: capacitance run 3 of lbd_fbuf_1"
+::test::fails "missing leakage" {::char::results [edited $log l_lbd_buf_1_leak2] [dict get $deck expected]} \
+    "measurement failed: leakage run 2 of lbd_buf_1"
+::test::fails "missing constraint" {::char::results [edited $log k_lbd_buf_1_hold_1_1] [dict get $deck expected]} \
+    "measurement failed: constraint of lbd_buf_1 hold at related transition 0.1 ns, constrained transition 0.1 ns"
+::test::fails "value missing from the tables" {tables [dict remove $values d_lbd_buf_1_a_fall_2_4]} \
+    "measurement failed: delay of lbd_buf_1 arc a_fall at [point 2 4]"
+::test::equal "ngspice reports the delay as failed" {regexp {d_lbd_fbuf_1_clk_rise_3_3 [^\n]* failed!} $failed} 1
+::test::fails "delay that ngspice failed" {::char::results $failed {s_lbd_fbuf_1_clk_rise_3_3 d_lbd_fbuf_1_clk_rise_3_3}} \
+    "measurement failed: delay of lbd_fbuf_1 arc clk_rise at [point 3 3]"
+::test::fails "leakage that ngspice failed" {::char::results $failed {s_lbd_fbuf_1_clk_rise_3_3 l_lbd_fbuf_1_leak4}} \
+    "measurement failed: leakage run 4 of lbd_fbuf_1"
+::test::equal "integral past the end of the run is printed as zero" {
+    expr {[dict get [::char::results $failed {c_lbd_buf_1_cap2}] c_lbd_buf_1_cap2] == 0}
+} 1
+::test::fails "capacitance of that zero" {
+    tables [measured c_lbd_buf_1_cap2 [dict get [::char::results $failed {c_lbd_buf_1_cap2}] c_lbd_buf_1_cap2]]
+} "measurement out of range: capacitance of lbd_buf_1 pin CLK is * pF"
+::test::fails "energy of that zero" {
+    tables [measured q_lbd_buf_1_a_rise_3_3 [dict get [::char::results $failed {q_lbd_buf_1_a_rise_3_3}] q_lbd_buf_1_a_rise_3_3]]
+} "measurement out of range: energy of lbd_buf_1 arc a_rise at [point 3 3] gives a supply charge of * C"
+
+puts "garbled measurement lines"
+::test::fails "letter in the number" {::char::results [edited $log d_lbd_fbuf_1_clk_rise_3_3 1.1o7e-10] [dict get $deck expected]} \
+    "garbled measurement line: d_lbd_fbuf_1_clk_rise_3_3 = 1.1o7e-10"
+::test::fails "unit after the number" {::char::results [edited $log s_lbd_buf_1_a_rise_2_2 4.4e-11s] [dict get $deck expected]} \
+    "garbled measurement line: s_lbd_buf_1_a_rise_2_2 = 4.4e-11s"
+::test::fails "word for a number" {::char::results [edited $log c_lbd_buf_1_cap1 failed] [dict get $deck expected]} \
+    "garbled measurement line: c_lbd_buf_1_cap1 = failed"
+::test::fails "no value" {::char::results [regsub -line {^(l_lbd_fbuf_1_leak1\s*=).*$} $log {\1}] [dict get $deck expected]} \
+    "measurement failed: leakage run 1 of lbd_fbuf_1"
+::test::fails "printed twice" {::char::results "$log\nd_lbd_buf_1_a_rise_1_1 = 5e-11\n" [dict get $deck expected]} \
+    "measurement d_lbd_buf_1_a_rise_1_1 printed twice"
+foreach value {nan inf -inf 0x1f} {
+    ::test::fails "$value for a number" {::char::results [edited $log d_lbd_fbuf_1_clk_rise_3_3 $value] [dict get $deck expected]} \
+        "garbled measurement line: d_lbd_fbuf_1_clk_rise_3_3 = $value"
+}
+::test::fails "infinite delay handed to the tables" {tables [measured d_lbd_fbuf_1_clk_rise_3_3 inf]} \
+    "garbled measurement: delay of lbd_fbuf_1 arc clk_rise at transition 0.1 ns, load 0.005 pF is {inf}"
+
+puts "tables in index order"
+# Give every delay, slew and energy a code of its grid point, so a swapped index shows
+# Zero every leakage, so that each energy carries its code alone.
+set coded ""
+foreach name [dict get $deck expected] {
+    set value [dict get $values $name]
+    if {[regexp {^([dsq])_.*_([0-9]+)_([0-9]+)$} $name -> kind t l]} {
+        set value [expr {(10 * $t + $l) * [dict get {d 1e-12 s 1e-13 q -1e-15} $kind]}]
+    } elseif {[string match l_* $name]} {
+        set value 0
+    }
+    append coded "$name = $value\n"
+}
+set forward [liberty $coded forward]
+set lines [split $coded "\n"]
+::test::equal "reversed lines write the same Liberty" {liberty [join [lreverse $lines] "\n"] reversed} $forward
+::test::equal "sorted lines write the same Liberty" {liberty [join [lsort $lines] "\n"] sorted} $forward
+::test::equal "rows over transition, columns over load" {
+    same [dict get [table [file join $scratch reversed.lib] lbd_fbuf_1 X CLK rising_edge cell_rise] values] [coded 0.001]
+} same
+::test::equal "fall delays in index order" {
+    same [dict get [table [file join $scratch sorted.lib] lbd_buf_1 X A combinational cell_fall] values] [coded 0.001]
+} same
+::test::equal "slews in index order" {
+    same [dict get [table [file join $scratch reversed.lib] lbd_buf_1 X A combinational fall_transition] values] [coded 0.0001]
+} same
+::test::equal "fall energies in index order" {
+    same [dict get [table [file join $scratch reversed.lib] lbd_buf_1 X A power fall_power] values] [coded 1.8e-3]
+} same
+::test::equal "reversed log of the run writes its Liberty" {liberty [join [lreverse [split $log "\n"]] "\n"] run_reversed} [slurp $output]
+
+# Take the greater of two states whichever comes first
+set low_state [dict get $values c_lbd_fbuf_1_cap1]
+set high_state [dict get $values c_lbd_fbuf_1_cap3]
+foreach {label one other} [list "in run order" $low_state $high_state "swapped" $high_state $low_state] {
+    ::test::equal "CLK rise capacitance, $label" {
+        set tables [::liberty::tables $corner [dict get $deck runs] [measured c_lbd_fbuf_1_cap1 $one c_lbd_fbuf_1_cap3 $other]]
+        format %.6f [lindex [::liberty::capacitance $tables lbd_fbuf_1 CLK] 1]
+    } [format %.6f [expr {-min($low_state, $high_state) / 1.8 * 1e12}]]
+}
+
+puts "simulator settings of every corner"
+set expected_settings [list threads {{set num_threads=1}} elsewhere {} gmin 1e-15 \
+    models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice]
+::test::equal "deck of the run" {settings [slurp [file join $run char.sp]]} \
+    [concat $expected_settings section tt temp 25 vdd 1.8]
+foreach {name section temp vdd} {
+    tt_025C_1v80 tt 25 1.8
+    ss_100C_1v60 ss 100 1.6
+    ff_n40C_1v95 ff -40 1.95
+    sf_025C_1v80 sf 25 1.8
+    fs_025C_1v80 fs 25 1.8
+} {
+    ::test::equal "deck at $name" {settings [dict get [::char::deck [::char::corner $name] $cells] text]} \
+        [concat $expected_settings section $section temp $temp vdd $vdd]
+}
+::test::fails "unknown process" {::char::corner nokit_025C_1v80} "corner nokit_025C_1v80 is not of the form *"
+::test::fails "no voltage" {::char::corner tt_025C} "corner tt_025C is not of the form *"
+::test::fails "no temperature unit" {::char::corner tt_025_1v80} "corner tt_025_1v80 is not of the form *"
+::test::equal "command line stops on an unknown process" {
+    command nokit_025C_1v80 [file join $scratch nokit.lib] [file join $scratch nokit] lbd_fbuf_1
+} {1 {char: corner nokit_025C_1v80 is not of the form PROCESS_TEMPC_VvHH (tt_025C_1v80)}}
+::test::fails "one digit of hundredths" {::char::corner tt_025C_1v8} "corner tt_025C_1v8 is not of the form *"
+::test::fails "three digits of hundredths" {::char::corner tt_025C_1v800} "corner tt_025C_1v800 is not of the form *"
+::test::equal "two digits of hundredths" {dict get [::char::corner ss_100C_1v60] vdd} 1.6
+
+puts "cells, netlists and the simulator"
+::test::fails "unknown cell" {::char::deck $corner {lbd_nosuch_1}} "no cell named lbd_nosuch_1 in char/cells.tcl"
+::test::equal "command line stops on an unknown cell" {
+    command $typical [file join $scratch nosuch.lib] [file join $scratch nosuch] lbd_nosuch_1
+} {1 {char: no cell named lbd_nosuch_1 in char/cells.tcl}}
+set empty [file join $scratch empty]
+file mkdir $empty
+set ::char::extracted $empty
+::test::fails "missing extracted netlist" {::char::deck $corner $cells} \
+    "missing extracted netlist [file join $empty lbd_fbuf_1.spice] (run signoff extract)"
+file copy [file join $scratch extracted lbd_buf_1.spice] [file join $empty lbd_fbuf_1.spice]
+::test::fails "netlist of another cell" {::char::deck $corner {lbd_fbuf_1}} \
+    "[file join $empty lbd_fbuf_1.spice] has no .subckt lbd_fbuf_1"
+set ::char::extracted [file join $scratch extracted]
+set ::liberty::lef_folder $empty
+::test::fails "missing LEF" {liberty $log nolef} "missing LEF [file join $empty lbd_fbuf_1.lef]"
+set ::liberty::lef_folder [file join $root build lef]
+
+# Point the driver at simulators that are missing, crash or print nothing
+set absent [file join $scratch absent]
+foreach {label program pattern} [list \
+    "ngspice missing" [file join $scratch nosuch ngspice] "ngspice not found ([file join $scratch nosuch ngspice])" \
+    "ngspice crashes" [auto_execok false] "ngspice failed on [file join $absent char.sp]*" \
+    "ngspice prints nothing" [auto_execok true] "measurement failed: delay of lbd_fbuf_1 arc clk_rise at [point 1 1]"] {
+    set ::char::ngspice $program
+    ::test::fails $label {::char::main [list $typical [file join $absent out.lib] $absent {*}$cells]} $pattern
+}
+set ::char::ngspice ngspice
+::test::equal "no Liberty after a failed run" {file exists [file join $absent out.lib]} 0
+
+puts "limits of the tables"
+# Reach just past half the full ramp, which is the transition over 0.6, at the first and last transition
+foreach {label t cell arc} [list "fast" 1 lbd_fbuf_1 clk_rise "slow" $last lbd_buf_1 a_fall] {
+    set half [expr {[lindex $::cells::transitions [expr {$t - 1}]] / 0.6 / 2 * 1e-9}]
+    set name d_${cell}_${arc}_${t}_5
+    set above [format %.6g [expr {-$half * 0.999}]]
+    set below [format %.6g [expr {-$half * 1.001}]]
+    ::test::equal "$label delay just above the negative limit" {tables [measured $name $above]} ok
+    ::test::fails "$label delay just below the negative limit" {tables [measured $name $below]} \
+        "measurement out of range: delay of $cell arc $arc at [point $t 5] gives delay $below s and slew * s"
+}
+::test::fails "slew of zero" {tables [measured s_lbd_buf_1_a_rise_3_3 0]} \
+    "measurement out of range: delay of lbd_buf_1 arc a_rise at [point 3 3] gives delay * s and slew 0 s"
+::test::equal "slew just above zero" {tables [measured s_lbd_buf_1_a_rise_3_3 1e-15]} ok
+::test::fails "rise capacitance of zero" {tables [measured c_lbd_fbuf_1_cap1 0]} \
+    "measurement out of range: capacitance of lbd_fbuf_1 pin CLK is * pF"
+::test::equal "rise capacitance just above zero" {tables [measured c_lbd_fbuf_1_cap1 -1e-21]} ok
+::test::fails "fall capacitance of zero" {tables [measured c_lbd_fbuf_1_cap2 0]} \
+    "measurement out of range: capacitance of lbd_fbuf_1 pin CLK is * pF"
+::test::equal "fall capacitance just above zero" {tables [measured c_lbd_fbuf_1_cap2 1e-21]} ok
+::test::fails "fall capacitance of the wrong sign" {tables [measured c_lbd_fbuf_1_cap2 -1e-21]} \
+    "measurement out of range: capacitance of lbd_fbuf_1 pin CLK is * pF"
+
+::test::fails "supply charge of zero" {tables [measured q_lbd_buf_1_a_fall_2_4 0]} \
+    "measurement out of range: energy of lbd_buf_1 arc a_fall at [point 2 4] gives a supply charge of 0 C"
+::test::fails "supply charge of the wrong sign" {tables [measured q_lbd_buf_1_a_fall_2_4 1e-21]} \
+    "measurement out of range: energy of lbd_buf_1 arc a_fall at [point 2 4] gives a supply charge of 1e-21 C"
+::test::equal "supply charge just inside zero" {tables [measured q_lbd_buf_1_a_fall_2_4 -1e-21]} ok
+
+# Bracket the search at 10% of VDD, 0.18 V: the early end must fail and the late end pass
+::test::equal "early end just above the fail level" {tables [measured f_lbd_fbuf_1_setup_1_1 0.1801]} ok
+::test::fails "early end just below the fail level" {tables [measured f_lbd_fbuf_1_setup_1_1 0.1799]} \
+    "not bracketed: constraint of lbd_fbuf_1 setup at related transition 0.1 ns, constrained transition 0.1 ns: the output peaks at 0.1799 V at the early end*"
+::test::equal "late end just below the fail level" {tables [measured p_lbd_buf_1_hold_1_1 0.1799]} ok
+::test::fails "late end just above the fail level" {tables [measured p_lbd_buf_1_hold_1_1 0.1801]} \
+    "not bracketed: constraint of lbd_buf_1 hold at * and 0.1801 V at the late end*"
+
+puts "energy less the leakage of the state each arc ends in"
+# Draw 1 uA more in one state, which must take 1 uA over the 5.16667 ns from the edge to the
+# end of the run, times VDD, off each arc that ends in that state and off no other
+set drop [expr {1e-6 * 1.8 * (0.1 / 0.6 + 5) * 1e-9 * 1e12}]
+set base [::liberty::tables $corner [dict get $deck runs] $values]
+foreach {leak state rise fall} {leak3 CLK&A 1 0 leak1 !CLK&!A 0 1 leak2 CLK&!A 0 0} {
+    set name l_lbd_buf_1_$leak
+    set raised [::liberty::tables $corner [dict get $deck runs] [measured $name [expr {[dict get $values $name] - 1e-6}]]]
+    foreach {edge ends} [list rise $rise fall $fall] {
+        set label [expr {$ends ? "less" : "unchanged by"}]
+        ::test::equal "A $edge energy $label 1 uA more in $state" {
+            format %.9f [expr {[energy $base lbd_buf_1 A $edge 3 3] - [energy $raised lbd_buf_1 A $edge 3 3]}]
+        } [format %.9f [expr {$ends * $drop}]]
+    }
+}
+::test::fails "no leakage run in the state an arc ends in" {::liberty::tables $corner [without lbd_buf_1_leak3] $values} \
+    "no leakage run of lbd_buf_1 in the state CLK&A that arc a_rise ends in"
+
+puts "second simulation at 0.1 ns and 0.005 pF"
+set hand_text ""
+if {$hand ne ""} {
+    set hand_text [read $hand]
+    if {[catch {close $hand} message]} {
+        set hand_error "the second simulation failed: $message"
+    }
+}
+set names {fbuf_clk_rise_delay fbuf_clk_rise_slew buf_a_fall_delay buf_a_fall_slew buf_a_rise_charge buf_high_leakage}
+::test::equal "second simulation ran" {
+    if {[info exists hand_error]} {
+        error $hand_error
+    }
+    set hand_figures [figures $hand_text $names]
+    lindex ok
+} ok
+
+# Convert the figures to ns and pJ
+# The energy is the supply's from the A edge to the end of the run, less the leakage of
+# lbd_buf_1 with CLK and A high over that time and less the C V^2 of the load.
+set simulated {}
+if {[info exists hand_figures]} {
+    dict with hand_figures {
+        set window [expr {6.16667e-9 - 1e-9}]
+        set energy [expr {(-($buf_a_rise_charge - $buf_high_leakage * $window) * 1.8 - 5e-15 * 1.8 * 1.8) * 1e12}]
+        set simulated [list \
+            fbuf_delay [expr {$fbuf_clk_rise_delay * 1e9}] fbuf_slew [expr {$fbuf_clk_rise_slew * 1e9}] \
+            buf_delay [expr {$buf_a_fall_delay * 1e9}] buf_slew [expr {$buf_a_fall_slew * 1e9}] \
+            buf_energy $energy]
+    }
+}
+
+# Compare each with the Liberty of the run, and with the table of the other edge
+foreach {key cell related type kind other_type other_kind label} {
+    fbuf_delay lbd_fbuf_1 CLK rising_edge cell_rise falling_edge cell_fall "lbd_fbuf_1 CLK rise delay"
+    fbuf_slew lbd_fbuf_1 CLK rising_edge rise_transition falling_edge fall_transition "lbd_fbuf_1 CLK rise slew"
+    buf_delay lbd_buf_1 A combinational cell_fall combinational cell_rise "lbd_buf_1 A fall delay"
+    buf_slew lbd_buf_1 A combinational fall_transition combinational rise_transition "lbd_buf_1 A fall slew"
+    buf_energy lbd_buf_1 A power rise_power power fall_power "lbd_buf_1 A rise energy"
+} {
+    if {![dict exists $simulated $key]} {
+        ::test::report $label 0 "no figure from the second simulation"
+        continue
+    }
+    set figure [dict get $simulated $key]
+    if {[catch {
+        set written [entry [table $output $cell X $related $type $kind] 0.1 0.005]
+        set swapped [entry [table $output $cell X $related $other_type $other_kind] 0.1 0.005]
+    } message]} {
+        ::test::report $label 0 "cannot read the Liberty: $message"
+        continue
+    }
+    puts [format "  %-26s second simulation %.6f, Liberty %.6f, other edge %.6f" $label $figure $written $swapped]
+    ::test::near "$label within 5%" {set written} $figure 0.05
+    ::test::equal "$label: the other edge would fail" {agrees $swapped $figure} 0
+    ::test::equal "$label: twice the figure would fail" {agrees [expr {2 * $written}] $figure} 0
+}
+
+puts "setup and hold just inside and just outside the Liberty at 0.1 ns"
+set check_text ""
+if {$check_hand ne ""} {
+    set check_text [read $check_hand]
+    if {[catch {close $check_hand} message]} {
+        set check_error "the setup and hold deck failed: $message"
+    }
+}
+set fail 0.18
+::test::equal "setup and hold deck ran" {
+    if {[info exists check_error]} {
+        error $check_error
+    }
+    if {![regexp -line {^\.param .*\mmargin=([0-9.]+)p\M} [slurp [file join $cases constraints.sp]] -> margin]} {
+        error "the setup and hold deck sets no margin in ps"
+    }
+    set names {}
+    foreach {key cell check type kind} $checks {
+        lappend names ${key}_inside ${key}_outside
+    }
+    set check_figures [figures $check_text [concat $names buf_hold_inside_end buf_hold_outside_end]]
+    lindex ok
+} ok
+
+# Take the greater of the peak and the value at the end of the window, where the deck reads one
+foreach {key cell check type kind} $checks {
+    set label "$cell $check"
+    if {![info exists check_figures]} {
+        ::test::report "$label just inside" 0 "no figure from the setup and hold deck"
+        ::test::report "$label just outside" 0 "no figure from the setup and hold deck"
+        continue
+    }
+    set peaks {}
+    foreach side {inside outside} {
+        set peak [dict get $check_figures ${key}_$side]
+        if {[dict exists $check_figures ${key}_${side}_end]} {
+            set peak [expr {max($peak, [dict get $check_figures ${key}_${side}_end])}]
+        }
+        dict set peaks $side $peak
+    }
+    puts [format "  %-16s Liberty %.6f ns, X peaks at %.3g V %s ps inside and %.3g V %s ps outside" \
+        $label [dict get $limits $key] [dict get $peaks inside] $margin [dict get $peaks outside] $margin]
+    ::test::equal "$label passes $margin ps inside the Liberty" {expr {[dict get $peaks inside] <= $fail}} 1
+    ::test::equal "$label fails $margin ps outside the Liberty" {expr {[dict get $peaks outside] > $fail}} 1
+}
+
+if {$::test::failed == 0} {
+    file delete -force $scratch
+} else {
+    puts "scratch kept in $scratch"
+}
+::test::finish char

@@ -230,7 +230,7 @@ Every data pin has a setup and a hold against CLK. The characteriser moves the d
 | lbd_buf_1 | setup | `setup_rising`, `fall_constraint` | fall before CLK rises, so that the node precharges | the end of the run |
 | lbd_buf_1 | hold | `hold_rising`, `rise_constraint` | rise after CLK rises | while CLK is low |
 
-A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/test_char.tcl compares the fall arc and an energy with a hand-written deck.
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck.
 
 Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (CLK with A low and high, A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and A low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
 
