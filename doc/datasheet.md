@@ -269,7 +269,7 @@ A domino arc's energy includes the precharge or discharge of the dynamic node an
 | Cell, typical, CLK and A at 0.1 ns | Setup (ps) | Hold (ps) |
 |---|---|---|
 | lbd_fbuf_1 | −79.1 (A may fall 79 ps after CLK rises) | −44.9 (A may rise 45 ps before CLK falls) |
-| lbd_buf_1 | 69.3 (A must fall 69 ps before CLK rises) | −79.1 (A may rise 79 ps before CLK rises) |
+| lbd_buf_1 | 69.3 (A must fall 69 ps before CLK rises) | −78.1 (A may rise 78 ps before CLK rises) |
 
 These come from the same Liberty. The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage.
 
