@@ -197,7 +197,7 @@ The rows sleep_dyn_lbd_fbuf_1 (at most 10% of VDD) and sleep_x_lbd_fbuf_1 (at le
 
 ### How the cells are characterised
 
-The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). Each session takes about 100 s on one core.
+The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). Each session takes about 150 s on one core.
 
 | Item | Value |
 |---|---|
