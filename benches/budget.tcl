@@ -1,5 +1,7 @@
 # Sleep leakage budget
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval ::budget {
     variable fraction 0.1
     variable minimum 3.0
@@ -622,30 +624,7 @@ proc ::budget::setting {name} {
 # Run the simulator on a deck and return its output
 proc ::budget::simulate {deck log} {
     variable ngspice
-
-    # Give ngspice a start-up file that keeps the sign-off's hsa mode but drops its ng_nomodcheck,
-    # because that lets a size in a broken model bin (pfet_01v8_hvt W 0.42, L 0.4 to 0.6 at ss) run on.
-    set folder [file join [file dirname $deck] spiceinit]
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset num_threads=1"
-    close $handle
-    set saved [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set failed [catch {exec {*}$ngspice -b $deck >& $log} message]
-    unset ::env(SPICE_USERINIT_DIR)
-    array set ::env $saved
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
-    }
-
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    if {[regexp -line {^\s*(Error|Fatal).*$} $output line]} {
-        error "ngspice reported: $line"
-    }
-    return $output
+    return [::spice::run $ngspice $deck $log]
 }
 
 # Measure one cell under signoff

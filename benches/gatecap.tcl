@@ -1,5 +1,7 @@
 # Sleep pin capacitance
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval ::gatecap {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells [file join $root cells]
@@ -806,26 +808,7 @@ proc ::gatecap::figures {output probes vdd} {
 # Run the simulator on a deck and return its output
 proc ::gatecap::simulate {deck log} {
     variable ngspice
-
-    # give ngspice the kit's hsa mode and one thread, without the kit's nomodcheck
-    set folder [file join [file dirname $deck] spiceinit]
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset num_threads=1"
-    close $handle
-    set saved [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set failed [catch {exec {*}$ngspice -b $deck >& $log} message]
-    unset ::env(SPICE_USERINIT_DIR)
-    array set ::env $saved
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
-    }
-    set output [slurp $log]
-    if {[regexp -line {^\s*(Error|Fatal).*$} $output line]} {
-        error "ngspice reported: $line"
-    }
-    return $output
+    return [::spice::run $ngspice $deck $log]
 }
 
 # Copy a CDL schematic as subcircuit calls under its own name

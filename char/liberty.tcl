@@ -199,27 +199,16 @@ proc ::liberty::numbers {list} {
     return "\"[join $text {, }]\""
 }
 
-# Format one table group
-proc ::liberty::table {indent name template rows} {
-    set pad [string repeat " " $indent]
-    set lines [list "$pad$name (\"$template\") \{"]
-    lappend lines "$pad    index_1([numbers $::cells::transitions]);"
-    lappend lines "$pad    index_2([numbers $::cells::loads]);"
-    set formatted {}
-    foreach row $rows {
-        lappend formatted [numbers $row]
+# Format one table group, by default on the grid of the delay tables
+proc ::liberty::table {indent name template rows {first {}} {second {}}} {
+    if {$first eq ""} {
+        set first $::cells::transitions
+        set second $::cells::loads
     }
-    lappend lines "$pad    values([join $formatted ", \\\n$pad        "]);"
-    lappend lines "$pad\}"
-    return [join $lines "\n"]
-}
-
-# Format one constraint table
-proc ::liberty::constraint_table {indent name template rows} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name (\"$template\") \{"]
-    lappend lines "$pad    index_1([numbers $::cells::related_transitions]);"
-    lappend lines "$pad    index_2([numbers $::cells::constrained_transitions]);"
+    lappend lines "$pad    index_1([numbers $first]);"
+    lappend lines "$pad    index_2([numbers $second]);"
     set formatted {}
     foreach row $rows {
         lappend formatted [numbers $row]
@@ -361,7 +350,8 @@ proc ::liberty::write {path corner cells tables} {
                 lappend out "            timing () \{"
                 lappend out "                related_pin : \"[dict get $check related]\";"
                 lappend out "                timing_type : \"[dict get $check type]\";"
-                lappend out [constraint_table 16 [dict get $check edge]_constraint $constraint_template [dict get $check values]]
+                lappend out [table 16 [dict get $check edge]_constraint $constraint_template [dict get $check values] \
+                    $::cells::related_transitions $::cells::constrained_transitions]
                 lappend out "            \}"
             }
             lappend out "        \}"
