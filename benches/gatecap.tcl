@@ -1,5 +1,6 @@
 # Sleep pin capacitance
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl cdl.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval ::gatecap {
@@ -185,76 +186,25 @@ proc ::gatecap::value {name scope trail} {
     return [evaluate [dict get $scope $name] $scope [linsert $trail end $name]]
 }
 
-# Read the ports and MOS devices of one subcircuit of a CDL schematic
-proc ::gatecap::schematic {text cell} {
-    set inside 0
-    set found 0
-    set ports {}
-    set devices {}
-    foreach line [statements $text] {
-        regsub -all {\s*=\s*} $line = line
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-
-        # skip other subcircuits
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                if {$found} {
-                    error "subcircuit $cell is defined twice"
-                }
-                set inside 1
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {[string index $first 0] ne "m" || [llength $words] < 8} {
-            error "garbled line: $line"
-        }
-
-        # check the sizes
-        set name [lindex $words 0]
-        if {[dict exists $devices $name]} {
-            error "device $name appears twice"
-        }
-        set sizes {m 1}
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([^=]+)=(.+)$} $word -> key size]} {
-                error "garbled line: parameter {$word} in: $line"
-            }
-            set key [string tolower $key]
-            if {$key ni {w l m ad as pd ps} || ![number $size]} {
-                error "garbled line: parameter {$word} in: $line"
-            }
-            dict set sizes $key $size
-        }
-        foreach key {w l} {
-            if {![dict exists $sizes $key] || [dict get $sizes $key] <= 0} {
-                error "garbled line: no positive [string toupper $key] in: $line"
-            }
-        }
-        set multiplier [dict get $sizes m]
-        if {![string is integer -strict $multiplier] || $multiplier < 1} {
-            error "garbled line: m is {$multiplier} in: $line"
-        }
-        dict set devices $name [dict create nodes [lrange $words 1 4] model [lindex $words 5] \
-            w [dict get $sizes w] l [dict get $sizes l] m [expr {int($multiplier)}]]
+# Read the ports and MOS devices of a cell's CDL schematic with the project's reader
+proc ::gatecap::schematic {path cell} {
+    if {![file isfile $path]} {
+        error "missing file $path"
     }
-
-    if {!$found} {
-        error "no subcircuit $cell in the schematic"
-    }
-    if {$inside} {
-        error "subcircuit $cell has no .ends"
+    lassign [::lbd::cdl::read $path] name ports devices
+    if {$name ne $cell} {
+        error "no subcircuit $cell in the schematic $path (it holds $name)"
     }
     if {[dict size $devices] == 0} {
         error "subcircuit $cell has no devices"
     }
-    return [dict create ports $ports devices $devices]
+    set result {}
+    dict for {instance device} $devices {
+        dict set result $instance [dict create \
+            nodes [list [dict get $device drain] [dict get $device gate] [dict get $device source] [dict get $device bulk]] \
+            model [dict get $device model] w [dict get $device w] l [dict get $device l] m [dict get $device m]]
+    }
+    return [dict create ports $ports devices $result]
 }
 
 # List the devices whose gate is on a pin
@@ -517,7 +467,7 @@ proc ::gatecap::pin {kit netlist cell pin} {
 # Give the hand figure of each named pin of a cell
 proc ::gatecap::hand {corner cell pins} {
     variable cells
-    set netlist [schematic [slurp [file join $cells $cell $cell.cdl]] $cell]
+    set netlist [schematic [file join $cells $cell $cell.cdl] $cell]
     set kit [kit $corner]
     say "gate capacitance of $cell at corner [dict get $kit corner], from [llength [dict get $kit files]] files of the continuous models"
     set result {}
@@ -849,7 +799,7 @@ proc ::gatecap::measure {folder corner names {views {extracted schematic}}} {
     file mkdir $folder
     set instances {}
     foreach cell $names {
-        set netlist [schematic [slurp [file join $cells $cell $cell.cdl]] $cell]
+        set netlist [schematic [file join $cells $cell $cell.cdl] $cell]
         set roles [roles $netlist]
         foreach view $views {
             if {$view eq "extracted"} {

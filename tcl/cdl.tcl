@@ -34,6 +34,7 @@ proc ::lbd::cdl::read {path} {
         if {$line eq "" || [string match {\**} $line]} {
             continue
         }
+        regsub -all {\s*=\s*} $line = line
         set words [regexp -all -inline {\S+} $line]
         set first [string toupper [lindex $words 0]]
         if {$first eq ".SUBCKT"} {
@@ -46,16 +47,23 @@ proc ::lbd::cdl::read {path} {
             set ended 1
             break
         } elseif {[string match M* $first] && $name ne ""} {
-            if {[llength $words] < 6} {
+            if {[llength $words] < 6 || [string first = [join [lrange $words 0 5]]] >= 0} {
                 error "$path: device line has too few fields: $line"
             }
             lassign $words instance drain gate source bulk model
+            if {[dict exists $devices $instance]} {
+                error "$path: device $instance appears twice"
+            }
             set sizes {}
             foreach word [lrange $words 6 end] {
                 if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
                     error "$path: cannot read '$word' on the line of $instance"
                 }
-                dict set sizes [string tolower $key] $value
+                set key [string tolower $key]
+                if {$key ni {w l m ad as pd ps}} {
+                    error "$path: $instance has an unknown parameter '$word'"
+                }
+                dict set sizes $key $value
             }
             dict set devices $instance [dict merge [dict create drain $drain gate $gate source $source bulk $bulk model $model] \
                 [sizes $path $instance $sizes]]
@@ -78,8 +86,9 @@ proc ::lbd::cdl::read {path} {
 # in a deck that can switch them off; a schematic gives plain values.
 proc ::lbd::cdl::sizes {path instance sizes {scale ""}} {
     foreach key {w l} {
-        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
-            error "$path: $instance has no numeric [string toupper $key]"
+        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]
+                || [dict get $sizes $key] <= 0} {
+            error "$path: $instance has no positive [string toupper $key]"
         }
     }
 

@@ -85,7 +85,9 @@ set scope {a 2 b {{a*3}} self {{self+1}} one {{two}} two {'one'}}
 
 puts "reading the schematic"
 set ::gatecap::cells [file join $cases cells]
-set twice [::gatecap::schematic [slurp cells/twice/twice.cdl] twice]
+set written [file join $root build test_gatecap written_[pid]]
+file mkdir $written
+set twice [::gatecap::schematic [file join $cases cells twice twice.cdl] twice]
 ::test::equal "ports" {dict get $twice ports} {CLK SLEEP SLEEP_B VGND VNB VPB VPWR X}
 ::test::equal "spaced equals sign" {dict get $twice devices MDRAIN w} 0.42
 ::test::equal "m defaults to 1" {dict get $twice devices MONE m} 1
@@ -95,25 +97,36 @@ set twice [::gatecap::schematic [slurp cells/twice/twice.cdl] twice]
 ::test::equal "pin case ignored" {::gatecap::gated $twice twice sleep_b} MOTHER
 ::test::fails "pin with no gate" {::gatecap::gated $twice twice VPWR} "pin VPWR of twice drives no gate"
 ::test::fails "pin that is not a port" {::gatecap::gated $twice twice sn} "twice has no pin sn"
+
+# Write a schematic text to a file and read it
+proc written {text} {
+    set path [file join $::written cell.cdl]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return [::gatecap::schematic $path cell]
+}
 set line "MKS ks SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.25 AD=0.1218 AS=0.2436 PD=1.13 PS=2.26"
 proc one_device {line} {
-    return [::gatecap::schematic ".SUBCKT cell SLEEP VPWR VPB\n$line\n.ENDS\n" cell]
+    return [written ".SUBCKT cell SLEEP VPWR VPB\n$line\n.ENDS\n"]
 }
 ::test::equal "well-formed line" {dict get [one_device $line] devices MKS l} 0.25
-::test::fails "garbled width" {one_device [string map {W=0.84 W=0.8x4} $line]} "garbled line: parameter {W=0.8x4}*"
-::test::fails "width with a unit" {one_device [string map {W=0.84 W=0.84u} $line]} "garbled line: parameter {W=0.84u}*"
-::test::fails "no length" {one_device [string map {L=0.25 {}} $line]} "garbled line: no positive L*"
-::test::fails "zero width" {one_device [string map {W=0.84 W=0} $line]} "garbled line: no positive W*"
-::test::fails "unknown parameter" {one_device "$line nf=2"} "garbled line: parameter {nf=2}*"
-::test::fails "bare word" {one_device "$line extra"} "garbled line: parameter {extra}*"
-::test::fails "m of 0" {one_device "$line m=0"} "garbled line: m is {0}*"
-::test::fails "m of 1.5" {one_device "$line m=1.5"} "garbled line: m is {1.5}*"
-::test::fails "too few nodes" {one_device "MKS ks SLEEP sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.25"} "garbled line: MKS*"
-::test::fails "not a device" {one_device "R1 ks SLEEP 10"} "garbled line: R1 ks SLEEP 10"
-::test::fails "device twice" {one_device "$line\n$line"} "device MKS appears twice"
-::test::fails "no subcircuit" {::gatecap::schematic [slurp cells/twice/twice.cdl] other} "no subcircuit other*"
-::test::fails "no .ends" {::gatecap::schematic ".SUBCKT cell SLEEP\n$line\n" cell} "subcircuit cell has no .ends"
-::test::fails "no devices" {::gatecap::schematic ".SUBCKT cell SLEEP\n.ENDS\n" cell} "subcircuit cell has no devices"
+::test::fails "garbled width" {one_device [string map {W=0.84 W=0.8x4} $line]} "*MKS has no positive W"
+::test::fails "width with a unit" {one_device [string map {W=0.84 W=0.84u} $line]} "*MKS has no positive W"
+::test::fails "no length" {one_device [string map {L=0.25 {}} $line]} "*MKS has no positive L"
+::test::fails "zero width" {one_device [string map {W=0.84 W=0} $line]} "*MKS has no positive W"
+::test::fails "unknown parameter" {one_device "$line nf=2"} "*MKS has an unknown parameter 'nf=2'"
+::test::fails "bare word" {one_device "$line extra"} "*cannot read 'extra' on the line of MKS"
+::test::fails "m of 0" {one_device "$line m=0"} "*MKS has no whole finger count m"
+::test::fails "m of 1.5" {one_device "$line m=1.5"} "*MKS has no whole finger count m"
+::test::fails "too few nodes" {one_device "MKS ks SLEEP sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.25"} \
+    "*device line has too few fields: MKS*"
+::test::fails "not a device" {one_device "R1 ks SLEEP 10"} "*cannot read the line 'R1 ks SLEEP 10'"
+::test::fails "device twice" {one_device "$line\n$line"} "*device MKS appears twice"
+::test::fails "no subcircuit" {::gatecap::schematic [file join $cases cells twice twice.cdl] other} "no subcircuit other*"
+::test::fails "no .ends" {written ".SUBCKT cell SLEEP\n$line\n"} "*.SUBCKT cell has no .ENDS"
+::test::fails "no devices" {written ".SUBCKT cell SLEEP\n.ENDS\n"} "subcircuit cell has no devices"
+file delete -force $written
 ::test::fails "schematic file missing" {::gatecap::hand tt nocell SLEEP} "missing file */cells/nocell/nocell.cdl"
 
 puts "reading the stand-in kit"
@@ -269,7 +282,7 @@ set typical_liberty [file join $root lib lbdomino__tt_025C_1v80.lib]
 } {agrees agrees agrees agrees}
 
 puts "writing the deck"
-set fbuf [::gatecap::schematic [::gatecap::slurp [file join $root cells lbd_fbuf_1 lbd_fbuf_1.cdl]] lbd_fbuf_1]
+set fbuf [::gatecap::schematic [file join $root cells lbd_fbuf_1 lbd_fbuf_1.cdl] lbd_fbuf_1]
 ::test::equal "port roles" {::gatecap::roles $fbuf} \
     {CLK CLK A input SLEEP SLEEP SLEEP_B SLEEP_B VGND ground VNB ground VPB supply VPWR supply X output}
 ::test::equal "typical conditions" {::gatecap::conditions tt_025C_1v80} {tt 1.8 25}

@@ -177,7 +177,7 @@ foreach schematic [list $fbuf $buf] {
 ::test::equal "a foot added to the footless buffer fails" {schematic_differences $cases/extra_device.spice $buf} \
     {{lbd_buf_1 XMFOOT is not in the schematic}}
 ::test::fails "a device written twice fails" {schematic_differences $cases/repeated_device.spice $buf} "*XMKS appears twice in lbd_buf_1"
-::test::fails "a garbled W fails" {schematic_differences $cases/garbled_size.spice $buf} "*XMEVAL has no numeric W"
+::test::fails "a garbled W fails" {schematic_differences $cases/garbled_size.spice $buf} "*XMEVAL has no positive W"
 ::test::fails "a garbled finger count fails" {schematic_differences $cases/garbled_fingers.spice $buf} "*XMUP has no whole finger count m"
 ::test::fails "no fingers in the schematic fails" {schematic_differences $root/benches/review/cells.spice $cases/no_fingers.cdl} \
     "*MEVAL has no whole finger count m"
