@@ -34,7 +34,7 @@ namespace eval ::figures {
     variable delay_types {combinational combinational_rise combinational_fall rising_edge falling_edge}
 }
 
-source [file join $::figures::root char verilog.tcl]
+source [file join $::figures::root benches kit.tcl]
 
 # Print one progress line
 proc ::figures::say {text} {
@@ -124,7 +124,7 @@ proc ::figures::point {library arc kind what} {
     set table [::kit::table $library $arc $kind $what]
     set slew [expr {$transition / [dict get $library picoseconds]}]
     set capacitance [expr {$load / [dict get $library femtofarads]}]
-    return [::verilog::lookup $table $slew $capacitance "$kind of $what"]
+    return [::kit::lookup $table $slew $capacitance "$kind of $what"]
 }
 
 # List the delay tables of an output as {input type edge arc}

@@ -35,34 +35,6 @@ proc ::verilog::read_text {path what} {
     return $text
 }
 
-# Find where a point lies on one index, as {entry fraction}. The kit's reader refuses an
-# index of one entry, which a characterisation at the reference point alone writes, so
-# such an index is accepted here when the point sits on it.
-proc ::verilog::bracket {axis point name what} {
-    if {[llength $axis] != 1} {
-        return [::kit::bracket $axis $point $name $what]
-    }
-    set entry [lindex $axis 0]
-    if {abs($point - $entry) > 1e-9 * max(1.0, abs($entry))} {
-        error "$name $point is outside the table ($entry to $entry) of $what"
-    }
-    return {0 0.0}
-}
-
-# Interpolate a table bilinearly at a transition and load in the library's units
-proc ::verilog::lookup {table transition load what} {
-    set rows [dict get $table transition]
-    set columns [dict get $table load]
-    lassign [bracket $rows $transition "input transition" $what] row across
-    lassign [bracket $columns $load "output load" $what] column up
-    set next_row [expr {min($row + 1, [llength $rows] - 1)}]
-    set next_column [expr {min($column + 1, [llength $columns] - 1)}]
-    set values [dict get $table values]
-    set low [expr {[lindex $values $row $column] * (1 - $up) + [lindex $values $row $next_column] * $up}]
-    set high [expr {[lindex $values $next_row $column] * (1 - $up) + [lindex $values $next_row $next_column] * $up}]
-    return [expr {$low * (1 - $across) + $high * $across}]
-}
-
 # List the module paths of a cell, each {path delays} with delays in ns, rise before fall
 proc ::verilog::paths {library cell transition load} {
     variable kinds
@@ -110,7 +82,7 @@ proc ::verilog::paths {library cell transition load} {
                     }
                     incr found
                     set lookup [::kit::table $library $arc $table $what]
-                    if {[catch {lookup $lookup $slew $capacitance "$table of $what"} value]} {
+                    if {[catch {::kit::lookup $lookup $slew $capacitance "$table of $what"} value]} {
                         error "$what at $transition ns and $load pF: $value"
                     }
                     set value [expr {$value * $picoseconds / 1000.0}]

@@ -124,11 +124,12 @@ puts "points just outside the table"
     "lbd_buf_1 A to X (combinational_rise) at 0.1 ns and 0.0201 pF: output load 20.1 is outside the table (1.0 to 20.0)*"
 
 puts "tables of one point"
-::test::equal "on the point" {paths one_point.lib lbd_buf_1} {{{A => X} {0.09 0.17}}}
+::test::fails "on the point" {paths one_point.lib lbd_buf_1} \
+    "lbd_buf_1 A to X (combinational) at 0.1 ns and 0.005 pF: garbled table: input transition index of * has one entry"
 ::test::fails "transition off the point" {paths one_point.lib lbd_buf_1 0.1001 0.005} \
     "lbd_buf_1 A to X (combinational) at 0.1001 ns and 0.005 pF: input transition 0.1001 is outside the table (0.1 to 0.1)*"
 ::test::fails "load off the point" {paths one_point.lib lbd_buf_1 0.1 0.00499} \
-    "lbd_buf_1 A to X (combinational) at 0.1 ns and 0.00499 pF: output load 0.00499 is outside the table (0.005 to 0.005)*"
+    "lbd_buf_1 A to X (combinational) at 0.1 ns and 0.00499 pF: garbled table: input transition index of * has one entry"
 
 puts "broken tables"
 ::test::fails "index in neither table nor template" {paths broken.lib missing_index} \
