@@ -18,7 +18,7 @@ UNIT := tests/run
 VIEW_TESTS := tests/run 'tests/views_*.tcl'
 BUILD := build
 
-CELLS := lbd_fbuf_1 lbd_buf_1
+CELLS := lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1
 LAYOUT_SOURCES := tcl/template.tcl tcl/draw.tcl tcl/build.tcl
 CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl
 

@@ -463,3 +463,61 @@ proc ::lbd::add_hints {path hints} {
     puts -nonewline $file $text
     close $file
 }
+
+# Draw a two-output stage, returning the columns of its nets
+#
+# Two pull-down fingers for each output stand either side of one NMOS sleep device of an
+# even number of fingers, so that every end strip of the diffusion is sn, and a pull-up of
+# two fingers stands over each pull-down on shared gate columns. Each dynamic contact sits
+# at the outer end of its pull-down, away from the sleep device's bar.
+proc ::lbd::output_pair {left right sleep_fingers down_width up_width {x 0.96}} {
+    if {![string is integer -strict $sleep_fingers] || $sleep_fingers < 2 || $sleep_fingers % 2} {
+        error "the shared NMOS sleep device needs an even number of fingers, not '$sleep_fingers'"
+    }
+    set contact [dict get [::lbd::template::finger_geometry 0.15 2] contact]
+    device MDN$left sky130_fd_pr__nfet_01v8 $down_width 0.15 $x 2
+    device MUP$left sky130_fd_pr__pfet_01v8 $up_width 0.15 $x 2
+    set first [format %.3f [expr {[lindex [at MDN$left strips] end] + $contact}]]
+    device MSN sky130_fd_pr__nfet_01v8 $down_width 0.15 $first $sleep_fingers
+    set first [format %.3f [expr {[lindex [at MSN strips] end] + $contact}]]
+    device MDN$right sky130_fd_pr__nfet_01v8 $down_width 0.15 $first 2
+    device MUP$right sky130_fd_pr__pfet_01v8 $up_width 0.15 $first 2
+
+    # Sort the strips: sn at every even strip of the diffusion, VGND at the odd sleep strips
+    set sn [list [strip MDN$left 0] [strip MDN$left 2]]
+    set ground {}
+    for {set index 1} {$index < $sleep_fingers} {incr index 2} {
+        lappend ground $index
+        lappend sn [strip MSN [expr {$index + 1}]]
+    }
+    lappend sn [strip MDN$right 2]
+    set dyn_left [strip MDN$left 0]
+    set dyn_right [strip MDN$right 2]
+    set sleep_b [strip MSN 1]
+
+    # Gates: dynamic contacts at the outer ends, SLEEP_B on the sleep bar
+    link MDN$left MUP$left
+    link MDN$right MUP$right
+    gate MDN$left 1.165 $dyn_left
+    gate MDN$right 1.165 $dyn_right
+    gate MSN 1.165 $sleep_b
+
+    # Supplies
+    strap MSN $ground VGND
+    strap MUP$left {0 2} VPWR
+    strap MUP$right {0 2} VPWR
+
+    # sn on met1 low in the row, each output from its pull-down drain up to its pull-up drain
+    foreach strip $sn {
+        mcon $strip 0.52
+    }
+    m1 [lindex $sn 0] 0.52 [lindex $sn end] 0.52
+    set outputs {}
+    foreach name [list MDN$left MDN$right] {
+        set strip [strip $name 1]
+        li $strip 0.70 $strip 2.20
+        lappend outputs $strip
+    }
+    return [dict create sleep_b $sleep_b dyn_left $dyn_left dyn_right $dyn_right \
+        out_left [lindex $outputs 0] out_right [lindex $outputs 1] right [at MDN$right right]]
+}

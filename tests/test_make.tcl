@@ -78,13 +78,13 @@ puts "make: cell names"
     regexp -all {CELL=lbd_\w+ } [dict get [make_run -n gds "CELL=lbd_fbuf_1 lbd_buf_1" BUILD=$scratch/names] stdout]
 } 2
 ::test::equal "an unknown cell lists the cells" {make_error -n gds CELL=nokit} \
-    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1.  Stop.}}
+    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1.  Stop.}}
 ::test::equal "a name one letter short" {make_error -n gds CELL=lbd_fbuf_} \
-    {1 {*** no cell named lbd_fbuf_: CELL must be one of lbd_fbuf_1 lbd_buf_1.  Stop.}}
+    {1 {*** no cell named lbd_fbuf_: CELL must be one of lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1.  Stop.}}
 ::test::equal "an unknown cell after a known one" {make_error -n gds "CELL=lbd_fbuf_1 nokit"} \
-    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1.  Stop.}}
+    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1.  Stop.}}
 ::test::equal "an unknown cell before a known one" {make_error -n gds "CELL=nokit lbd_buf_1"} \
-    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1.  Stop.}}
+    {1 {*** no cell named nokit: CELL must be one of lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1.  Stop.}}
 
 puts "make: layout builds"
 ::test::equal "a good build passes" {dict get [make_run gds CELL=lbd_fbuf_1 BUILD=$scratch/good] status} 0
