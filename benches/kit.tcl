@@ -16,10 +16,16 @@ namespace eval ::kit {
     }
 
     # map each domino cell to a kit cell
-    # A kit cell with several inputs is taken at the slowest of those listed.
+    # A kit cell with several inputs is taken at the slowest of those listed. A
+    # domino cell with two outputs maps each of them to a kit cell of its own.
     variable cells {
-        lbd_fbuf_1 {cell sky130_fd_sc_hd__buf_1 output X inputs {A}}
-        lbd_buf_1  {cell sky130_fd_sc_hd__buf_1 output X inputs {A}}
+        lbd_fbuf_1  {cell sky130_fd_sc_hd__buf_1 output X inputs {A}}
+        lbd_buf_1   {cell sky130_fd_sc_hd__buf_1 output X inputs {A}}
+        lbd_and2_1  {cell sky130_fd_sc_hd__and2_1 output X inputs {A B}}
+        lbd_black_1 {outputs {
+            G {cell sky130_fd_sc_hd__a21o_1 output X inputs {A1 A2 B1}}
+            P {cell sky130_fd_sc_hd__and2_1 output X inputs {A B}}
+        }}
     }
 
     variable libraries {}
@@ -538,8 +544,21 @@ proc ::kit::delay {library cell output inputs kind transition load} {
     return $worst
 }
 
+# List the outputs of a domino cell that map to kit cells of their own, or none
+proc ::kit::outputs {domino} {
+    variable cells
+    if {![dict exists $cells $domino]} {
+        error "no kit cell is mapped to $domino"
+    }
+    set entry [dict get $cells $domino]
+    if {[dict exists $entry outputs]} {
+        return [dict keys [dict get $entry outputs]]
+    }
+    return {}
+}
+
 # Give the kit's rise and fall delays, in ps, beside a domino cell at the reference point
-proc ::kit::figures {domino {path ""}} {
+proc ::kit::figures {domino {path ""} {output ""}} {
     variable cells
     variable liberty
     variable transition
@@ -550,10 +569,19 @@ proc ::kit::figures {domino {path ""}} {
         }
         set path [file join $::env(PDK_ROOT) $liberty]
     }
-    if {![dict exists $cells $domino]} {
-        error "no kit cell is mapped to $domino"
-    }
+
+    # pick the kit cell of the output asked for
+    set outputs [outputs $domino]
     set entry [dict get $cells $domino]
+    if {[llength $outputs]} {
+        if {$output ni $outputs} {
+            error "$domino has outputs [join $outputs " and "], so name one of them, not {$output}"
+        }
+        set entry [dict get $entry outputs $output]
+    } elseif {$output ne ""} {
+        error "$domino has one output, so no output {$output} is mapped"
+    }
+
     set library [library $path]
     set result {}
     foreach kind {cell_rise cell_fall} {
@@ -591,17 +619,84 @@ proc ::kit::evaluates {log} {
     return $found
 }
 
-# Print the kit figures and the speed ratio of every cell a deck measured
-proc ::kit::post {log {path ""}} {
+# Name the domino cell and output of one printed evaluate delay, as eval_CELL or eval_OUTPUT_CELL
+proc ::kit::owner {name} {
+    variable cells
+    if {[dict exists $cells $name]} {
+        return [list $name ""]
+    }
+    if {[regexp {^([a-z0-9]+)_(.+)$} $name -> output domino] && [dict exists $cells $domino]} {
+        foreach mapped [outputs $domino] {
+            if {[string tolower $mapped] eq $output} {
+                return [list $domino $mapped]
+            }
+        }
+    }
+    error "no kit cell is mapped to $name"
+}
+
+# Print one kit comparison: the kit's edges and the speed ratio under a name
+proc ::kit::compare {name label kit evaluate rise fall} {
     variable transition
     variable load
+    say "kit delays of $kit beside $label at $transition ns and $load fF"
+    say [format "kit_rise_%s = %.6g" $name $rise]
+    say [format "kit_fall_%s = %.6g" $name $fall]
+    set speed [expr {$evaluate / max($rise, $fall)}]
+    say [format "speed_%s = %.6g" $name $speed]
+    return $speed
+}
+
+# Print the kit figures and the speed ratio of every cell a deck measured
+proc ::kit::post {log {path ""}} {
+    variable cells
     set evaluates [evaluates $log]
-    dict for {domino evaluate} $evaluates {
-        say "kit delays beside $domino at $transition ns and $load fF"
-        lassign [figures $domino $path] rise fall
-        say [format "kit_rise_%s = %.6g" $domino $rise]
-        say [format "kit_fall_%s = %.6g" $domino $fall]
-        say [format "speed_%s = %.6g" $domino [expr {$evaluate / max($rise, $fall)}]]
+
+    # gather the cells in the order the deck printed them
+    set measured {}
+    dict for {name evaluate} $evaluates {
+        set domino [lindex [owner $name] 0]
+        if {$domino ni $measured} {
+            lappend measured $domino
+        }
+    }
+
+    foreach domino $measured {
+        set outputs [outputs $domino]
+        if {![llength $outputs]} {
+            lassign [figures $domino $path] rise fall
+            compare $domino $domino [dict get $cells $domino cell] [dict get $evaluates $domino] $rise $fall
+            continue
+        }
+
+        # Judge a cell of two outputs by its slower ratio, each output against its own kit cell
+        set worst ""
+        set slowest ""
+        foreach output $outputs {
+            set name "[string tolower $output]_$domino"
+            if {![dict exists $evaluates $name]} {
+                error "no eval_$name line in $log, so $domino cannot be compared on $output"
+            }
+            set evaluate [dict get $evaluates $name]
+            lassign [figures $domino $path $output] rise fall
+            set kit [dict get $cells $domino outputs $output cell]
+            set speed [compare $name "$domino $output" $kit $evaluate $rise $fall]
+            if {$worst eq "" || $speed > $worst} {
+                set worst $speed
+            }
+            if {$slowest eq "" || $evaluate > $slowest} {
+                set slowest $evaluate
+            }
+        }
+
+        # check the cell's own evaluate line against its slower output
+        if {[dict exists $evaluates $domino]} {
+            set evaluate [dict get $evaluates $domino]
+            if {abs($evaluate - $slowest) > 1e-6 * $slowest} {
+                error "eval_$domino is $evaluate in $log, not the slower output's $slowest"
+            }
+        }
+        say [format "speed_%s = %.6g" $domino $worst]
     }
 }
 

@@ -90,6 +90,53 @@ set order [post post_order $kitlib]
 ::test::near "speed over the slowest input" {figure $order speed_lbd_and2} 2 1e-6
 lassign $saved ::kit::cells ::kit::transition ::kit::load
 
+puts "a cell of two outputs, each against its own kit cell"
+set saved [list $::kit::cells $::kit::transition $::kit::load]
+set ::kit::transition 0.125
+set ::kit::load 7
+set ::kit::cells {
+    lbd_one {cell kit_and2 output X inputs {A B}}
+    lbd_two {outputs {
+        G {cell kit_a21o output X inputs {A1 A2 B1}}
+        P {cell kit_and2 output X inputs {A B}}
+    }}
+}
+set twolib [file join $cases two.lib]
+# G takes A1's rise and A2's fall, P takes A's rise and B's fall
+lassign [::kit::figures lbd_two $twolib G] g_rise g_fall
+lassign [::kit::figures lbd_two $twolib P] p_rise p_fall
+::test::near "G rise against the a21o" {set g_rise} 140 1e-9
+::test::near "G fall against the a21o" {set g_fall} 250 1e-9
+::test::near "P rise against the and2" {set p_rise} 150 1e-9
+::test::near "P fall against the and2" {set p_fall} 200 1e-9
+::test::fails "no output named" {::kit::figures lbd_two $twolib} "lbd_two has outputs G and P, so name one of them, not {}"
+::test::fails "an output the map lacks" {::kit::figures lbd_two $twolib X} "lbd_two has outputs G and P, so name one of them, not {X}"
+::test::fails "an output of a cell with one" {::kit::figures lbd_one $twolib X} "lbd_one has one output, so no output {X} is mapped"
+# G over 250 ps is 2, P over 200 ps is 1
+set worst [post post_two_g $twolib]
+::test::near "G ratio" {figure $worst speed_g_lbd_two} 2 1e-6
+::test::near "P ratio" {figure $worst speed_p_lbd_two} 1 1e-6
+::test::near "cell ratio from G when G is worse" {figure $worst speed_lbd_two} 2 1e-6
+::test::near "G kit fall" {figure $worst kit_fall_g_lbd_two} 250 1e-6
+::test::near "P kit rise" {figure $worst kit_rise_p_lbd_two} 150 1e-6
+::test::equal "cell ratio printed last" {lsearch -regexp $worst {^speed_lbd_two}} [expr {[llength $worst] - 1}]
+# G evaluates more slowly (450 ps, 1.8) but P has the larger ratio (400 ps, 2)
+set worst [post post_two_p $twolib]
+::test::near "G ratio under P's" {figure $worst speed_g_lbd_two} 1.8 1e-6
+::test::near "cell ratio from P when P is worse" {figure $worst speed_lbd_two} 2 1e-6
+# 250.05 ps against 250 ps is just past a ratio of 1, 249.95 ps just under it
+::test::equal "just past 1" {expr {[figure [post post_two_past $twolib] speed_lbd_two] > 1}} 1
+::test::near "just past 1, its value" {figure [post post_two_past $twolib] speed_lbd_two} 1.0002 1e-6
+::test::equal "just under 1" {expr {[figure [post post_two_under $twolib] speed_lbd_two] < 1}} 1
+::test::fails "P missing" {post post_two_missing $twolib} "no eval_p_lbd_two line in *run.log, so lbd_two cannot be compared on P"
+::test::fails "only the cell line" {post post_two_single $twolib} "no eval_g_lbd_two line in *"
+::test::fails "garbled P" {post post_two_garbled $twolib} "eval_p_lbd_two is {2.0O0000e+02}, not a positive delay*"
+::test::fails "an output not in the map" {post post_two_unknown $twolib} "no kit cell is mapped to q_lbd_two"
+::test::fails "an output of a cell with one" {post post_one_output $twolib} "no kit cell is mapped to x_lbd_one"
+::test::fails "cell line other than the slower output" {post post_two_cell_line $twolib} \
+    "eval_lbd_two is 3.000000e+02 in *run.log, not the slower output's 5.000000e+02"
+lassign $saved ::kit::cells ::kit::transition ::kit::load
+
 puts "failures of the Liberty"
 ::test::fails "missing file" {::kit::library [file join $cases none.lib]} "no Liberty file *none.lib"
 ::test::fails "missing cell" {::kit::delay $library kit_inv X A cell_rise 0.1 5} "no cell kit_inv in *kit.lib"
@@ -107,7 +154,7 @@ puts "failures of the Liberty"
     "slew_lower_threshold_pct_rise is 10.000000000 in *, not 20"
 ::test::fails "delay threshold of 40%" {::kit::library [file join $cases delay_40.lib]} \
     "input_threshold_pct_rise is 40.000000000 in *, not 50"
-::test::fails "unmapped domino cell" {::kit::figures lbd_and2_1} "no kit cell is mapped to lbd_and2_1"
+::test::fails "unmapped domino cell" {::kit::figures lbd_and3_1} "no kit cell is mapped to lbd_and3_1"
 if {[info exists ::env(PDK_ROOT)]} {
     set kept $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
@@ -118,9 +165,21 @@ if {[info exists ::env(PDK_ROOT)]} {
 puts "the kit's own Liberty"
 ::test::equal "buffers map to buf_1" {list [dict get $::kit::cells lbd_fbuf_1 cell] [dict get $::kit::cells lbd_buf_1 cell]} \
     {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_1}
+::test::equal "new cells map to and2_1 and a21o_1" {list [dict get $::kit::cells lbd_and2_1 cell] \
+    [dict get $::kit::cells lbd_black_1 outputs G cell] [dict get $::kit::cells lbd_black_1 outputs P cell]} \
+    {sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__a21o_1 sky130_fd_sc_hd__and2_1}
 lassign [::kit::figures lbd_buf_1] rise fall
 ::test::near "buf_1 rise at the reference point" {set rise} 113 0.02
 ::test::near "buf_1 fall at the reference point" {set fall} 122 0.02
+# and2_1 is slowest to fall from B, a21o_1 from A2
+set liberty [dict create buf_1 [list $rise $fall]]
+dict set liberty and2_1 [::kit::figures lbd_and2_1]
+::test::near "and2_1 rise at the reference point" {lindex [dict get $liberty and2_1] 0} 145.95 0.001
+::test::near "and2_1 fall at the reference point" {lindex [dict get $liberty and2_1] 1} 186.03 0.001
+dict set liberty a21o_1 [::kit::figures lbd_black_1 "" G]
+::test::near "a21o_1 rise at the reference point" {lindex [dict get $liberty a21o_1] 0} 133.40 0.001
+::test::near "a21o_1 fall at the reference point" {lindex [dict get $liberty a21o_1] 1} 203.91 0.001
+::test::equal "black cell's P as the and2_1" {::kit::figures lbd_black_1 "" P} [dict get $liberty and2_1]
 
 puts "the post script on written deck output"
 set good [post post_good]
@@ -134,7 +193,7 @@ set good [post post_good]
 ::test::fails "nan eval value" {post post_nan} "eval_lbd_fbuf_1 is {nan}, not a positive delay*"
 ::test::fails "zero eval value" {post post_zero} "eval_lbd_fbuf_1 is {0.000000e+00}, not a positive delay*"
 ::test::fails "eval printed twice" {post post_twice} "eval_lbd_buf_1 is printed twice*"
-::test::fails "eval of an unmapped cell" {post post_unmapped} "no kit cell is mapped to lbd_and2_1"
+::test::fails "eval of an unmapped cell" {post post_unmapped} "no kit cell is mapped to lbd_and3_1"
 ::test::fails "missing run.log" {post post_none} "no deck output *post_none/run.log"
 
 # Run the script as the sign-off does and give its exit status and output
@@ -153,8 +212,8 @@ set run [program post_none]
 ::test::equal "exits non-zero without run.log" {lindex $run 0} 1
 ::test::equal "says why" {string match "*kit: no deck output*" [lindex $run 1]} 1
 
-# Simulate the kit's netlist of buf_1 in a scratch folder
-proc simulate {} {
+# Simulate the kit's netlist of one cell in a scratch folder
+proc simulate {kit} {
     global root scratch
     file mkdir $scratch
     if {![info exists ::env(PDK_ROOT)]} {
@@ -162,10 +221,10 @@ proc simulate {} {
     }
 
     # fill in the kit's path, because ngspice does not expand it in .lib and .include
-    set handle [open [file join $root benches kit_buf_1.sp]]
+    set handle [open [file join $root benches kit_$kit.sp]]
     set text [read $handle]
     close $handle
-    set handle [open [file join $scratch kit_buf_1.sp] w]
+    set handle [open [file join $scratch kit_$kit.sp] w]
     puts -nonewline $handle [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
     close $handle
     file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
@@ -173,31 +232,35 @@ proc simulate {} {
     # run ngspice where it finds the kit's .spiceinit
     set here [pwd]
     cd $scratch
-    set status [catch {exec ngspice -b kit_buf_1.sp > kit_buf_1.log 2>@1} message]
+    set status [catch {exec ngspice -b kit_$kit.sp > kit_$kit.log 2>@1} message]
     cd $here
-    set handle [open [file join $scratch kit_buf_1.log]]
+    set handle [open [file join $scratch kit_$kit.log]]
     set lines [split [read $handle] \n]
     close $handle
     if {$status} {
         error "ngspice failed: $message"
     }
-    return [list [figure $lines kit_sim_rise_buf_1] [figure $lines kit_sim_fall_buf_1]]
+    return [list [figure $lines kit_sim_rise_$kit] [figure $lines kit_sim_fall_$kit]]
 }
 
-puts "simulating the kit's netlist of buf_1"
-if {[catch {simulate} simulated]} {
-    set problem $simulated
-    set simulated [list "raised: $problem" "raised: $problem"]
+# The kit's netlists have no junction areas and no wiring, which the Liberty's
+# characterisation includes, so the simulation runs fast on both edges: 8% to 16%
+# for buf_1 and a21o_1 and 17% for and2_1. A tolerance of 20% on each edge still
+# catches a factor of 2. The fall-to-rise ratios agree within 5% for buf_1 and 9%
+# for the others, so an exchange of the edges, which inverts ratios of 1.08 to
+# 1.53, is caught.
+foreach {kit edges ratio} {buf_1 0.15 0.05 and2_1 0.2 0.1 a21o_1 0.2 0.1} {
+    puts "simulating the kit's netlist of $kit"
+    if {[catch {simulate $kit} simulated]} {
+        set problem $simulated
+        set simulated [list "raised: $problem" "raised: $problem"]
+    }
+    lassign $simulated simulated_rise simulated_fall
+    lassign [dict get $liberty $kit] rise fall
+    puts "  simulated rise $simulated_rise ps, fall $simulated_fall ps; Liberty rise $rise ps, fall $fall ps"
+    ::test::near "$kit simulated rise beside the Liberty" {set simulated_rise} $rise $edges
+    ::test::near "$kit simulated fall beside the Liberty" {set simulated_fall} $fall $edges
+    ::test::near "$kit fall over rise beside the Liberty" {expr {$simulated_fall / $simulated_rise}} [expr {$fall / $rise}] $ratio
 }
-lassign $simulated simulated_rise simulated_fall
-puts "  simulated rise $simulated_rise ps, fall $simulated_fall ps"
-# The kit's netlist has no junction areas and no wiring, which the Liberty's
-# characterisation includes, so the simulation runs about 10% fast on both edges.
-# A tolerance of 15% still catches a factor of 2. The edges differ by about 8% in
-# the Liberty and 5% in the simulation, so the fall-to-rise ratios agree within 5%
-# and an exchange of the edges (ratio 0.95 against 1.08) is caught.
-::test::near "simulated rise beside the Liberty" {set simulated_rise} $rise 0.15
-::test::near "simulated fall beside the Liberty" {set simulated_fall} $fall 0.15
-::test::near "fall over rise beside the Liberty" {expr {$simulated_fall / $simulated_rise}} [expr {$fall / $rise}] 0.05
 
 ::test::finish kit
