@@ -98,3 +98,110 @@ proc ::cells::cell {name args} {
         {setup A fall CLK rise setup_rising {CLK 1 A 1} {CLK fall} end}
         {hold A rise CLK rise hold_rising {CLK 0 A 0} {} before}
     }
+
+# Arcs of the gates are taken with the other inputs at the levels that let the
+# measured input control the output, in the slowest such state of a schematic
+# probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1
+# share their foot, so its CLK rise and PH arcs are slowest with the other
+# output evaluating as well, and their energies hold both outputs. Its CLK
+# falls are slowest with the other half precharged, which only a precharge and
+# evaluation before the measured edge can set, since a precharged half with CLK
+# high may settle either way at the operating point.
+::cells::cell lbd_and2_1 \
+    inputs {CLK A B SLEEP SLEEP_B} \
+    clock CLK \
+    outputs {X} \
+    function {X "(A&B&CLK)"} \
+    arcs {
+        {clk_rise X CLK rise rising_edge {CLK 0 A 1 B 1} {} {}}
+        {clk_fall X CLK fall falling_edge {CLK 1 A 1 B 1} {} {}}
+        {a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}
+        {b_rise X B rise combinational_rise {CLK 0 A 1 B 0} {CLK rise} {}}
+    } \
+    capacitances {
+        {CLK rise {CLK 0 A 0 B 0} {}}
+        {CLK fall {CLK 0 A 0 B 0} {CLK rise}}
+        {CLK rise {CLK 0 A 1 B 1} {}}
+        {CLK fall {CLK 1 A 1 B 1} {}}
+        {A rise {CLK 0 A 0 B 0} {}}
+        {A fall {CLK 0 A 1 B 0} {}}
+        {A rise {CLK 0 A 0 B 1} {CLK rise}}
+        {B rise {CLK 0 A 0 B 0} {}}
+        {B fall {CLK 0 A 0 B 1} {}}
+        {B rise {CLK 0 A 1 B 0} {CLK rise}}
+        {SLEEP rise {CLK 0 A 0 B 0} {CLK rise}}
+        {SLEEP_B fall {CLK 0 A 0 B 0} {CLK rise}}
+    } \
+    leakage {
+        {{CLK 0 A 0 B 0} {}}
+        {{CLK 0 A 0 B 0} {CLK rise}}
+        {{CLK 0 A 0 B 1} {CLK rise}}
+        {{CLK 0 A 1 B 0} {CLK rise}}
+        {{CLK 1 A 1 B 1} {}}
+        {{CLK 0 A 1 B 1} {}}
+    } \
+    constraints {
+        {a_setup A fall CLK rise setup_rising {CLK 0 A 1 B 1} {} after}
+        {a_hold A rise CLK fall hold_falling {CLK 0 A 0 B 1} {CLK rise} all}
+        {b_setup B fall CLK rise setup_rising {CLK 0 A 1 B 1} {} after}
+        {b_hold B rise CLK fall hold_falling {CLK 0 A 1 B 0} {CLK rise} all}
+    }
+
+::cells::cell lbd_black_1 \
+    inputs {CLK GH PH GL PL SLEEP SLEEP_B} \
+    clock CLK \
+    outputs {G P} \
+    function {G "((GH|(PH&GL))&CLK)" P "(PH&PL&CLK)"} \
+    arcs {
+        {g_clk_rise G CLK rise rising_edge {CLK 0 GH 0 PH 1 GL 1 PL 1} {} {}}
+        {g_clk_fall G CLK fall falling_edge {CLK 0 GH 1 PH 1 GL 1 PL 0} {CLK rise} {}}
+        {g_gh_rise G GH rise combinational_rise {CLK 0 GH 0 PH 0 GL 1 PL 0} {CLK rise} {}}
+        {g_ph_rise G PH rise combinational_rise {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise} {}}
+        {g_gl_rise G GL rise combinational_rise {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} {}}
+        {p_clk_rise P CLK rise rising_edge {CLK 0 GH 1 PH 1 GL 1 PL 1} {} {}}
+        {p_clk_fall P CLK fall falling_edge {CLK 0 GH 0 PH 1 GL 0 PL 1} {CLK rise} {}}
+        {p_ph_rise P PH rise combinational_rise {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise} {}}
+        {p_pl_rise P PL rise combinational_rise {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} {}}
+    } \
+    capacitances {
+        {CLK rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {CLK fall {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise}}
+        {CLK rise {CLK 0 GH 1 PH 1 GL 1 PL 1} {}}
+        {CLK fall {CLK 1 GH 1 PH 1 GL 1 PL 1} {}}
+        {GH rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {GH fall {CLK 0 GH 1 PH 0 GL 0 PL 0} {}}
+        {GH rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise}}
+        {PH rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {PH fall {CLK 0 GH 0 PH 1 GL 0 PL 0} {}}
+        {PH rise {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise}}
+        {GL rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {GL fall {CLK 0 GH 0 PH 0 GL 1 PL 0} {}}
+        {GL rise {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise}}
+        {PL rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {PL fall {CLK 0 GH 0 PH 0 GL 0 PL 1} {}}
+        {PL rise {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise}}
+        {SLEEP rise {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise}}
+        {SLEEP_B fall {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise}}
+    } \
+    leakage [concat {
+        {{CLK 0 GH 0 PH 0 GL 0 PL 0} {}}
+        {{CLK 0 GH 1 PH 1 GL 1 PL 0} {}}
+        {{CLK 0 GH 0 PH 1 GL 0 PL 1} {}}
+        {{CLK 0 GH 1 PH 1 GL 1 PL 1} {}}
+    } [lmap state {
+        {0 0 0 0} {0 0 0 1} {0 0 1 0} {0 0 1 1} {0 1 0 0} {0 1 0 1} {0 1 1 0} {0 1 1 1}
+        {1 0 0 0} {1 0 0 1} {1 0 1 0} {1 0 1 1} {1 1 0 0} {1 1 0 1} {1 1 1 0} {1 1 1 1}
+    } {
+        lassign $state gh ph gl pl
+        list [list CLK 0 GH $gh PH $ph GL $gl PL $pl] {CLK rise}
+    }]] \
+    constraints {
+        {gh_setup GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 0 PL 0} {} after}
+        {gh_hold GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise} all}
+        {ph_setup PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 1} {} after}
+        {ph_hold PH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise} all}
+        {gl_setup GL fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 0} {} after}
+        {gl_hold GL rise CLK fall hold_falling {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} all}
+        {pl_setup PL fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 0 PL 1} {} after}
+        {pl_hold PL rise CLK fall hold_falling {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} all}
+    }

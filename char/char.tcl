@@ -12,6 +12,21 @@ namespace eval ::char {
     variable settle 5e-9
     variable settle_constraint 2e-9
 
+    # Read leakage 200 ns after the last edge, because a node that has just
+    # switched still moves by enough at 5 ns to add a few pA
+    variable settle_leakage 200e-9
+    variable leakage_step 1e-9
+
+    # Largest time step and relative tolerance of a setup or hold run. The
+    # searches are most of the characterisation time, and these settings move
+    # a constraint by less than one halving step of about 1 ps.
+    variable search_step 20e-12
+    variable search_reltol 1e-3
+
+    # Wait this much longer before the measured edge of an arc whose earlier
+    # edges raise an output, so that the output has settled
+    variable evaluate_lead 1.5e-9
+
     # An output above this fraction of VDD fails a setup or hold
     variable fail_level 0.1
 
@@ -46,19 +61,36 @@ proc ::char::ramp {transition} {
     return [expr {$transition / ($slew_high - $slew_low)}]
 }
 
-# Time of the measured edge and the end of the run for one transition
-proc ::char::timing {transition} {
+# Time of the measured edge and the end of the run for one transition, with
+# the measured edge moved later by a lead
+proc ::char::timing {transition {lead 0}} {
     variable edge_at
     variable settle
     set ramp [ramp $transition]
-    set edge [expr {$edge_at + $ramp}]
+    set edge [expr {$edge_at + $lead + $ramp}]
     return [dict create ramp $ramp edge $edge stop [expr {$edge + $ramp + $settle}]]
+}
+
+# Lead of an arc whose edges before the measured one raise an output, which
+# must settle before the measured edge
+proc ::char::lead {run} {
+    variable evaluate_lead
+    if {[dict get $run kind] ne "arc"} {
+        return 0
+    }
+    set entry [dict get $::cells::cells [dict get $run cell]]
+    foreach output [dict get $entry outputs] {
+        set function [dict get $entry function $output]
+        if {![::liberty::logic $function [dict get $run levels]] && [::liberty::logic $function [::liberty::state $run]]} {
+            return $evaluate_lead
+        }
+    }
+    return 0
 }
 
 # Level of every input at time zero: awake, plus the start state
 proc ::char::levels {cell start} {
     set inputs [dict get $::cells::cells $cell inputs]
-    set levels $::cells::awake
     dict for {pin level} $start {
         if {$pin ni $inputs} {
             error "$cell has no input $pin"
@@ -66,10 +98,15 @@ proc ::char::levels {cell start} {
         if {$level ni {0 1}} {
             error "$cell: level of $pin is {$level}, not 0 or 1"
         }
-        dict set levels $pin $level
     }
+
+    # Order the pins as the cell lists them after the sleep pins, so that
+    # every run of a state names it alike
+    set levels $::cells::awake
     foreach pin $inputs {
-        if {![dict exists $levels $pin]} {
+        if {[dict exists $start $pin]} {
+            dict set levels $pin [dict get $start $pin]
+        } elseif {![dict exists $levels $pin]} {
             error "$cell: no start level for $pin"
         }
     }
@@ -78,10 +115,10 @@ proc ::char::levels {cell start} {
 
 # Waveform of one input: a list of times and values
 #   edges: {pin edge kind} with kind before, measured or with
-proc ::char::waveform {pin level edges vdd transition} {
+proc ::char::waveform {pin level edges vdd transition {lead 0}} {
     variable prepare_at
     variable prepare_transition
-    set times [timing $transition]
+    set times [timing $transition $lead]
     set points [list 0 [expr {$level * $vdd}]]
     foreach {edge kind} $edges {
         set target [expr {$edge eq "rise" ? 1 : 0}]
@@ -132,6 +169,22 @@ proc ::char::edges_of {pin before measured with} {
     return $edges
 }
 
+# Refuse a run that starts with CLK high and an output low before any CLK edge,
+# because that output's node then has two stable states and the operating
+# point may settle in either
+proc ::char::settles {cell levels before what} {
+    set entry [dict get $::cells::cells $cell]
+    set clock [dict get $entry clock]
+    if {![dict get $levels $clock] || $clock in [dict keys $before]} {
+        return
+    }
+    foreach output [dict get $entry outputs] {
+        if {![::liberty::logic [dict get $entry function $output] $levels]} {
+            error "$cell: $what starts with $clock high and $output low, which the operating point may settle either way"
+        }
+    }
+}
+
 # Runs of the deck: arcs at every grid point, capacitance and leakage at the reference
 proc ::char::runs {cells} {
     set runs {}
@@ -140,26 +193,48 @@ proc ::char::runs {cells} {
             error "no cell named $cell in char/cells.tcl"
         }
         set entry [dict get $::cells::cells $cell]
+        set outputs [dict get $entry outputs]
+        set inputs [dict get $entry inputs]
+        set names {}
         foreach arc [dict get $entry arcs] {
             if {[llength $arc] != 8} {
                 error "$cell: arc {$arc} does not have eight fields"
             }
             lassign $arc name output pin edge type start before with
+            if {$output ni $outputs} {
+                error "$cell: arc $name drives $output, which is not an output"
+            }
+            if {$pin ni $inputs} {
+                error "$cell: arc $name starts at $pin, which is not an input"
+            }
+            if {$edge ni {rise fall}} {
+                error "$cell: arc $name has an edge {$edge}, not rise or fall"
+            }
+            if {$name in $names} {
+                error "$cell: arc $name is given twice"
+            }
+            lappend names $name
+            set levels [levels $cell $start]
+            settles $cell $levels $before "arc $name"
             lappend runs [dict create kind arc cell $cell id ${cell}_$name arc $name \
                 output $output pin $pin edge $edge type $type \
-                levels [levels $cell $start] before $before with $with]
+                levels $levels before $before with $with]
         }
         set index 0
         foreach run [dict get $entry capacitances] {
             lassign $run pin edge start before
-            lappend runs [dict create kind capacitance cell $cell id ${cell}_cap[incr index] \
-                pin $pin edge $edge levels [levels $cell $start] before $before with {}]
+            set levels [levels $cell $start]
+            settles $cell $levels $before "capacitance run [incr index]"
+            lappend runs [dict create kind capacitance cell $cell id ${cell}_cap$index \
+                pin $pin edge $edge levels $levels before $before with {}]
         }
         set index 0
         foreach run [dict get $entry leakage] {
             lassign $run start before
-            lappend runs [dict create kind leakage cell $cell id ${cell}_leak[incr index] \
-                pin {} edge {} levels [levels $cell $start] before $before with {}]
+            set levels [levels $cell $start]
+            settles $cell $levels $before "leakage run [incr index]"
+            lappend runs [dict create kind leakage cell $cell id ${cell}_leak$index \
+                pin {} edge {} levels $levels before $before with {}]
         }
         if {[dict exists $entry constraints]} {
             foreach run [dict get $entry constraints] {
@@ -170,6 +245,10 @@ proc ::char::runs {cells} {
                 if {$window ni {after before all end}} {
                     error "$cell: constraint $name has an unknown window $window"
                 }
+                if {$name in $names} {
+                    error "$cell: constraint $name is named as another arc or check"
+                }
+                lappend names $name
                 foreach {other other_edge} $before {
                     if {$other eq $pin} {
                         error "$cell: constraint $name moves $other before its edges"
@@ -178,7 +257,7 @@ proc ::char::runs {cells} {
                 lappend runs [dict create kind constraint cell $cell id ${cell}_$name arc $name \
                     pin $pin edge $edge related $related related_edge $related_edge type $type \
                     levels [levels $cell $start] before $before with {} window $window \
-                    output [lindex [dict get $entry outputs] 0]]
+                    outputs $outputs]
             }
         }
     }
@@ -209,7 +288,7 @@ proc ::char::waveforms {run vdd transition} {
     set result {}
     dict for {pin level} [dict get $run levels] {
         set edges [edges_of $pin [dict get $run before] $measured [dict get $run with]]
-        dict set result $pin [waveform $pin $level $edges $vdd $transition]
+        dict set result $pin [waveform $pin $level $edges $vdd $transition [lead $run]]
     }
     return $result
 }
@@ -238,31 +317,35 @@ proc ::char::ports {cell path} {
 }
 
 # Plan the transient runs: the grid runs every arc, each in a slot of its
-# cell; later runs reuse the slots for capacitance and leakage at the reference
-# transition and load, so that the circuit stays as small as the arcs need.
+# cell; later runs reuse the slots for capacitance, leakage and the setup and
+# hold searches at the reference transition and load, so that the circuit
+# stays as small as the arcs need.
 proc ::char::plan {runs} {
     set slots {}
     set arcs {}
-    set others {}
-    set checks {}
+    set kinds {capacitance {} leakage {} constraint {}}
     foreach run $runs {
         set cell [dict get $run cell]
-        switch -- [dict get $run kind] {
-            arc {dict lappend arcs $cell $run}
-            constraint {dict lappend checks $cell $run}
-            default {dict lappend others $cell $run}
+        set kind [dict get $run kind]
+        if {$kind eq "arc"} {
+            dict lappend arcs $cell $run
+        } else {
+            dict with kinds {
+                dict lappend $kind $cell $run
+            }
         }
     }
-    foreach cell [concat [dict keys $others] [dict keys $checks]] {
-        if {![dict exists $arcs $cell]} {
-            error "$cell has no arc to characterise"
+    dict for {kind lists} $kinds {
+        foreach cell [dict keys $lists] {
+            if {![dict exists $arcs $cell]} {
+                error "$cell has no arc to characterise"
+            }
         }
     }
 
     # Slots of each cell
     set grid {}
-    set extra {}
-    set constraints {}
+    set rounds {capacitance {} leakage {} constraint {}}
     dict for {cell list} $arcs {
         set count [llength $list]
         for {set index 1} {$index <= $count} {incr index} {
@@ -272,26 +355,25 @@ proc ::char::plan {runs} {
         foreach run $list {
             lappend grid [dict replace $run slot ${cell}_s[incr index]]
         }
-        set index 0
-        if {[dict exists $others $cell]} {
-            foreach run [dict get $others $cell] {
-                set round [expr {$index / $count}]
-                set slot ${cell}_s[expr {$index % $count + 1}]
-                dict lappend extra $round [dict replace $run slot $slot]
-                incr index
+
+        # Deal the other runs of the cell over its slots, a round at a time
+        dict for {kind lists} $kinds {
+            if {![dict exists $lists $cell]} {
+                continue
             }
-        }
-        set index 0
-        if {[dict exists $checks $cell]} {
-            foreach run [dict get $checks $cell] {
+            set index 0
+            foreach run [dict get $lists $cell] {
                 set round [expr {$index / $count}]
                 set slot ${cell}_s[expr {$index % $count + 1}]
-                dict lappend constraints $round [dict replace $run slot $slot]
+                dict update rounds $kind found {
+                    dict lappend found $round [dict replace $run slot $slot]
+                }
                 incr index
             }
         }
     }
-    return [dict create slots $slots grid $grid extra $extra constraints $constraints]
+    return [dict create slots $slots grid $grid extra [dict get $rounds capacitance] \
+        leakage [dict get $rounds leakage] constraints [dict get $rounds constraint]]
 }
 
 # Lines that set every slot of a round to its run's waveforms and load
@@ -318,6 +400,8 @@ proc ::char::transient {times} {
 # Write the whole deck of one corner
 proc ::char::deck {corner cells} {
     variable extracted
+    variable settle_leakage
+    variable leakage_step
     set vdd [dict get $corner vdd]
     set runs [runs $cells]
     set plan [plan $runs]
@@ -358,11 +442,17 @@ proc ::char::deck {corner cells} {
     lappend lines "" ".control" "set num_threads=1" "set noaskquit"
     lappend lines "save [join [saved [dict get $plan slots]] { }]"
     set expected {}
+
+    # Run the grid long enough for the latest measured edge
+    set lead 0
+    foreach run [dict get $plan grid] {
+        set lead [expr {max($lead, [lead $run])}]
+    }
     set tindex 0
     foreach transition $::cells::transitions {
         incr tindex
         set lindex 0
-        set times [timing [expr {$transition * 1e-9}]]
+        set times [timing [expr {$transition * 1e-9}] $lead]
         foreach load $::cells::loads {
             incr lindex
             set point "${tindex}_$lindex"
@@ -370,7 +460,8 @@ proc ::char::deck {corner cells} {
             lappend lines {*}[setup [dict get $plan grid] $vdd $transition $load]
             lappend lines [transient $times]
             foreach run [dict get $plan grid] {
-                foreach {line name} [measures $run $vdd $times $point] {
+                set own [timing [expr {$transition * 1e-9}] [lead $run]]
+                foreach {line name} [measures $run $vdd $own $point] {
                     lappend lines $line
                     lappend expected $name
                 }
@@ -379,10 +470,10 @@ proc ::char::deck {corner cells} {
         }
     }
 
-    # Capacitance and leakage at the reference point
+    # Capacitance at the reference point
     set times [timing [expr {$reference_transition * 1e-9}]]
     dict for {round list} [dict get $plan extra] {
-        lappend lines "echo round [expr {$round + 1}] of capacitance and leakage"
+        lappend lines "echo round [expr {$round + 1}] of capacitance"
         lappend lines {*}[setup $list $vdd $reference_transition $reference_load]
         lappend lines [transient $times]
         foreach run $list {
@@ -393,7 +484,23 @@ proc ::char::deck {corner cells} {
         }
         lappend lines "destroy all"
     }
+
+    # Leakage long after the last edge, with a coarse time step once the cell is still
+    set times [dict replace $times stop [expr {[dict get $times edge] + [dict get $times ramp] + $settle_leakage}]]
+    dict for {round list} [dict get $plan leakage] {
+        lappend lines "echo round [expr {$round + 1}] of leakage"
+        lappend lines {*}[setup $list $vdd $reference_transition $reference_load]
+        lappend lines "tran 1p [format %.6g [dict get $times stop]] 0 [format %.6g $leakage_step]"
+        foreach run $list {
+            foreach {line name} [measures $run $vdd $times ref] {
+                lappend lines $line
+                lappend expected $name
+            }
+        }
+        lappend lines "destroy all"
+    }
     # Setup and hold, searched by halving at each point of their grid
+    lappend lines "option reltol=[format %.6g $::char::search_reltol]"
     set rindex 0
     foreach related $::cells::related_transitions {
         incr rindex
@@ -459,6 +566,30 @@ proc ::char::constraint_waveform {run pin vdd times} {
     return $points
 }
 
+# Control lines that set worst_SLOT to the highest level of any output of a
+# slot in a window, each taken at its peak and at the window's end
+proc ::char::worst {slot outputs start end} {
+    if {![llength $outputs]} {
+        error "slot $slot has no output to watch"
+    }
+    set lines {}
+    set index 0
+    foreach output $outputs {
+        set out [node $slot $output]
+        set suffix [expr {[incr index] == 1 ? "" : "_$index"}]
+        lappend lines \
+            "meas tran peak_$slot$suffix max v($out) from=[format %.6g $start] to=[format %.6g $end]" \
+            "meas tran last_$slot$suffix find v($out) at=[format %.6g $end]"
+        if {$index == 1} {
+            lappend lines "let worst_$slot = peak_$slot"
+        } else {
+            lappend lines "if peak_$slot$suffix > worst_$slot" "let worst_$slot = peak_$slot$suffix" "end"
+        }
+        lappend lines "if last_$slot$suffix > worst_$slot" "let worst_$slot = last_$slot$suffix" "end"
+    }
+    return $lines
+}
+
 # Control lines that search the setup or hold of every run of a round by
 # halving the offset, after checking that the two ends of the range bracket it.
 # A run fails on the highest output in its window or at the window's end, since
@@ -484,7 +615,9 @@ proc ::char::search {runs vdd related constrained point} {
             set points [constraint_waveform $run $pin $vdd $times]
             lappend result "alter @[source_name $slot $pin]\[pwl\] = \[ [pwl $points] \]" {}
         }
-        lappend result "alter c[node $slot [dict get $run output]] = [format %.6g [expr {$reference_load * 1e-12}]]" {}
+        foreach output [dict get $run outputs] {
+            lappend result "alter c[node $slot $output] = [format %.6g [expr {$reference_load * 1e-12}]]" {}
+        }
     }
 
     # Offset of the constrained edge's midpoint before the related one for a
@@ -511,15 +644,9 @@ proc ::char::search {runs vdd related constrained point} {
             "let begin_$slot = [format %.6g [expr {$middle - $ramp / 2.0}]] $sign offset_$slot" \
             "let end_$slot = begin_$slot + [format %.6g $ramp]" \
             "alter @[source_name $slot [dict get $run pin]]\[pwl\] = \[ 0 $from \$&begin_$slot $from \$&end_$slot $to \]" \
-            [list \
-                "meas tran peak_$slot max v([node $slot [dict get $run output]]) from=[format %.6g $start] to=[format %.6g $end]" \
-                "meas tran last_$slot find v([node $slot [dict get $run output]]) at=[format %.6g $end]" \
-                "let worst_$slot = peak_$slot" \
-                "if last_$slot > worst_$slot" \
-                "let worst_$slot = last_$slot" \
-                "end"]]
+            [worst $slot [dict get $run outputs] $start $end]]
     }
-    set transient "tran 2p [format %.6g $stop] 0 5p"
+    set transient "tran 2p [format %.6g $stop] 0 [format %.6g $::char::search_step]"
 
     # Both ends of the range
     foreach {side offset} [list f -$range p $range] {
@@ -671,17 +798,31 @@ proc ::char::describe {name} {
         k constraint f "output at the early end of the search"
         p "output at the late end of the search"}
     set kind [dict get $kinds [string index $name 0]]
-    if {[regexp {^[kfp]_(.+)_(setup|hold)_([0-9]+)_([0-9]+)$} $name -> cell arc r c]} {
+
+    # Split off the longest cell name, since arc names hold underscores too
+    set cell ""
+    set rest ""
+    foreach known [dict keys $::cells::cells] {
+        set prefix "[string index $name 0]_${known}_"
+        if {[string match -nocase $prefix* $name] && [string length $known] > [string length $cell]} {
+            set cell $known
+            set rest [string range $name [string length $prefix] end]
+        }
+    }
+    if {$cell eq ""} {
+        return "$kind $name"
+    }
+    if {[regexp {^[kfp]$} [string index $name 0]] && [regexp {^(.+)_([0-9]+)_([0-9]+)$} $rest -> arc r c]} {
         set related [lindex $::cells::related_transitions [expr {$r - 1}]]
         set constrained [lindex $::cells::constrained_transitions [expr {$c - 1}]]
         return "$kind of $cell $arc at related transition $related ns, constrained transition $constrained ns"
     }
-    if {[regexp {^[dsq]_(.+)_([a-z]+_[a-z]+)_([0-9]+)_([0-9]+)$} $name -> cell arc t l]} {
+    if {[regexp {^[dsq]$} [string index $name 0]] && [regexp {^(.+)_([0-9]+)_([0-9]+)$} $rest -> arc t l]} {
         set transition [lindex $::cells::transitions [expr {$t - 1}]]
         set load [lindex $::cells::loads [expr {$l - 1}]]
         return "$kind of $cell arc $arc at transition $transition ns, load $load pF"
     }
-    if {[regexp {^[cl]_(.+)_(cap|leak)([0-9]+)$} $name -> cell what index]} {
+    if {[regexp {^[cl]$} [string index $name 0]] && [regexp {^(cap|leak)([0-9]+)$} $rest -> what index]} {
         return "$kind run $index of $cell"
     }
     return "$kind $name"

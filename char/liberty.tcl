@@ -24,6 +24,47 @@ proc ::liberty::ended {run} {
     return $levels
 }
 
+# Value of a Liberty function of & | ! and parentheses in a state
+proc ::liberty::logic {function levels} {
+    set text $function
+    foreach name [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]] {
+        if {![dict exists $levels $name]} {
+            error "function $function names $name, which has no level"
+        }
+        regsub -all "\\m$name\\M" $text [dict get $levels $name] text
+    }
+    if {![regexp {^[01()&|! ]*$} $text]} {
+        error "function $function holds an operator other than & | !"
+    }
+    if {[catch {expr [string map {& " && " | " || "} $text]} value]} {
+        error "garbled function $function"
+    }
+    return $value
+}
+
+# Outputs that an arc run raises, by the cell's functions; the measured output
+# must move with the arc's edge
+proc ::liberty::rising {run} {
+    set cell [dict get $run cell]
+    set entry [dict get $::cells::cells $cell]
+    set raised {}
+    foreach output [dict get $entry outputs] {
+        set function [dict get $entry function $output]
+        set from [logic $function [state $run]]
+        set to [logic $function [ended $run]]
+        if {$output eq [dict get $run output]} {
+            set moved [expr {$from == $to ? "" : ($to ? "rise" : "fall")}]
+            if {$moved ne [dict get $run edge]} {
+                error "arc [dict get $run arc] of $cell does not [dict get $run edge] $output by its function $function"
+            }
+        }
+        if {!$from && $to} {
+            lappend raised $output
+        }
+    }
+    return $raised
+}
+
 # Liberty condition of a state, leaving out the sleep pins
 proc ::liberty::when {levels} {
     set terms {}
@@ -75,6 +116,13 @@ proc ::liberty::tables {corner runs values} {
                     error "no leakage run of $cell in the state $final that arc [dict get $run arc] ends in"
                 }
                 set leakage [dict get $leaking $cell $final]
+                set raised [llength [rising $run]]
+
+                # Let a CLK rise hand charge back to the supply, as it does through the
+                # gate overlap of a wide precharge device at a small load. A charge of
+                # exactly zero is an integral that ngspice took past the end of the run.
+                set returns [expr {[dict get $run pin] eq [dict get $::cells::cells $cell clock]
+                    && [dict get $run edge] eq "rise"}]
                 set delays {}
                 set slews {}
                 set energies {}
@@ -100,13 +148,11 @@ proc ::liberty::tables {corner runs values} {
                         }
                         set charge [value $values q_${id}_$point]
                         set supplied [expr {-$charge * $vdd}]
-                        if {$supplied <= 0} {
+                        if {$charge == 0 || ($supplied < 0 && !$returns)} {
                             error "measurement out of range: [::char::describe q_${id}_$point] gives a supply charge of $charge C"
                         }
-                        set energy [expr {$supplied - $leakage * $vdd * $window}]
-                        if {[dict get $run edge] eq "rise"} {
-                            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-                        }
+                        # Leave out the charge of every load that the run raises
+                        set energy [expr {$supplied - $leakage * $vdd * $window - $raised * $load * 1e-12 * $vdd * $vdd}]
                         lappend delay_row [expr {$delay * 1e9}]
                         lappend slew_row [expr {$slew * 1e9}]
                         lappend energy_row [expr {$energy * 1e12}]

@@ -281,6 +281,21 @@ set typical_liberty [file join $root lib lbdomino__tt_025C_1v80.lib]
     verdicts [::gatecap::slurp $typical_liberty]
 } {agrees agrees agrees agrees}
 
+# Judge the sleep pins of the gates in the same typical Liberty
+proc gate_verdicts {text} {
+    set result {}
+    foreach cell {lbd_and2_1 lbd_black_1} {
+        foreach pin {SLEEP SLEEP_B} {
+            lappend result [::gatecap::judge [hand tt $cell $pin] [::gatecap::liberty $text $cell $pin]]
+        }
+    }
+    return $result
+}
+::test::equal "typical Liberty of the gates agrees with the hand figures" {
+    gate_verdicts [::gatecap::slurp $typical_liberty]
+} {agrees agrees agrees agrees}
+::test::near "lbd_black_1 SLEEP by hand, both PMOS sleep devices" {hand tt lbd_black_1 SLEEP} [expr {2 * 1.8140}] 1e-3
+
 puts "writing the deck"
 set fbuf [::gatecap::schematic [file join $root cells lbd_fbuf_1 lbd_fbuf_1.cdl] lbd_fbuf_1]
 ::test::equal "port roles" {::gatecap::roles $fbuf} \

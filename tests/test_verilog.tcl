@@ -159,8 +159,63 @@ set powered {
     footed_ground_restored x  footless_ground_restored x
 }
 
-# Read both models in Yosys
-foreach cell {lbd_fbuf_1 lbd_buf_1} {
+# Steps of the footed AND2
+set and2_awake {
+    before_precharge x
+    precharge_00 0  evaluate_00 0  precharge_01 0  evaluate_01 0
+    precharge_10 0  evaluate_10 0  precharge_11 0  evaluate_11 1
+    a_rise_b_low 0  b_rise_a_high 1  b_rise_a_low 0  a_rise_b_high 1
+    precharge_high 0  evaluate_high 1
+}
+set and2_sleep {
+    evaluate 0  asleep x  sleep_b_low x  woken x  woken_high x  woken_low x
+    precharge_after_wake 0  evaluate_after_wake 0  rise_after_wake 1
+    sleep_b_only x  sleep_b_only_released x  precharge_after_sleep_b_only 0
+    asleep_in_precharge x  woken_in_precharge 0
+}
+set and2_fall {
+    evaluate_high 1  a_fall x  a_rise_again x  evaluate_again 1  b_fall x
+    precharge 0  evaluate_low 0
+    unknown_a_b_low 0  unknown_a_b_high x  unknown_b_a_low 0  unknown_b_a_high x
+}
+
+# Steps of the footed black cell: every vector of GH PH GL PL, precharged and evaluated
+set black_awake {before_precharge_g x  before_precharge_p x}
+for {set code 0} {$code < 16} {incr code} {
+    lassign [split [format %04b $code] ""] gh ph gl pl
+    set vector [format %04b $code]
+    lappend black_awake precharge_${vector}_g 0 precharge_${vector}_p 0 \
+        evaluate_${vector}_g [expr {$gh | ($ph & $gl)}] evaluate_${vector}_p [expr {$ph & $pl}]
+}
+lappend black_awake \
+    gl_rise_ph_low_g 0  gh_rise_ph_low_g 1  gh_alone_g 1  gh_alone_p 0 \
+    ph_waits_g 0  ph_waits_p 0  ph_rise_g 1  ph_rise_p 1 \
+    precharge_high_g 0  precharge_high_p 0
+set black_sleep {
+    evaluate_g 0  evaluate_p 0  asleep_g x  asleep_p x  sleep_b_low_g x
+    woken_g x  woken_p x  woken_high_p x  woken_low_g x
+    precharge_after_wake_g 0  precharge_after_wake_p 0
+    evaluate_after_wake_g 0  evaluate_after_wake_p 0
+    rise_after_wake_g 1  rise_after_wake_p 1
+    sleep_only_g x  sleep_only_p x
+    precharge_after_sleep_only_g 0  precharge_after_sleep_only_p 0
+    asleep_in_precharge_g x  woken_in_precharge_g 0  woken_in_precharge_p 0
+}
+set black_fall {
+    evaluate_g 1  evaluate_p 1  gl_fall_g x  gl_fall_p 1  pl_fall_p x
+    evaluate_gh_g 1  ph_fall_gh_high_g 1  ph_fall_gh_high_p 0  gh_fall_g x
+    unknown_cut_off_g 0  unknown_cut_off_p 0  unknown_reached_g x  unknown_reached_p x
+    unknown_in_precharge_g 0  unknown_gh_g x  unknown_gh_p 0
+}
+set gates_powered {
+    and2_unpowered x  black_unpowered_g x  black_unpowered_p x
+    and2_powered 0  black_powered_g 0
+    and2_evaluate 1  black_evaluate_g 1  black_evaluate_p 1
+    and2_ground_lifted x  black_ground_lifted_g x  black_ground_lifted_p x
+}
+
+# Read every model in Yosys
+foreach cell {lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1} {
     set path [file join $root cells $cell model.v]
     puts "reading $cell in yosys"
     ::test::equal "$cell reads in yosys" {yosys_reads $path} ok
@@ -181,8 +236,23 @@ check_bench "footless sleep and wake" buf_sleep lbd_buf_1 $footless_sleep
 check_bench "footless sleep and wake, power pins" buf_sleep lbd_buf_1 $footless_sleep USE_POWER_PINS
 check_bench "footless fall in evaluate" buf_fall lbd_buf_1 $footless_fall
 
+# Simulate the footed AND2
+check_bench "AND2 awake" and2_awake lbd_and2_1 $and2_awake
+check_bench "AND2 awake, power pins" and2_awake lbd_and2_1 $and2_awake USE_POWER_PINS
+check_bench "AND2 sleep and wake" and2_sleep lbd_and2_1 $and2_sleep
+check_bench "AND2 sleep and wake, power pins" and2_sleep lbd_and2_1 $and2_sleep USE_POWER_PINS
+check_bench "AND2 fall after the rise" and2_fall lbd_and2_1 $and2_fall
+
+# Simulate the footed black cell
+check_bench "black awake" black_awake lbd_black_1 $black_awake
+check_bench "black awake, power pins" black_awake lbd_black_1 $black_awake USE_POWER_PINS
+check_bench "black sleep and wake" black_sleep lbd_black_1 $black_sleep
+check_bench "black sleep and wake, power pins" black_sleep lbd_black_1 $black_sleep USE_POWER_PINS
+check_bench "black fall after the rise" black_fall lbd_black_1 $black_fall
+
 # Switch the supplies
 check_bench "supplies" power {lbd_fbuf_1 lbd_buf_1} $powered USE_POWER_PINS
+check_bench "supplies of the gates" gates_power {lbd_and2_1 lbd_black_1} $gates_powered USE_POWER_PINS
 
 # Fail on missing tools and files
 puts "checking failures"

@@ -88,6 +88,24 @@ set footed_paths {{posedge CLK => (X : CLK)} {negedge CLK => (X : CLK)} {A => X}
 ::test::equal "footless A rise and fall" {delays typical.lib lbd_buf_1 {A => X}} {0.09 0.17}
 ::test::equal "rise and fall in two groups, in ps and fF" {paths ps.lib lbd_buf_1} {{{A => X} {0.09 0.17}}}
 
+puts "reading both outputs of the black cell"
+set black_paths [list \
+    {posedge CLK => (G : CLK)} {negedge CLK => (G : CLK)} {GH => G} {PH => G} {GL => G} \
+    {posedge CLK => (P : CLK)} {negedge CLK => (P : CLK)} {PH => P} {PL => P}]
+::test::equal "black paths, G before P as in the Liberty" {texts typical.lib lbd_black_1} $black_paths
+foreach {text delay} {
+    {posedge CLK => (G : CLK)} 0.160  {negedge CLK => (G : CLK)} 0.220
+    {GH => G} 0.110  {PH => G} 0.130  {GL => G} 0.125
+    {posedge CLK => (P : CLK)} 0.140  {negedge CLK => (P : CLK)} 0.200
+    {PH => P} 0.105  {PL => P} 0.115
+} {
+    ::test::near "black ($text)" {delays typical.lib lbd_black_1 $text} $delay 1e-9
+}
+# PH drives both outputs, each with its own delay
+::test::equal "PH to G and to P differ" {
+    expr {[delays typical.lib lbd_black_1 {PH => G}] != [delays typical.lib lbd_black_1 {PH => P}]}
+} 1
+
 puts "interpolating between grid points"
 # cell_rise of lbd_fbuf_1 CLK to X at 0.2 ns and 0.014 pF. The point lies a quarter of
 # the way from the row 0.1 ns to the row 0.5 ns, and 0.6 of the way from the column
@@ -168,6 +186,10 @@ set footless_paths [paths typical.lib lbd_buf_1]
 ::test::fails "model of another cell" {
     ::verilog::model lbd_fbuf_1 [contents [file join $cases no_timescale.v]] no_timescale.v lib $footless_paths 0.1 0.005
 } "no_timescale.v does not hold exactly one module lbd_fbuf_1"
+::test::fails "path to an output the model lacks" {
+    set model [file join $root cells lbd_buf_1 model.v]
+    ::verilog::model lbd_buf_1 [contents $model] model.v lib {{{A => G} {0.1}}} 0.1 0.005
+} "(A => G) of lbd_buf_1 names G, which is not a port of model.v"
 ::test::fails "path from a pin the model lacks" {
     set model [file join $root cells lbd_buf_1 model.v]
     ::verilog::model lbd_buf_1 [contents $model] model.v lib {{{EN => X} {0.1}}} 0.1 0.005
@@ -176,10 +198,10 @@ set footless_paths [paths typical.lib lbd_buf_1]
 puts "running the generator"
 set folder [file join $scratch verilog]
 ::test::equal "generator runs" {
-    generate $typical $folder lbd_fbuf_1 lbd_buf_1
+    generate $typical $folder lbd_fbuf_1 lbd_buf_1 lbd_black_1
     lsort [glob -tails -directory $folder *]
-} {lbd_buf_1.v lbd_fbuf_1.v}
-foreach cell {lbd_fbuf_1 lbd_buf_1} {
+} {lbd_black_1.v lbd_buf_1.v lbd_fbuf_1.v}
+foreach cell {lbd_fbuf_1 lbd_buf_1 lbd_black_1} {
     set output [file join $folder $cell.v]
     ::test::equal "$cell: first line names the generator and sources" {
         lindex [split [contents $output] \n] 0
@@ -207,6 +229,21 @@ foreach cell {lbd_fbuf_1 lbd_buf_1} {
         (A => X) = (0.090, 0.170);
     endspecify
 "
+::test::equal "black specify block" {
+    regexp {    specify\n.*?endspecify\n} [contents [file join $folder lbd_black_1.v]] block
+    set block
+} "    specify
+        (posedge CLK => (G : CLK)) = 0.160;
+        (negedge CLK => (G : CLK)) = 0.220;
+        (GH => G) = 0.110;
+        (PH => G) = 0.130;
+        (GL => G) = 0.125;
+        (posedge CLK => (P : CLK)) = 0.140;
+        (negedge CLK => (P : CLK)) = 0.200;
+        (PH => P) = 0.105;
+        (PL => P) = 0.115;
+    endspecify
+"
 ::test::fails "no arguments" {generate} "verilog: usage: tclsh char/verilog.tcl LIBERTY OUTDIR CELL..."
 ::test::fails "cells missing from the command line" {generate $typical $folder} "verilog: usage: *"
 ::test::fails "failing cell" {generate $typical [file join $scratch partial] lbd_fbuf_1 lbd_nocell_1} \
@@ -214,7 +251,7 @@ foreach cell {lbd_fbuf_1 lbd_buf_1} {
 ::test::equal "failing cell writes no file" {file exists [file join $scratch partial]} 0
 
 puts "compiling the generated models"
-foreach cell {lbd_fbuf_1 lbd_buf_1} {
+foreach cell {lbd_fbuf_1 lbd_buf_1 lbd_black_1} {
     set output [file join $folder $cell.v]
     set image [file join $scratch $cell.vvp]
     ::test::equal "$cell compiles with iverilog -gspecify" {
@@ -247,6 +284,35 @@ set steps {}
         }
         if {![regexp {^step ([a-z_]+) ([01xz]) ([0-9]+)$} $line -> label value delay]} {
             error "unparsed line from the delay bench: $line"
+        }
+        dict set steps $label [list $value $delay]
+    }
+    lsort [dict keys $steps]
+} [lsort [dict keys $expected]]
+dict for {label value} $expected {
+    ::test::equal "delay of $label" {
+        if {![dict exists $steps $label]} { error "step $label missing" }
+        dict get $steps $label
+    } $value
+}
+
+puts "simulating the paths of both outputs"
+set expected {
+    g_clock_rise {1 160}  p_clock_rise {1 140}  g_clock_fall {0 220}  p_clock_fall {0 200}
+    g_from_ph {1 130}  p_from_ph {1 105}  g_from_gl {1 125}  p_from_pl {1 115}  g_from_gh {1 110}
+}
+set image [file join $scratch black_delays.vvp]
+set steps {}
+::test::equal "black delay bench runs" {
+    quiet "iverilog" iverilog -gspecify -g2005 -o $image [file join $cases black_delays.v] \
+        [file join $folder lbd_black_1.v]
+    set output [exec vvp -n $image 2>@1]
+    foreach line [split $output \n] {
+        if {[string match {*\$finish called at*} $line]} {
+            continue
+        }
+        if {![regexp {^step ([a-z_]+) ([01xz]) ([0-9]+)$} $line -> label value delay]} {
+            error "unparsed line from the black delay bench: $line"
         }
         dict set steps $label [list $value $delay]
     }

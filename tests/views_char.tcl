@@ -464,6 +464,179 @@ foreach {label program pattern} [list \
 set ::char::ngspice ngspice
 ::test::equal "no Liberty after a failed run" {file exists [file join $absent out.lib]} 0
 
+puts "cells with several inputs and outputs"
+# Name measurements of arcs and checks whose names hold underscores
+::test::equal "delay of a black cell arc" {::char::describe d_lbd_black_1_g_clk_rise_3_3} \
+    "delay of lbd_black_1 arc g_clk_rise at [point 3 3]"
+::test::equal "energy of an AND2 arc" {::char::describe q_lbd_and2_1_b_rise_1_5} \
+    "energy of lbd_and2_1 arc b_rise at [point 1 5]"
+::test::equal "constraint of a black cell pin" {::char::describe k_lbd_black_1_ph_setup_1_1} \
+    "constraint of lbd_black_1 ph_setup at related transition 0.1 ns, constrained transition 0.1 ns"
+::test::equal "early end of an AND2 hold" {::char::describe f_lbd_and2_1_a_hold_1_1} \
+    "output at the early end of the search of lbd_and2_1 a_hold at related transition 0.1 ns, constrained transition 0.1 ns"
+::test::equal "leakage run of the black cell" {::char::describe l_lbd_black_1_leak17} "leakage run 17 of lbd_black_1"
+::test::equal "measurement of an unknown cell" {::char::describe d_lbd_nosuch_1_x_rise_1_1} "delay d_lbd_nosuch_1_x_rise_1_1"
+
+# Name a state alike whatever order the entry gives its pins in
+::test::equal "levels in the cell's order" {::char::levels lbd_and2_1 {B 1 A 1 CLK 0}} \
+    {SLEEP 0 SLEEP_B 1 CLK 0 A 1 B 1}
+::test::equal "same condition from either order" {
+    list [::liberty::when [::char::levels lbd_black_1 {PL 1 GL 0 PH 1 GH 0 CLK 1}]] \
+        [::liberty::when [::char::levels lbd_black_1 {CLK 1 GH 0 PH 1 GL 0 PL 1}]]
+} {CLK&!GH&PH&!GL&PL CLK&!GH&PH&!GL&PL}
+::test::fails "state one pin short" {::char::levels lbd_black_1 {CLK 1 GH 0 PH 1 GL 0}} \
+    "lbd_black_1: no start level for PL"
+
+# Watch every output of a cell in its setup and hold runs
+::test::equal "checks of the black cell watch G and P" {
+    lsort -unique [lmap run [::char::runs lbd_black_1] {
+        expr {[dict get $run kind] eq "constraint" ? [dict get $run outputs] : [continue]}
+    }]
+} {{G P}}
+::test::equal "checks of the AND2 watch X" {
+    lsort -unique [lmap run [::char::runs lbd_and2_1] {
+        expr {[dict get $run kind] eq "constraint" ? [dict get $run outputs] : [continue]}
+    }]
+} X
+::test::fails "slot without outputs" {::char::worst s1 {} 0 1e-9} "slot s1 has no output to watch"
+
+# Leave out the load of every output that a run raises, from the cell's functions
+::test::equal "function of the black cell's G" {
+    list [::liberty::logic "((GH|(PH&GL))&CLK)" {CLK 1 GH 0 PH 1 GL 1}] \
+        [::liberty::logic "((GH|(PH&GL))&CLK)" {CLK 1 GH 0 PH 0 GL 1}]
+} {1 0}
+::test::equal "negation" {::liberty::logic "!A&B" {A 0 B 1}} 1
+::test::fails "function naming a pin with no level" {::liberty::logic "(A&C)" {A 1 B 1}} \
+    "function (A&C) names C, which has no level"
+::test::fails "function with another operator" {::liberty::logic "(A^B)" {A 1 B 1}} \
+    "function (A^B) holds an operator other than & | !"
+::test::fails "unbalanced function" {::liberty::logic "((A&B)" {A 1 B 1}} "garbled function ((A&B)"
+set black_arcs {}
+foreach run [::char::runs lbd_black_1] {
+    if {[dict get $run kind] eq "arc"} {
+        dict set black_arcs [dict get $run arc] $run
+    }
+}
+::test::equal "CLK rise of G raises both outputs" {::liberty::rising [dict get $black_arcs g_clk_rise]} {G P}
+::test::equal "GL rise raises G alone" {::liberty::rising [dict get $black_arcs g_gl_rise]} G
+::test::equal "PL rise raises P alone" {::liberty::rising [dict get $black_arcs p_pl_rise]} P
+::test::equal "CLK fall raises none" {::liberty::rising [dict get $black_arcs g_clk_fall]} {}
+::test::fails "arc whose output stays low" {
+    ::liberty::rising [dict replace [dict get $black_arcs g_gl_rise] levels \
+        [::char::levels lbd_black_1 {CLK 0 GH 0 PH 0 GL 0 PL 0}]]
+} "arc g_gl_rise of lbd_black_1 does not rise G by its function ((GH|(PH&GL))&CLK)"
+::test::fails "arc whose output moves the other way" {
+    ::liberty::rising [dict replace [dict get $black_arcs g_clk_fall] edge rise]
+} "arc g_clk_fall of lbd_black_1 does not rise G by its function*"
+
+# Refuse an entry that names a pin or output the cell lacks
+set saved $::cells::cells
+foreach {label arcs constraints pattern} {
+    "arc to an unknown output"
+        {{a_rise Y A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} {}
+        "lbd_entry_1: arc a_rise drives Y, which is not an output"
+    "arc from an unknown input"
+        {{c_rise X C rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} {}
+        "lbd_entry_1: arc c_rise starts at C, which is not an input"
+    "arc with an unknown edge"
+        {{a_rise X A up combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} {}
+        "lbd_entry_1: arc a_rise has an edge {up}, not rise or fall"
+    "arc given twice"
+        {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}
+         {a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} {}
+        "lbd_entry_1: arc a_rise is given twice"
+    "check named as an arc"
+        {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}}
+        {{a_rise A fall CLK rise setup_rising {CLK 0 A 1 B 1} {} after}}
+        "lbd_entry_1: constraint a_rise is named as another arc or check"
+    "arc with seven fields"
+        {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise}}} {}
+        "lbd_entry_1: arc * does not have eight fields"
+} {
+    ::cells::cell lbd_entry_1 inputs {CLK A B SLEEP SLEEP_B} clock CLK outputs {X} \
+        function {X "(A&B&CLK)"} arcs $arcs capacitances {} leakage {} constraints $constraints
+    ::test::fails $label {::char::runs lbd_entry_1} $pattern
+}
+set ::cells::cells $saved
+
+# Refuse a start that the operating point may settle either way
+::test::fails "CLK fall of G with P's node left precharged" {
+    ::cells::cell lbd_entry_1 inputs {CLK GH PH GL PL SLEEP SLEEP_B} clock CLK outputs {G P} \
+        function {G "((GH|(PH&GL))&CLK)" P "(PH&PL&CLK)"} \
+        arcs {{g_clk_fall G CLK fall falling_edge {CLK 1 GH 1 PH 1 GL 1 PL 0} {} {}}} \
+        capacitances {} leakage {} constraints {}
+    ::char::runs lbd_entry_1
+} "lbd_entry_1: arc g_clk_fall starts with CLK high and P low, which the operating point may settle either way"
+::test::fails "leakage with CLK high and the output low" {
+    ::cells::cell lbd_entry_1 inputs {CLK A B SLEEP SLEEP_B} clock CLK outputs {X} \
+        function {X "(A&B&CLK)"} arcs {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} \
+        capacitances {} leakage {{{CLK 1 A 0 B 1} {}}} constraints {}
+    ::char::runs lbd_entry_1
+} "lbd_entry_1: leakage run 1 starts with CLK high and X low, which the operating point may settle either way"
+::test::equal "the same state reached through a precharge" {
+    ::cells::cell lbd_entry_1 inputs {CLK A B SLEEP SLEEP_B} clock CLK outputs {X} \
+        function {X "(A&B&CLK)"} arcs {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise} {}}} \
+        capacitances {} leakage {{{CLK 0 A 0 B 1} {CLK rise}}} constraints {}
+    llength [::char::runs lbd_entry_1]
+} 2
+set ::cells::cells $saved
+
+# Read leakage in rounds of its own, long after the last edge
+::test::equal "leakage rounds hold leakage runs only" {
+    set plan [::char::plan [::char::runs {lbd_fbuf_1 lbd_black_1}]]
+    lsort -unique [concat {*}[lmap {round list} [dict get $plan leakage] {lmap run $list {dict get $run kind}}]]
+} leakage
+::test::equal "capacitance rounds hold capacitance runs only" {
+    lsort -unique [concat {*}[lmap {round list} [dict get $plan extra] {lmap run $list {dict get $run kind}}]]
+} capacitance
+::test::equal "every leakage run of the black cell is dealt" {
+    llength [concat {*}[lmap {round list} [dict get $plan leakage] {
+        lmap run $list {expr {[dict get $run cell] eq "lbd_black_1" ? 1 : [continue]}}
+    }]]
+} 20
+
+# Give the CLK falls of the black cell time to evaluate before the measured edge
+::test::equal "lead of a CLK fall after an evaluation" {::char::lead [dict get $black_arcs g_clk_fall]} $::char::evaluate_lead
+::test::equal "no lead where the earlier edges raise nothing" {::char::lead [dict get $black_arcs g_gl_rise]} 0
+::test::equal "no lead for a CLK fall from the operating point" {
+    ::char::lead [lindex [lmap run [::char::runs lbd_fbuf_1] {
+        expr {[dict get $run kind] eq "arc" && [dict get $run arc] eq "clk_fall" ? $run : [continue]}
+    }] 0]
+} 0
+::test::equal "a lead moves the edge and the end alike" {
+    set plain [::char::timing 1e-10]
+    set late [::char::timing 1e-10 1.5e-9]
+    format "%.4g %.4g" [expr {[dict get $late edge] - [dict get $plain edge]}] \
+        [expr {([dict get $late stop] - [dict get $late edge]) - ([dict get $plain stop] - [dict get $plain edge])}]
+} "1.5e-09 0"
+::test::equal "leakage read 200 ns after the last edge" {
+    set text [dict get [::char::deck $corner {lbd_fbuf_1}] text]
+    regexp -line {^meas tran l_lbd_fbuf_1_leak1 find \S+ at=(\S+)$} $text -> at
+    format %.1f [expr {$at * 1e9}]
+} 200.9
+
+# Take the higher output, with either output the higher one
+set worst_folder [file join $scratch worst]
+file mkdir $worst_folder
+proc highest {g p} {
+    set lines [list "Highest of two outputs" \
+        "vg s1_g 0 pwl(0 0 1n $g 2n 0)" "vp s1_p 0 pwl(0 0 1n $p 2n 0)" \
+        ".option gmin=1e-15" ".control" "set num_threads=1" "tran 10p 3n"]
+    lappend lines {*}[::char::worst s1 {G P} 0 3e-9] "echo worst = \$&worst_s1" "quit" ".endc" ".end"
+    set deck [file join $::worst_folder highest.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set text [exec ngspice -b $deck 2>@1]
+    if {![regexp -line {^worst = (\S+)$} $text -> value]} {
+        error "no worst level printed"
+    }
+    return [format %.3f $value]
+}
+::test::equal "G higher" {highest 0.9 0.2} 0.900
+::test::equal "P higher" {highest 0.2 0.9} 0.900
+::test::equal "P just above G" {highest 0.5 0.501} 0.501
+
 puts "limits of the tables"
 # Reach just past half the full ramp, which is the transition over 0.6, at the first and last transition
 foreach {label t cell arc} [list "fast" 1 lbd_fbuf_1 clk_rise "slow" $last lbd_buf_1 a_fall] {
@@ -492,6 +665,14 @@ foreach {label t cell arc} [list "fast" 1 lbd_fbuf_1 clk_rise "slow" $last lbd_b
 ::test::fails "supply charge of the wrong sign" {tables [measured q_lbd_buf_1_a_fall_2_4 1e-21]} \
     "measurement out of range: energy of lbd_buf_1 arc a_fall at [point 2 4] gives a supply charge of 1e-21 C"
 ::test::equal "supply charge just inside zero" {tables [measured q_lbd_buf_1_a_fall_2_4 -1e-21]} ok
+# Let only a CLK rise hand charge back to the supply, as a wide precharge device does at a small load
+::test::equal "CLK rise handing charge back" {tables [measured q_lbd_fbuf_1_clk_rise_1_1 1e-21]} ok
+::test::fails "CLK rise of no charge" {tables [measured q_lbd_fbuf_1_clk_rise_1_1 0]} \
+    "measurement out of range: energy of lbd_fbuf_1 arc clk_rise at [point 1 1] gives a supply charge of 0 C"
+::test::fails "CLK fall handing charge back" {tables [measured q_lbd_fbuf_1_clk_fall_1_1 1e-21]} \
+    "measurement out of range: energy of lbd_fbuf_1 arc clk_fall at [point 1 1] gives a supply charge of 1e-21 C"
+::test::fails "data rise handing charge back" {tables [measured q_lbd_fbuf_1_a_rise_1_1 1e-21]} \
+    "measurement out of range: energy of lbd_fbuf_1 arc a_rise at [point 1 1] gives a supply charge of 1e-21 C"
 
 # Bracket the search at 10% of VDD, 0.18 V: the early end must fail and the late end pass
 ::test::equal "early end just above the fail level" {tables [measured f_lbd_fbuf_1_setup_1_1 0.1801]} ok

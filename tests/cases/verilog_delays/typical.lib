@@ -1,5 +1,5 @@
 library ("verilog_delays") {
-    /* both buffers in the layout of the kit's typical Liberty, with one value per arc at 0.1 ns and 0.005 pF */
+    /* both buffers and a black cell in the layout of the kit's typical Liberty, with one value per arc at 0.1 ns and 0.005 pF */
     delay_model : "table_lookup";
     time_unit : "1ns";
     voltage_unit : "1V";
@@ -171,6 +171,213 @@ library ("verilog_delays") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
+            }
+        }
+    }
+    cell ("lbd_black_1") {
+        area : 45.264;
+        pin ("CLK") {
+            capacitance : 0.0080000000;
+            clock : "true";
+            direction : "input";
+        }
+        pin ("GH") {
+            capacitance : 0.0030000000;
+            direction : "input";
+        }
+        pin ("PH") {
+            capacitance : 0.0050000000;
+            direction : "input";
+        }
+        pin ("GL") {
+            capacitance : 0.0030000000;
+            direction : "input";
+        }
+        pin ("PL") {
+            capacitance : 0.0030000000;
+            direction : "input";
+        }
+        pin ("SLEEP") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("SLEEP_B") {
+            capacitance : 0.0030000000;
+            direction : "input";
+        }
+        pin ("G") {
+            direction : "output";
+            function : "((GH|(PH&GL))&CLK)";
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.1100000000, 0.1300000000, 0.1500000000", \
+                        "0.1400000000, 0.1600000000, 0.1800000000", \
+                        "0.1700000000, 0.1900000000, 0.2100000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.1700000000, 0.1900000000, 0.2100000000", \
+                        "0.2000000000, 0.2200000000, 0.2400000000", \
+                        "0.2300000000, 0.2500000000, 0.2700000000");
+                }
+                fall_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "CLK";
+                timing_type : "falling_edge";
+            }
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0600000000, 0.0800000000, 0.1000000000", \
+                        "0.0900000000, 0.1100000000, 0.1300000000", \
+                        "0.1200000000, 0.1400000000, 0.1600000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "GH";
+                timing_sense : "positive_unate";
+                timing_type : "combinational_rise";
+            }
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0800000000, 0.1000000000, 0.1200000000", \
+                        "0.1100000000, 0.1300000000, 0.1500000000", \
+                        "0.1400000000, 0.1600000000, 0.1800000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "PH";
+                timing_sense : "positive_unate";
+                timing_type : "combinational_rise";
+            }
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0750000000, 0.0950000000, 0.1150000000", \
+                        "0.1050000000, 0.1250000000, 0.1450000000", \
+                        "0.1350000000, 0.1550000000, 0.1750000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "GL";
+                timing_sense : "positive_unate";
+                timing_type : "combinational_rise";
+            }
+        }
+        pin ("P") {
+            direction : "output";
+            function : "(PH&PL&CLK)";
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0900000000, 0.1100000000, 0.1300000000", \
+                        "0.1200000000, 0.1400000000, 0.1600000000", \
+                        "0.1500000000, 0.1700000000, 0.1900000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.1500000000, 0.1700000000, 0.1900000000", \
+                        "0.1800000000, 0.2000000000, 0.2200000000", \
+                        "0.2100000000, 0.2300000000, 0.2500000000");
+                }
+                fall_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "CLK";
+                timing_type : "falling_edge";
+            }
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0550000000, 0.0750000000, 0.0950000000", \
+                        "0.0850000000, 0.1050000000, 0.1250000000", \
+                        "0.1150000000, 0.1350000000, 0.1550000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "PH";
+                timing_sense : "positive_unate";
+                timing_type : "combinational_rise";
+            }
+            timing () {
+                cell_rise ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0650000000, 0.0850000000, 0.1050000000", \
+                        "0.0950000000, 0.1150000000, 0.1350000000", \
+                        "0.1250000000, 0.1450000000, 0.1650000000");
+                }
+                rise_transition ("del_3_3") {
+                    index_1("0.0100000000, 0.1000000000, 0.5000000000");
+                    index_2("0.0010000000, 0.0050000000, 0.0200000000");
+                    values("0.0000000000, 0.0200000000, 0.0400000000", \
+                        "0.0300000000, 0.0500000000, 0.0700000000", \
+                        "0.0600000000, 0.0800000000, 0.1000000000");
+                }
+                related_pin : "PL";
+                timing_sense : "positive_unate";
+                timing_type : "combinational_rise";
             }
         }
     }
