@@ -29,10 +29,10 @@ Findings
      -
    * - R1
      - legal and precharge expressions, Verilog in sleep
-     - ``signoff/lbdomino.toml`` gives both cells ``legal = "!SLEEP & SLEEP_B"``
+     - ``signoff/lbdomino.toml`` gives every cell ``legal = "!SLEEP & SLEEP_B"``
        and ``precharge = "!CLK"``, and ``signoff run`` prints that logic ran
-       with them. ``tests/test_verilog.tcl`` checks that each model gives x in
-       sleep. The characteriser (``char/char.tcl``) measures the SLEEP and
+       with them. ``tests/test_verilog.tcl`` checks that each of the four
+       models gives x in sleep and after wake until a precharge. The characteriser (``char/char.tcl``) measures the SLEEP and
        SLEEP_B capacitance as charge over swing on the extracted netlist, and
        ``tests/test_gatecap.tcl`` holds the typical Liberty's figure within 0.6
        to 1.2 times a hand calculation from the drawn gate areas and the kit's
@@ -51,7 +51,9 @@ Findings
        compared with a hand-written deck by ``tests/views_char.tcl``, and
        ``project:tool:unsimulated_arcs`` in ``signoff/pending`` says what the
        check left out. A clock arc of lbd_buf_1 is not a listed miss, because
-       the cell has none to give.
+       the cell has none to give. lbd_black_1 is footed (see R15), so it
+       takes the model of the footed cells, with ``&CLK`` in its functions
+       and clock arcs to both outputs, and no ``[[cell]]`` entry.
      - built
    * - R3
      - sleep leakage budget
@@ -63,9 +65,14 @@ Findings
        after extraction, and the least is 4.5 (off, fs_100C_1v80), from
        ``signoff sim signoff/lbdomino.toml budget``. The sleep row
        sleep_dyn_lbd_fbuf_1 (``benches/sleep_fbuf.sp``) ends at 0.76% of VDD
-       or lower at 5 ms at the five corners. The tree's sleep bench is order
-       of work, step 7.
-     - built for the entry buffer
+       or lower at 5 ms at the five corners. lbd_and2_1 and lbd_black_1 do
+       not fall by leakage alone in a block, because their inputs rise in
+       sleep. The sleep row of lbd_and2_1 with both inputs low
+       (``benches/sleep_and2.sp``, sleep_dyn_lbd_and2_1) fails at ss and fs
+       after extraction and stands in ``signoff/pending`` as a listed miss,
+       with the rule that its static inputs arrive through lbd_fbuf_1. The
+       tree's sleep bench is order of work, step 7.
+     - built for the entry buffer and lbd_and2_1
    * - R4
      - gmin of 1e-15 S
      - ``[spice] options`` in ``signoff/lbdomino.toml``, with
@@ -84,9 +91,10 @@ Findings
      - not built yet
    * - R7
      - inner-node labels
-     - Each ``cells/CELL/layout.tcl`` labels dyn and ks in the top cell, and
-       ``tests/test_schematics.tcl`` checks that every dynamic and keeper
-       supply net of each schematic is labelled.
+     - Each ``cells/CELL/layout.tcl`` labels its dynamic and keeper supply
+       nodes in the top cell (dyn and ks, and dyn_g, dyn_p, ks_g and ks_p in
+       lbd_black_1), and ``tests/test_schematics.tcl`` checks that every
+       dynamic and keeper supply net of each schematic is labelled.
      - built
    * - R8
      - no static kit gates in the tree
@@ -99,8 +107,13 @@ Findings
      - not built yet
    * - R10
      - GH and GL coverage
-     - not built yet (order of work, step 4, with lbd_black_1)
-     - not built yet
+     - ``tests/faults/gh_gl_swap.patch`` swaps GH and GL in the layout and the
+       schematic of lbd_black_1, so LVS still passes, and its ``[[fault]]``
+       entry in ``signoff/lbdomino.toml`` (build ``make gds
+       CELL=lbd_black_1``) must fail logic. The Verilog model tests
+       (``tests/test_verilog.tcl``) include GH and GL unequal with PH low.
+       errors_extra of the tree bench is order of work, step 5.
+     - built for the cell
    * - R11
      - CI minutes
      - ``.ci/run`` and ``make test`` print the minutes of every step
@@ -143,9 +156,11 @@ Findings
      - partly built
    * - Case 3
      - sleep of footed cells with every data input low
-     - ``benches/review/case3_sleep_stack.sp``. The sizing and sleep rows of
-       lbd_and2_1 and lbd_and3_1 stand in ``review:case3``.
-     - wrong at ss, 100 °C and 1.6 V, with the sizing check kept
+     - ``benches/review/case3_sleep_stack.sp``. lbd_and2_1 has its sleep row
+       with both inputs low (``benches/sleep_and2.sp``), which fails at ss
+       and fs after extraction and stands in ``signoff/pending`` as a listed
+       miss. The row of lbd_and3_1 stands in ``review:case3``.
+     - wrong at ss, 100 °C and 1.6 V; a listed miss for lbd_and2_1
    * - Case 4
      - the Verilog model after wake and after a late input fall
      - ``benches/review/case4_wake.sp``, the Verilog models and
@@ -154,8 +169,9 @@ Findings
      - fixed
    * - Case 5
      - a tied pull-down in a footless cell
-     - ``benches/review/case5_tied_pulldown.sp``. The tree generator stands in
-       ``review:case5``.
+     - ``benches/review/case5_tied_pulldown.sp``. lbd_black_1 is footed, so
+       its tied PH cannot short the supply in precharge. The tree generator
+       stands in ``review:case5``.
      - not built yet
    * - **Design review, second round: speed, sleep margin and clocking**
      -
@@ -170,11 +186,16 @@ Findings
        from the kit's typical Liberty by ``benches/kit.tcl``
        (``tests/test_kit.tcl``, which also compares them with a simulation of
        the kit's netlist). The rows speed_lbd_fbuf_1 (0.91) and
-       speed_lbd_buf_1 (0.73) pass at tt. The precharge of both buffers misses
-       the mismatch aim and stands in ``signoff/pending`` with its figures.
-       tree_ratio and the footing of the black cell come with the tree and
-       the black cell (order of work, steps 4 and 5).
-     - built for the buffers
+       speed_lbd_buf_1 (0.73) pass at tt, as do speed_lbd_and2_1 (0.83,
+       against and2_1) and speed_lbd_black_1 (0.89, the larger of G against
+       a21o_1 and P against and2_1). The precharge of both buffers misses
+       the mismatch aim and stands in ``signoff/pending`` with its figures;
+       lbd_and2_1 (4.7%) and lbd_black_1 (3.4%) meet it. The footing of the
+       black cell was settled on the schematic by the tree's critical path
+       (``benches/footing/chain.sp``): 1.38 ns of period footless against
+       1.00 ns footed, so lbd_black_1 is footed. tree_ratio comes with the
+       tree (order of work, step 5).
+     - built for the cells
    * - R16
      - the budget in the states the node passes through
      - ``benches/budget.tcl`` biases the node at the inverter's trip point

@@ -4,24 +4,26 @@ rowdomino is a library of leakage-biased domino cells for the SKY130 process. Th
 
 ## Cells
 
-This release holds the two buffers. The datasheet (doc/datasheet.md) gives their sizes and figures, and signoff/pending lists every cell, view and check of the plan that is not met yet.
+This release holds the four central cells of the carry tree. The datasheet (doc/datasheet.md) gives their sizes and figures, and signoff/pending lists every cell, view and check of the plan that is not met yet.
 
 | Cell | Function while awake | Footing | Width |
 |---|---|---|---|
 | lbd_fbuf_1 | X = A | footed | 26 sites (11.96 um) |
 | lbd_buf_1 | X = A | footless | 19 sites (8.74 um) |
+| lbd_and2_1 | X = A & B | footed | 34 sites (15.64 um) |
+| lbd_black_1 | G = GH \| PH & GL, P = PH & PL | footed | 53 sites (24.38 um) |
 
 | Pin | Direction | Meaning |
 |---|---|---|
 | CLK | input | precharge while low, evaluate while high |
-| A | input | data, rising only while CLK is high |
+| A, B, GH, PH, GL, PL | input | data, rising only while CLK is high |
 | SLEEP | input | high to sleep |
 | SLEEP_B | input | low to sleep, the complement of SLEEP |
-| X | output | static domino output |
+| X, G, P | output | static domino outputs |
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | bias | n-well and p-substrate, tied by sky130_fd_sc_hd__tapvpwrvgnd_1 in the rows |
 
-A footed cell (lbd_fbuf_1) accepts static inputs and gives 0 while CLK is low. A footless cell (lbd_buf_1) needs its input low whenever CLK is low, which holds when another domino cell drives it. The cells contain no taps. You must place the kit's tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) so that every diffusion lies within 15 um of a tap, which is the kit's latch-up rule. One tap per row is enough only up to about 30 um of row, and a longer row needs taps at regular intervals along it, as for the kit's own tapless cells.
+A footed cell (lbd_fbuf_1, lbd_and2_1, lbd_black_1) gives 0 while CLK is low, and its inputs may stay high into the precharge. It accepts a static input that has settled before CLK rises, but only lbd_fbuf_1 still sleeps with a static input held low, so a static input of lbd_and2_1 or lbd_black_1 must arrive through lbd_fbuf_1. A footless cell (lbd_buf_1) needs its input low whenever CLK is low, which holds when another domino cell drives it. The cells contain no taps. You must place the kit's tap cell (sky130_fd_sc_hd__tapvpwrvgnd_1) so that every diffusion lies within 15 um of a tap, which is the kit's latch-up rule. One tap per row is enough only up to about 30 um of row, and a longer row needs taps at regular intervals along it, as for the kit's own tapless cells.
 
 ## Views
 
@@ -60,10 +62,10 @@ On a fresh machine of this kind, from the repository root:
     make
     make test
 
-`make` draws every cell and writes its GDS, Magic layout and LEF into build/, extracts each cell with `signoff extract`, characterises the library at every corner and writes the Verilog models. Characterisation runs one ngspice session per corner, with at most JOBS sessions at once (`make lib JOBS=2`; the default is the number of cores), and takes about two and a half minutes a corner. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error.
+`make` draws every cell and writes its GDS, Magic layout and LEF into build/, extracts each cell with `signoff extract`, characterises the library at every corner and writes the Verilog models. Characterisation runs one ngspice session per corner, with at most JOBS sessions at once (`make lib JOBS=2`; the default is the number of cores), and takes about 19 minutes with the five corners side by side. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error.
 
 After a deliberate change to a layout, a schematic, the characteriser or a model, `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, so that the sign-off's rebuilt check compares the new views.
 
 ## Specification
 
-The specification is signoff/lbdomino.limits.toml, an exact copy of a locked file that the project never edits. Its rows name the corners (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95) and the figures of the noise, delay, tree and sleep benches. The project's own configuration, signoff/lbdomino.toml, includes it and adds the cells, benches and views, the rows of the project's own (the speed of each buffer against the kit's buf_1, and the sleep budgets and sleep state of the entry buffer), and the cross corners sf_100C_1v80 and fs_100C_1v80, at which every row is judged as well.
+The specification is signoff/lbdomino.limits.toml, an exact copy of a locked file that the project never edits. Its rows name the corners (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95) and the figures of the noise, delay, tree and sleep benches. The project's own configuration, signoff/lbdomino.toml, includes it and adds the cells, benches and views, the rows of the project's own (the speed of each cell against its kit cell, the sleep budgets and sleep state of the entry buffer, and the sleep state of lbd_and2_1 with both inputs low), and the cross corners sf_100C_1v80 and fs_100C_1v80, at which every row is judged as well.
