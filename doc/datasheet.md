@@ -8,24 +8,47 @@ The rowdomino cells are leakage-biased domino gates for SKY130 that place in the
 |---|---|---|---|---|
 | lbd_fbuf_1 | X = A | footed | 26 sites (11.96 µm) | 32.531 µm² |
 | lbd_buf_1 | X = A | footless | 19 sites (8.74 µm) | 23.773 µm² |
+| lbd_and2_1 | X = A & B | footed | 34 sites (15.64 µm) | 42.541 µm² |
+| lbd_black_1 | G = GH \| PH & GL, P = PH & PL | footed, chosen by the footing study (see Footing of the black cell) | 53 sites (24.38 µm) | 66.314 µm² |
 
-The kit's sky130_fd_sc_hd__buf_1 is 3 sites wide (3.754 µm²), so lbd_fbuf_1 takes 8.7 times and lbd_buf_1 6.3 times its area. Both cells have the ports `CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X`, in that order.
+The kit cells of the same function are far smaller. Their areas are read from the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80).
+
+| Cell | Kit cell | Kit width | Kit area | Area over the kit's |
+|---|---|---|---|---|
+| lbd_fbuf_1 | sky130_fd_sc_hd__buf_1 | 3 sites | 3.754 µm² | 8.7 |
+| lbd_buf_1 | sky130_fd_sc_hd__buf_1 | 3 sites | 3.754 µm² | 6.3 |
+| lbd_and2_1 | sky130_fd_sc_hd__and2_1 | 5 sites | 6.256 µm² | 6.8 |
+| lbd_black_1, G | sky130_fd_sc_hd__a21o_1 | 6 sites | 7.507 µm² | 8.8 |
+| lbd_black_1, G and P | a21o_1 and and2_1 together | 11 sites | 13.763 µm² | 4.8 |
+
+| Cell | Ports, in CDL order |
+|---|---|
+| lbd_fbuf_1, lbd_buf_1 | `CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X` |
+| lbd_and2_1 | `CLK A B SLEEP SLEEP_B VGND VNB VPB VPWR X` |
+| lbd_black_1 | `CLK GH PH GL PL SLEEP SLEEP_B VGND VNB VPB VPWR G P` |
 
 | Pin | Direction | Meaning |
 |---|---|---|
 | CLK | input | precharge while low, evaluate while high |
-| A | input | data, rising only while CLK is high |
+| A, B | input | data, rising only while CLK is high |
+| GH, PH | input | generate and propagate of the more significant group, rising only while CLK is high |
+| GL, PL | input | generate and propagate of the less significant group, rising only while CLK is high |
 | SLEEP | input | high to sleep |
 | SLEEP_B | input | low to sleep, the complement of SLEEP |
-| X | output | static domino output |
+| X | output | static domino output of the buffers and lbd_and2_1 |
+| G, P | output | static domino outputs of lbd_black_1, the generate and propagate of the combined group |
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | bias | n-well and p-substrate |
 
 The footed lbd_fbuf_1 accepts a static input that has settled before CLK rises. It is the entry buffer of a block, and the only cell whose dynamic node must fall by leakage alone in sleep. The footless lbd_buf_1 requires A to be low whenever CLK is low, which holds when another domino cell drives it. In sleep its input rises with the output of the cell before it, so its node discharges through the evaluate fingers.
 
+lbd_and2_1 and lbd_black_1 are footed too, so their inputs may also be static while awake. Sleep is different. With both data inputs low, the dynamic node of lbd_and2_1 can only fall through a stack of two off lvt devices, which leaks too little against the precharge and keeper paths. Extracted, that node still stands at 90.4% of VDD at fs_100C_1v80 and at 14.0% at ss_100C_1v60 5 ms after SLEEP (see Sleep transient). You must therefore bring every static input of lbd_and2_1 through lbd_fbuf_1, whose output rises in sleep and turns the stack on. The row sleep_dyn_lbd_and2_1 stands in signoff/pending as a listed miss with this reason. The P half of lbd_black_1 has the same two-device stack (PL over PH), so the same rule applies to its static inputs. No sleep bench of lbd_black_1 has been run.
+
+The architecture started lbd_black_1 as footless. A footed black cell evaluates a little later through its longer stack but precharges every level of a chain at once, which the footing study found worth 0.38 ns of clock period on the carry tree's critical path, so the cell is footed.
+
 ## Device sizes
 
-Every device is drawn from Magic's generator in fingers. W is per finger and all sizes are in µm. The schematics (cells/lbd_fbuf_1/lbd_fbuf_1.cdl and cells/lbd_buf_1/lbd_buf_1.cdl) give each device as one line with `m` fingers and the junction area and perimeter of the drawn strips per finger, and the sign-off's LVS matches them to the layouts.
+Every device is drawn from Magic's generator in fingers. W is per finger and all sizes are in µm. The schematics (cells/CELL/CELL.cdl) give each device as one line with `m` fingers and the junction area and perimeter of the drawn strips per finger, and the sign-off's LVS matches them to the layouts.
 
 | Device | Model | lbd_fbuf_1 | lbd_buf_1 |
 |---|---|---|---|
@@ -46,9 +69,57 @@ Three choices are less usual:
 - The output pull-down of lbd_fbuf_1 (MDN) and its NMOS sleep device are only 0.42 µm wide, and MSN has two fingers against four of MDN. The gates of MDN load the dynamic node, which slows the evaluate edge, while the precharge edge of this cell is set by its precharge fingers. Narrowing both from 0.60 µm, with MUP widened from 0.62 to 0.66 µm, took the extracted evaluate delay from 120.0 to 110.7 ps and the precharge from 226.1 to 236.7 ps (the last two drawings in How the cells were sized).
 - Adding evaluate fingers to lbd_fbuf_1 buys sleep margin and no speed, because each finger's drain loads the dynamic node. Six fingers carry three precharge fingers within the budget.
 
+### lbd_and2_1
+
+| Device | Model | Between | Size |
+|---|---|---|---|
+| MPRE, precharge | sky130_fd_pr__pfet_01v8_hvt | dyn and VPWR | 14 × 0.74 / 0.25 |
+| MKEEP, keeper | sky130_fd_pr__pfet_01v8_hvt | dyn and ks | 0.84 / 0.35 |
+| MKS, PMOS sleep device | sky130_fd_pr__pfet_01v8_hvt | ks and VPWR | 0.84 / 0.25 |
+| MEVAL_A, evaluate | sky130_fd_pr__nfet_01v8_lvt | dyn and mid | 4 × 0.59 / 0.15 |
+| MEVAL_B, evaluate | sky130_fd_pr__nfet_01v8_lvt | mid and foot | 4 × 0.59 / 0.15 |
+| MFOOT, foot | sky130_fd_pr__nfet_01v8_lvt | foot and VGND | 7 × 0.59 / 0.15 |
+| MUP, static pull-up | sky130_fd_pr__pfet_01v8 | X and VPWR | 4 × 0.66 / 0.15 |
+| MDN, static pull-down | sky130_fd_pr__nfet_01v8 | X and sn | 4 × 0.60 / 0.15 |
+| MSN, NMOS sleep device | sky130_fd_pr__nfet_01v8 | sn and VGND | 3 × 0.60 / 0.15 |
+
+The foot is at the bottom of the stack. With the foot at the top, every CLK rise would join dyn to the stack nodes that the last evaluation left low, and the charge they take would pull dyn down. A sits at the top, next to dyn, because that input evaluates fastest (135.0 ps against 140.4 ps from B, extracted). Connect the later of two signals to A.
+
+### lbd_black_1
+
+| Device | Model | Between | Size |
+|---|---|---|---|
+| MPRE_G, MPRE_P, precharge | sky130_fd_pr__pfet_01v8_hvt | dyn_g or dyn_p and VPWR | 7 × 0.84 / 0.25 each |
+| MKEEP_G, MKEEP_P, keepers | sky130_fd_pr__pfet_01v8_hvt | dyn_g and ks_g, dyn_p and ks_p | 0.84 / 0.35 each |
+| MKS_G, MKS_P, PMOS sleep devices | sky130_fd_pr__pfet_01v8_hvt | ks_g or ks_p and VPWR | 0.84 / 0.25 each |
+| MEVAL_GH, evaluate | sky130_fd_pr__nfet_01v8_lvt | dyn_g and foot | 2 × 0.49 / 0.15 |
+| MEVAL_GL, evaluate | sky130_fd_pr__nfet_01v8_lvt | dyn_g and mid_g | 3 × 0.59 / 0.15 |
+| MEVAL_PHG, evaluate | sky130_fd_pr__nfet_01v8_lvt | mid_g and foot | 3 × 0.59 / 0.15 |
+| MEVAL_PL, evaluate | sky130_fd_pr__nfet_01v8_lvt | dyn_p and mid_p | 3 × 0.59 / 0.15 |
+| MEVAL_PHP, evaluate | sky130_fd_pr__nfet_01v8_lvt | mid_p and foot | 3 × 0.59 / 0.15 |
+| MFOOT, foot of both halves | sky130_fd_pr__nfet_01v8_lvt | foot and VGND | 8 × 0.49 / 0.15 |
+| MUP_G, MUP_P, static pull-ups | sky130_fd_pr__pfet_01v8 | G or P and VPWR | 2 × 0.66 / 0.15 each |
+| MDN_G, MDN_P, static pull-downs | sky130_fd_pr__nfet_01v8 | G or P and sn | 2 × 0.60 / 0.15 each |
+| MSN, NMOS sleep device of both halves | sky130_fd_pr__nfet_01v8 | sn and VGND | 4 × 0.60 / 0.15 |
+
+GL and PL sit next to the dynamic nodes and PH next to the foot. The critical path of the footing study runs through GL from level to level, and the input next to the dynamic node evaluates fastest (GL 144.8 ps against PH 156.8 ps, extracted).
+
+Both halves discharge through one foot, as in the footing study, which saves the width of a second foot. The two pull-downs share one NMOS sleep device of four fingers, which stands between them with sn on one met1 bus, so that the output stages of both halves take one diffusion and one SLEEP_B bar. The PMOS sleep device is not shared. Each half has its own ks node, and the two MKS fingers stand either side of one VPWR strip with each keeper beyond its own ks strip, so neither ks net needs a jumper. A shared ks node needed a met1 jumper across the cell, and no track was left for it.
+
+### Limits of the drawing
+
+Some widths are set by the template rather than by speed:
+
+- MPRE of lbd_and2_1 is 0.74 µm wide, the widest hvt finger that may stand over a 0.59 µm lvt finger in one column (1.33 µm together, against the 1.335 µm of the template).
+- MFOOT of lbd_and2_1 is 0.59 µm wide to match MEVAL_B, with which it shares a diffusion and a foot strip.
+- MEVAL_GH and MFOOT of lbd_black_1 are 0.49 µm wide, because they lie under 0.84 µm precharge fingers, as the foot of lbd_fbuf_1 does.
+- MDN and MSN of lbd_and2_1 are 0.60 µm wide, not the 0.65 µm that a plain nfet finger may have, because the gate contacts of the output stage at 1.165 µm above the bottom edge break licon.14 over a 0.65 µm finger. The output stage of lbd_black_1 places its contacts at the same height and has the same width.
+
+Only the entry buffer must discharge its node by leakage alone, so the new cells are free to carry far more precharge width than lbd_fbuf_1 (14 fingers in lbd_and2_1 and 7 per half in lbd_black_1). This brings their precharge close to their evaluate (see Precharge and the mismatch aim).
+
 ## Layout
 
-The template places the devices in four rows, and the layout of each cell falls into three columns.
+The template places the devices in four rows, and the layout of each buffer falls into three columns.
 
 | Row | Diffusion, µm above the bottom edge |
 |---|---|
@@ -63,13 +134,26 @@ The template places the devices in four rows, and the layout of each cell falls 
 | precharge and keeper | MPRE over MFOOT, then MKEEP and MKS, on one diffusion whose last dyn strip MPRE and MKEEP share | MKS, MKEEP and MPRE on one diffusion, MEVAL under MPRE |
 | evaluate | MEVAL on a diffusion of its own | none |
 
-The gates of a group of fingers are strapped by a poly bar between the two rows, or below the diffusion where the row above holds other gates (the foot of lbd_fbuf_1 and the evaluate fingers of lbd_buf_1). A contact sits between the rows where no other gate passes, or beside the diffusion at the end of its bar. The pins are the li1 pads of these contacts, and no met1 of the cell covers them. The pull-down of the output stage is drawn as series stacks of MDN and MSN that share no middle node, which the schematics show.
+lbd_and2_1 has three columns too. The output stage comes first, as in the buffers. The evaluate stack follows under the precharge, with MFOOT and MEVAL_B on one diffusion that shares a foot strip and MEVAL_A on its own diffusion 0.74 µm to the right, which leaves room for the B contact and keeps the two LVTN areas 0.38 µm apart. The fourteen MPRE fingers span all three devices, one of their dyn strips over the first drain of MEVAL_A. MKEEP and MKS stand last, clear of the LVTN round MEVAL_A. The poly bar of MPRE runs about 7 µm, so CLK feeds it a second time between B and A through met1. That second feed took the precharge from 166.6 to 146.5 ps and the evaluate from CLK from 149.5 to 153.7 ps (delay bench, extracted, tt_025C_1v80).
+
+lbd_black_1 has four columns:
+
+| Columns, left to right | lbd_black_1 |
+|---|---|
+| output stage | MDN_G, MSN and MDN_P on one diffusion, MUP_G and MUP_P over their pull-downs |
+| precharge and keepers | one hvt diffusion in the order dyn_p, MKEEP_P, ks_p, MKS_P, VPWR, MKS_G, ks_g, MKEEP_G, dyn_g, MPRE_G, MPRE_P, dyn_p, with MEVAL_GH and MFOOT under the precharge fingers |
+| G stack | foot, MEVAL_PHG, mid_g, MEVAL_GL, dyn_g on a diffusion of its own |
+| P stack | foot, MEVAL_PHP, mid_p, MEVAL_PL, dyn_p on a diffusion of its own |
+
+Each dynamic node of lbd_black_1 runs about 19 µm, from its stack at the right to its inverter at the left.
+
+The gates of a group of fingers are strapped by a poly bar between the two rows, or below the diffusion where the row above holds other gates (the foot of lbd_fbuf_1, the evaluate fingers of lbd_buf_1, MFOOT and MEVAL_B of lbd_and2_1, and every lvt device of lbd_black_1). A contact sits between the rows where no other gate passes, or beside the diffusion at the end of its bar. The pins are the li1 pads of these contacts, and no met1 of the cell covers them. The pull-down of the output stage is drawn as series stacks of MDN and MSN that share no middle node, which the schematics show.
 
 HVTP runs along the top edge across the whole cell, as in the rows of the kit's cells. It is notched from below round the plain pfets MUP and kept 0.38 µm from the LVTN round the lvt devices.
 
 The cells contain no tap. You must place the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 so that every diffusion lies within 15 µm of a tap. A row needs a tap at every 30 µm or so, not only one at each end.
 
-The extracted wiring capacitance (`wiring_fF`) is 14.3 fF in lbd_fbuf_1 and 10.5 fF in lbd_buf_1, with the wire resistance extracted as well (`parasitics = "rc"`). The areas and capacitances come from `signoff run signoff/lbdomino.toml --only lvs,pex`, which prints the areas and writes the capacitances to build/signoff/lbdomino/report.json.
+The extracted wiring capacitance (`wiring_fF`) is 14.3 fF in lbd_fbuf_1, 10.5 fF in lbd_buf_1, 21.9 fF in lbd_and2_1 and 32.5 fF in lbd_black_1, with the wire resistance extracted as well (`parasitics = "rc"`). The areas and capacitances come from `signoff run signoff/lbdomino.toml --only lvs,pex`, which prints the areas and writes the capacitances to build/signoff/lbdomino/report.json.
 
 ## Figures
 
@@ -79,7 +163,7 @@ The commands exit with status 1, because the specification's rows for cells that
 
 ### Delays
 
-The delay bench drives CLK and A with straight ramps of 0.1 ns between 20% and 80% (0.167 ns from rail to rail) and loads X with 5 fF. Delays run between 50% points. For lbd_fbuf_1, A is held high, the evaluate delay runs from the CLK rise and the precharge delay from the CLK fall. For lbd_buf_1, the evaluate delay runs from the rise of A with CLK high, and A falls with CLK for the precharge delay. The mismatch is the difference of the two delays over the larger one.
+The delay bench drives CLK and the data inputs with straight ramps of 0.1 ns between 20% and 80% (0.167 ns from rail to rail) and loads every output with 5 fF. Delays run between 50% points. For lbd_fbuf_1, A is held high, the evaluate delay runs from the CLK rise and the precharge delay from the CLK fall. For lbd_buf_1, the evaluate delay runs from the rise of A with CLK high, and A falls with CLK for the precharge delay. The mismatch is the difference of the two delays over the larger one.
 
 | Corner | lbd_fbuf_1 evaluate (ps) | lbd_fbuf_1 precharge (ps) | lbd_fbuf_1 mismatch (%) | lbd_buf_1 evaluate (ps) | lbd_buf_1 precharge (ps) | lbd_buf_1 mismatch (%) |
 |---|---|---|---|---|---|---|
@@ -99,27 +183,67 @@ signoff sim signoff/lbdomino.toml delay --corner CORNER
 signoff sim signoff/lbdomino.toml delay --corner CORNER --schematic
 ```
 
-The extraction with wire resistance adds 20 to 55% to every delay. The specification judges the mismatch at tt only, after extraction.
+The extraction with wire resistance adds 20 to 55% to every delay of the buffers. The specification judges the mismatch at tt only, after extraction.
+
+For lbd_and2_1 the bench takes three evaluations, from the CLK rise with A and B high and from the rise of A or B with CLK and the other input high. A data input rises 1 ns after CLK and stays high through the precharge, which runs from the CLK fall after each evaluation. The cell's evaluate and precharge delays are the slowest of these.
+
+| lbd_and2_1, tt_025C_1v80 | Schematic (ps) | Extracted (ps) |
+|---|---|---|
+| evaluate from CLK, A and B high | 88.4 | 153.7 |
+| evaluate from A, B high | 85.6 | 135.0 |
+| evaluate from B, A high | 88.7 | 140.4 |
+| precharge, the same after each evaluation | 114.3 | 146.5 |
+| mismatch (%) | 22.4 | 4.7 |
+
+For lbd_black_1 the bench takes every way in which an input completes a path to a dynamic node. The inputs not named are low, and CLK is high in the cases from a data input. Each output's delays are the slowest of its cases, and the cell's are the slower of its two outputs.
+
+| lbd_black_1, tt_025C_1v80 | Schematic (ps) | Extracted (ps) |
+|---|---|---|
+| G from CLK, GH high | 89.6 | 146.5 |
+| G from CLK, PH, GL and PL high | 110.9 | 168.0 |
+| G from GH, PH high | 98.5 | 143.2 |
+| G from GH, GL high | 109.1 | 153.2 |
+| G from PH, GL and PL high | 104.7 | 156.8 |
+| G from GL, PH high | 93.6 | 144.8 |
+| P from CLK, PH, GL and PL high | 110.5 | 165.3 |
+| P from PH, GL and PL high | 104.2 | 149.8 |
+| P from PL, PH high | 93.0 | 140.3 |
+| G precharge, slowest | 131.5 | 174.0 |
+| P precharge, slowest | 130.8 | 163.7 |
+| mismatch of the cell (%) | 15.7 | 3.4 |
+
+GH is slower with GL high than with PH high, because GL at the top of its stack joins mid_g to dyn_g and GH must discharge that node as well. Both tables come from the commands above with `--corner tt_025C_1v80`. The extraction adds 28 to 74% to the delays of lbd_and2_1 and 25 to 63% to those of lbd_black_1. In lbd_black_1 most of it comes from the two dynamic nodes, which run about 19 µm each. In lbd_and2_1 the wire resistance is spread over dyn, the supplies, foot, mid and CLK. This datasheet gives the bench's figures of the two new cells at tt only. Their delays at the other corners are in the Liberty of each corner (see Liberty and Verilog).
 
 ### Speed against the kit
 
-The speed ratio is the evaluate delay over the larger of the rise and fall delays of the kit's sky130_fd_sc_hd__buf_1 at the same point (0.1 ns, 5 fF, tt). The delay bench prints the kit's figures beside the domino delays, read from the kit's typical Liberty by bilinear interpolation in input transition and load (benches/kit.tcl). The rows speed_lbd_fbuf_1 and speed_lbd_buf_1 hold each ratio at 1 or less.
+The speed ratio is the evaluate delay over the larger of the rise and fall delays of the kit cell of the same function at the same point (0.1 ns, 5 fF, tt). The kit cells are sky130_fd_sc_hd__buf_1 for the buffers, sky130_fd_sc_hd__and2_1 for lbd_and2_1 and for the P output of lbd_black_1, and sky130_fd_sc_hd__a21o_1 for its G output. The delay bench prints the kit's figures beside the domino delays, read from the kit's typical Liberty by bilinear interpolation in input transition and load (benches/kit.tcl). A kit cell with several inputs is taken at its slowest input. The rows speed_lbd_fbuf_1, speed_lbd_buf_1, speed_lbd_and2_1 and speed_lbd_black_1 hold each ratio at 1 or less, and lbd_black_1 is judged by the larger of the ratios of its two outputs.
 
 | Kit cell at 0.1 ns and 5 fF | Rise (ps) | Fall (ps) |
 |---|---|---|
 | buf_1 from the kit's typical Liberty | 113.5 | 122.3 |
 | buf_1 from ngspice on the kit's netlist | 103.1 | 108.4 |
+| and2_1 from the kit's typical Liberty, slowest input (B) | 146.0 | 186.0 |
+| and2_1 from ngspice on the kit's netlist, slowest input | 121.0 | 154.2 |
+| a21o_1 from the kit's typical Liberty, slowest input (A2) | 133.4 | 203.9 |
+| a21o_1 from ngspice on the kit's netlist, slowest input | 123.0 | 172.3 |
 
-| Cell | Evaluate, extracted (ps) | Speed ratio |
-|---|---|---|
-| lbd_fbuf_1 | 110.7 | 0.91 |
-| lbd_buf_1 | 89.6 | 0.73 |
+| Cell | Evaluate, extracted (ps) | Kit cell | Speed ratio |
+|---|---|---|---|
+| lbd_fbuf_1 | 110.7 | buf_1 | 0.91 |
+| lbd_buf_1 | 89.6 | buf_1 | 0.73 |
+| lbd_and2_1 | 153.7 | and2_1 | 0.83 |
+| lbd_black_1, G | 168.0 | a21o_1 | 0.82 |
+| lbd_black_1, P | 165.3 | and2_1 | 0.89 |
 
-The simulated kit figures are 9 to 11% faster than its Liberty, because the kit's netlist has neither junction areas nor wiring. With 1 fF of wire added (6 fF of load, the last command below) the simulation gives 112.6 ps and 112.8 ps. The ratios use the Liberty, which is what a static timer of a block would use.
+On the schematic the ratios of lbd_and2_1 and lbd_black_1 are 0.48 and 0.59. The input A of and2_1 gives 144.2 and 166.9 ps in the Liberty, and the inputs A1 and B1 of a21o_1 are faster than A2.
+
+The simulated kit figures are 8 to 17% faster than its Liberty, because the kit's netlist has neither junction areas nor wiring. For buf_1, with 1 fF of wire added (6 fF of load, the last command below), the simulation gives 112.6 ps and 112.8 ps. The ratios use the Liberty, which is what a static timer of a block would use.
 
 ```
 echo 'source benches/kit.tcl; puts [::kit::figures lbd_buf_1]' | tclsh
-mkdir -p build/kit && sed "s#\$PDK_ROOT#$PDK_ROOT#g" benches/kit_buf_1.sp > build/kit/kit_buf_1.sp && (cd build/kit && ngspice -b kit_buf_1.sp)
+echo 'source benches/kit.tcl; puts [::kit::figures lbd_and2_1]; puts [::kit::figures lbd_black_1 "" G]' | tclsh
+mkdir -p build/kit && for cell in buf_1 and2_1 a21o_1; do sed "s#\$PDK_ROOT#$PDK_ROOT#g" benches/kit_$cell.sp > build/kit/kit_$cell.sp; done
+(cd build/kit && ngspice -b kit_buf_1.sp && ngspice -b kit_and2_1.sp && ngspice -b kit_a21o_1.sp)
 signoff sim signoff/lbdomino.toml delay --corner tt_025C_1v80
 (cd build/kit && sed 's/^cx x 0 5f/cx x 0 6f/' kit_buf_1.sp > kit_buf_1_6f.sp && ngspice -b kit_buf_1_6f.sp)
 ```
@@ -132,24 +256,28 @@ The precharge of lbd_fbuf_1 charges the dynamic node and, through the evaluate f
 
 The precharge of lbd_buf_1 starts only when A, falling with CLK, drops below the threshold of the evaluate fingers, which fight the precharge until then. Five precharge fingers give 143.7 ps (three gave 169.8 ps, extracted, tt). The sizing runs reach 10% only with evaluate slowed past 100 ps on the schematic.
 
+lbd_and2_1 and lbd_black_1 meet the aim after extraction (4.7% and 3.4% at tt), and the rows mismatch_lbd_and2_1 and mismatch_lbd_black_1 hold. Neither cell must discharge by leakage alone in sleep, so no sleep budget holds back their precharge fingers (see Device sizes). Extraction slows their evaluate more than their precharge, so their schematic figures miss the aim (22.4% and 15.7%) while the extracted ones, which the specification judges, meet it.
+
 ### Input noise margin
 
-The input noise margin is the highest DC level on A, as a share of VDD, at which X stays below 10% of VDD, with CLK high, the node precharged and the keeper on. The noise bench ramps A from 0 to VDD over 2 µs and finds the level of A where X crosses 10% of VDD.
+The input noise margin is the highest DC level on one data input, as a share of VDD, at which the output stays below 10% of VDD, with CLK high, the node precharged and the keeper on. The noise bench ramps the input from 0 to VDD over 2 µs and finds the level where the output crosses 10% of VDD. The other inputs hold the level that lets the ramped input discharge the node. Each input of lbd_and2_1 is ramped with the other high. GH of lbd_black_1 is ramped with PH and GL low, and each input of a stack (PH, GL, PL) with its partner in the stack high. The figure of a cell is the least over its inputs and outputs.
 
-| Corner | lbd_fbuf_1 schematic | lbd_fbuf_1 extracted | lbd_buf_1 schematic | lbd_buf_1 extracted |
-|---|---|---|---|---|
-| tt_025C_1v80 | 36.58 | 36.84 | 39.09 | 39.14 |
-| ss_100C_1v60 | 41.32 | 41.43 | 44.68 | 44.66 |
-| ff_n40C_1v95 | 32.98 | 33.32 | 35.20 | 35.22 |
-| sf_100C_1v80 | 29.32 | 29.48 | 31.85 | 31.85 |
-| fs_100C_1v80 | 39.49 | 39.63 | 43.24 | 43.15 |
+| Corner | lbd_fbuf_1 schematic | lbd_fbuf_1 extracted | lbd_buf_1 schematic | lbd_buf_1 extracted | lbd_and2_1 schematic | lbd_and2_1 extracted | lbd_black_1 schematic | lbd_black_1 extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 36.58 | 36.78 | 39.12 | 39.12 | 38.74 | 38.95 | 39.84 | 40.16 |
+| ss_100C_1v60 | 41.32 | 41.43 | 44.66 | 44.70 | 44.28 | 44.41 | 45.60 | 45.83 |
+| ff_n40C_1v95 | 33.02 | 33.32 | 35.16 | 35.19 | 34.77 | 35.02 | 35.74 | 36.16 |
+| sf_100C_1v80 | 29.32 | 29.48 | 31.87 | 31.86 | 31.66 | 31.87 | 33.00 | 33.22 |
+| fs_100C_1v80 | 39.48 | 39.63 | 43.24 | 43.17 | 42.59 | 42.70 | 44.03 | 44.25 |
 
 All figures are in % of VDD.
 
 ```
-signoff sim signoff/lbdomino.toml noise
-signoff sim signoff/lbdomino.toml noise --schematic
+signoff sim signoff/lbdomino.toml noise --corner CORNER
+signoff sim signoff/lbdomino.toml noise --corner CORNER --schematic
 ```
+
+The bench measures every cell in one run, and the buffers' figures above come from the same runs as those of the new cells. Adding the new cells to the deck moved the buffers' figures by up to 0.06% of VDD, since every cell of the deck shares the simulator's time steps.
 
 The paper sets the noise margin to 10% of VDD with the keeper. In SKY130 the lvt threshold and the inverter's trip point lie far above that, so the specification's rows of at least 10% hold with margin and the miss of "set to 10%" stands with this reason. Each cell will be rated later at its worst-corner figure.
 
@@ -174,6 +302,8 @@ signoff sim signoff/lbdomino.toml budget --schematic
 
 The corner fs, where the lvt nfets leak least and the hvt pfets most, is the worst at both states, and the state with the keeper off is the binding one.
 
+The budget is taken for lbd_fbuf_1 alone. The nodes of the other cells fall in sleep through inputs that rise with the outputs of the cells before them, which is why a static input of lbd_and2_1 or lbd_black_1 must come through lbd_fbuf_1 (see Cells and Sleep transient).
+
 ### Sleep transient
 
 The sleep bench (benches/sleep_fbuf.sp) precharges lbd_fbuf_1, raises CLK with A low, asserts SLEEP and deasserts SLEEP_B, and runs 5 ms. It prints dyn and X at 5 ms and the time from the SLEEP edge at which dyn fell through 10% of VDD.
@@ -193,11 +323,28 @@ signoff sim signoff/lbdomino.toml sleep_fbuf --schematic
 
 The rows sleep_dyn_lbd_fbuf_1 (at most 10% of VDD) and sleep_x_lbd_fbuf_1 (at least 90%) hold at every corner. The slowest node takes 0.67 ms, so the 5 ms of the bench is more than seven times the slowest settling.
 
+The bench benches/sleep_and2.sp does the same for lbd_and2_1 with A and B both low, the state that the rule of Cells forbids for a static input. It tightens the simulator's charge and current tolerances (`chgtol=1e-18`, `abstol=1e-15`), because dyn holds a few fC and leaks a few pA.
+
+| Corner, 100 °C | dyn at 5 ms, schematic / extracted (% of VDD) | X at 5 ms (% of VDD) | dyn through 10%, schematic / extracted (µs) |
+|---|---|---|---|
+| tt_025C_1v80 | 1.2 / 1.2 | 100 | 581 / 850 |
+| ss_100C_1v60 | 5.9 / 14.0 | 100 | 3873 / not within 5 ms |
+| ff_n40C_1v95 | 0.39 / 0.39 | 100 | 123 / 185 |
+| sf_100C_1v80 | 0.18 / 0.18 | 100 | 110 / 160 |
+| fs_100C_1v80 | 90.2 / 90.4 | 100 | not within 5 ms |
+
+```
+signoff sim signoff/lbdomino.toml sleep_and2 --corner CORNER
+signoff sim signoff/lbdomino.toml sleep_and2 --corner CORNER --schematic
+```
+
+X rises at every corner, because the NMOS sleep device cuts the pull-down whatever dyn does, and the row sleep_x_lbd_and2_1 holds. The row sleep_dyn_lbd_and2_1 misses at ss_100C_1v60 and fs_100C_1v80 after extraction and stands in signoff/pending as a listed miss. The node settles at tt, ff and sf, whereas the architecture's schematic probe of a footed AND2 stalled at tt, ss and ff (LB-Domino Library Architecture, section Cells). The rule for static inputs stands on the two corners that miss.
+
 ## Liberty and Verilog
 
 ### How the cells are characterised
 
-The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). Each session takes about 150 s on one core.
+The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). With the four cells, each session took 17 to 19 minutes on one core in the run that wrote the committed Liberty.
 
 | Item | Value |
 |---|---|
@@ -218,8 +365,23 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 | lbd_fbuf_1 | A rise to X rise | `combinational_rise` | CLK high |
 | lbd_buf_1 | A rise to X rise | `combinational` | CLK high |
 | lbd_buf_1 | A fall to X fall | `combinational` | CLK has just fallen, ending its 0.1 ns edge as A starts to fall |
+| lbd_and2_1 | CLK rise to X rise | `rising_edge` | A and B high |
+| lbd_and2_1 | CLK fall to X fall | `falling_edge` | A and B high, so the node was discharged |
+| lbd_and2_1 | A rise to X rise | `combinational_rise` | CLK and B high |
+| lbd_and2_1 | B rise to X rise | `combinational_rise` | CLK and A high |
+| lbd_black_1 | CLK rise to G rise | `rising_edge` | PH, GL and PL high, so P rises as well |
+| lbd_black_1 | CLK fall to G fall | `falling_edge` | GH, PH and GL high and PL low, so P stayed precharged |
+| lbd_black_1 | GH rise to G rise | `combinational_rise` | CLK and GL high, PH low |
+| lbd_black_1 | PH rise to G rise | `combinational_rise` | CLK, GL and PL high, so P rises as well |
+| lbd_black_1 | GL rise to G rise | `combinational_rise` | CLK and PH high |
+| lbd_black_1 | CLK rise to P rise | `rising_edge` | every data input high, so G rises as well |
+| lbd_black_1 | CLK fall to P fall | `falling_edge` | PH and PL high, GH and GL low, so G stayed precharged |
+| lbd_black_1 | PH rise to P rise | `combinational_rise` | CLK, GL and PL high |
+| lbd_black_1 | PL rise to P rise | `combinational_rise` | CLK and PH high |
 
-The function of lbd_fbuf_1 is `(A&CLK)`. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (69.8 ps at the reference point).
+The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (69.8 ps at the reference point).
+
+The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is 178.9 ps in the Liberty and at most 174.0 ps in the bench.
 
 Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. A run fails when X rises above 10% of VDD in the window that the check guards.
 
@@ -229,49 +391,82 @@ Every data pin has a setup and a hold against CLK. The characteriser moves the d
 | lbd_fbuf_1 | hold | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
 | lbd_buf_1 | setup | `setup_rising`, `fall_constraint` | fall before CLK rises, so that the node precharges | the end of the run |
 | lbd_buf_1 | hold | `hold_rising`, `rise_constraint` | rise after CLK rises | while CLK is low |
+| lbd_and2_1, lbd_black_1 | setup of each data pin | `setup_rising`, `fall_constraint` | fall before CLK rises | after the CLK edge |
+| lbd_and2_1, lbd_black_1 | hold of each data pin | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
 
-A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck.
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck and simulates each setup and hold of the buffers 3 ps either side of its limit. The setups and holds of lbd_and2_1 and lbd_black_1 have no such check of the project's own yet.
 
-Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (CLK with A low and high, A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and A low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
+Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (for the buffers, CLK with A low and high and A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and every data input low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
 
-The Verilog models (verilog/) are written by char/verilog.tcl from the hand-written models in cells/CELL/model.v. Each `specify` path takes its delay from the typical Liberty at the reference point: `(posedge CLK => (X : CLK))` and `(negedge CLK => (X : CLK))` for the CLK arcs of lbd_fbuf_1, and `(A => X)` for the data arcs, with one value where the arc has one edge. The setups and holds are not in the models, because the simulators that read them ignore timing checks.
+The Verilog models (verilog/) are written by char/verilog.tcl from the hand-written models in cells/CELL/model.v. Each `specify` path takes its delay from the typical Liberty at the reference point: `(posedge CLK => (X : CLK))` and `(negedge CLK => (X : CLK))` for the CLK arcs of lbd_fbuf_1 and lbd_and2_1, the same with G and P for lbd_black_1, and `(A => X)` or `(GH => G)` for the data arcs, with one value where the arc has one edge. The setups and holds are not in the models, because the simulators that read them ignore timing checks.
 
 ### Figures at the reference point
 
-The tables below give the typical Liberty (lib/lbdomino__tt_025C_1v80.lib, written by `make lib`) at 0.1 ns and 5 fF, beside the kit's sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__and2_1 from the kit's typical Liberty at the same point. `tclsh char/figures.tcl` prints them, interpolating the kit's tables bilinearly.
+The tables below give the typical Liberty (lib/lbdomino__tt_025C_1v80.lib, written by `make lib`) at 0.1 ns and 5 fF, beside the kit's sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__and2_1 and sky130_fd_sc_hd__a21o_1 from the kit's typical Liberty at the same point. `tclsh char/figures.tcl` prints the figures of the buffers, buf_1 and and2_1, interpolating the kit's tables bilinearly. It does not list lbd_and2_1, lbd_black_1 or a21o_1 yet. Their figures were read from the same two files with the procedures of char/figures.tcl (`::figures::gather` with the pins and arcs of each cell and output, and `::figures::tables`), and their setups and holds with the Liberty reader of benches/kit.tcl at the grid point of 0.1 ns.
 
 | Figure | lbd_fbuf_1 | lbd_buf_1 | buf_1 | and2_1 |
 |---|---|---|---|---|
 | area (µm²) | 32.531 | 23.773 | 3.754 | 6.256 |
-| data pin capacitance (fF) | 5.788 (A) | 3.480 (A) | 2.103 (A) | 1.462 (A), 1.496 (B) |
-| CLK capacitance (fF) | 7.909 | 6.897 | | |
-| SLEEP / SLEEP_B capacitance (fF) | 1.447 / 1.379 | 1.477 / 2.671 | | |
+| data pin capacitance (fF) | 5.787 (A) | 3.481 (A) | 2.103 (A) | 1.462 (A), 1.496 (B) |
+| CLK capacitance (fF) | 7.908 | 6.894 | | |
+| SLEEP / SLEEP_B capacitance (fF) | 1.446 / 1.378 | 1.477 / 2.669 | | |
 | X rise delay (ps) | 110.7 from CLK, 94.6 from A | 89.7 from A | 113.5 | 146.0 (B, the slower) |
 | X fall delay (ps) | 236.8 from CLK | 69.8 from A | 122.3 | 186.0 (B, the slower) |
 | X rise / fall slew (ps) | 44.3 / 71.9 (CLK arcs) | 44.4 / 39.6 | 70.9 / 39.5 | 67.3 / 45.5 (B) |
 | leakage, mean of the states (pW) | 649.3 | 471.8 | 1.181 | 2.665 |
-| leakage, evaluated (CLK&A) (pW) | 1.751 | 2.375 | | |
+| leakage, evaluated (CLK&A) (pW) | 1.759 | 2.375 | | |
 
-The A pin of lbd_fbuf_1 draws 5.8 fF when it rises with CLK high, where it discharges the node, and 2.9 fF with CLK low. The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which sleep leaves every cell with its dynamic node low, leaks 1.8 and 2.4 pW. Leakage at the other corners is in their Liberty files.
+| Figure | lbd_and2_1 | lbd_black_1 | a21o_1 |
+|---|---|---|---|
+| area (µm²) | 42.541 | 66.314 | 7.507 |
+| data pin capacitance (fF) | 4.023 (A), 4.098 (B) | 1.850 (GH), 7.756 (PH), 3.148 (GL), 3.111 (PL) | 2.392 (A1), 2.334 (A2), 2.420 (B1) |
+| CLK capacitance (fF) | 27.092 | 26.935 | |
+| SLEEP / SLEEP_B capacitance (fF) | 1.460 / 2.667 | 2.835 / 3.571 | |
+| rise delay (ps) | X: 153.7 from CLK, 135.9 from A, 141.2 from B | G: 167.9 from CLK, 153.5 from GH, 157.1 from PH, 145.1 from GL. P: 168.5 from CLK, 150.1 from PH, 140.6 from PL | 133.4 (A2, the slowest) |
+| fall delay (ps) | X: 146.5 from CLK | G: 178.9 from CLK. P: 163.3 from CLK | 203.9 (A2, the slowest) |
+| rise / fall slew of the CLK arcs (ps) | 55.7 / 43.1 | G: 71.8 / 43.2. P: 66.7 / 41.2 | 56.7 / 43.7 (A2) |
+| leakage, mean of the states (pW) | 720.3 | 565.2 | 5.903 |
+| leakage, evaluated (pW) | 8.415 (CLK&A&B) | 5.036 (G and P high) | |
+
+The A pin of lbd_fbuf_1 draws 5.8 fF when it rises with CLK high, where it discharges the node, and 2.9 fF with CLK low. PH of lbd_black_1 draws most of any data pin, because it gates a device in both stacks. CLK of lbd_and2_1 and lbd_black_1 draws about 27 fF, because it drives fourteen precharge fingers and a wide foot. The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which sleep leaves every cell with its dynamic nodes low, leaks 1.8, 2.4, 8.4 and 5.0 pW in the four cells. A state of lbd_black_1 with one half evaluated leaks 431 to 443 pW. Leakage at the other corners is in their Liberty files. Two states of lbd_black_1 at ff_n40C_1v95 disagree with the sign-off's own run (550 pW against 83 pW, and 11.1 pW against 8.0 pW) and stand in signoff/pending.
 
 | Cell | Arc | Energy (fJ) |
 |---|---|---|
 | lbd_fbuf_1 | CLK rise, X rise | 21.8 |
 | lbd_fbuf_1 | CLK fall, X fall | 67.7 |
-| lbd_fbuf_1 | A rise, X rise | 30.6 |
+| lbd_fbuf_1 | A rise, X rise | 30.7 |
 | lbd_buf_1 | A rise, X rise | 32.1 |
 | lbd_buf_1 | A fall, X fall | 79.2 |
+| lbd_and2_1 | CLK rise, X rise | 2.2 |
+| lbd_and2_1 | CLK fall, X fall | 131.2 |
+| lbd_and2_1 | A rise, X rise | 47.8 |
+| lbd_and2_1 | B rise, X rise | 48.0 |
+| lbd_black_1 | CLK rise, G and P rise (G arc) | 16.3 |
+| lbd_black_1 | CLK rise, G and P rise (P arc) | 15.9 |
+| lbd_black_1 | CLK fall, G fall | 125.6 |
+| lbd_black_1 | CLK fall, P fall | 118.1 |
+| lbd_black_1 | GH rise, G rise | 34.6 |
+| lbd_black_1 | PH rise, G and P rise | 63.5 |
+| lbd_black_1 | GL rise, G rise | 34.2 |
+| lbd_black_1 | PL rise, P rise | 37.4 |
 | sky130_fd_sc_hd__buf_1 | A rise, X rise / A fall, X fall | 12.3 / 3.5 |
 | sky130_fd_sc_hd__and2_1 | B rise, X rise / B fall, X fall | 17.1 / 3.3 |
+| sky130_fd_sc_hd__a21o_1 | A2 rise, X rise / A2 fall, X fall | 20.5 / 7.2 |
 
-A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
+A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The CLK rise and PH arcs of lbd_black_1 are taken with both outputs rising (see How the cells are characterised), so their energies hold both halves. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
 
-| Cell, typical, CLK and A at 0.1 ns | Setup (ps) | Hold (ps) |
+| Cell and pin, typical, CLK and data at 0.1 ns | Setup (ps) | Hold (ps) |
 |---|---|---|
-| lbd_fbuf_1 | −79.1 (A may fall 79 ps after CLK rises) | −44.9 (A may rise 45 ps before CLK falls) |
-| lbd_buf_1 | 69.3 (A must fall 69 ps before CLK rises) | −78.1 (A may rise 78 ps before CLK rises) |
+| lbd_fbuf_1, A | −78.1 (A may fall 78 ps after CLK rises) | −44.9 (A may rise 45 ps before CLK falls) |
+| lbd_buf_1, A | 69.3 (A must fall 69 ps before CLK rises) | −77.1 (A may rise 77 ps before CLK rises) |
+| lbd_and2_1, A | −117.2 | −44.9 |
+| lbd_and2_1, B | −101.6 | −56.6 |
+| lbd_black_1, GH | −107.4 | −48.8 |
+| lbd_black_1, PH | −103.5 | −70.3 |
+| lbd_black_1, GL | −117.2 | −41.0 |
+| lbd_black_1, PL | −119.1 | −43.0 |
 
-These come from the same Liberty. The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage.
+These come from the same Liberty. The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage. The checks of lbd_and2_1 and lbd_black_1 read as those of lbd_fbuf_1. Every data input of these cells may fall as late as 101 ps after CLK rises and rise as early as 41 ps before CLK falls.
 
 ### SLEEP capacitance by hand
 
@@ -279,14 +474,17 @@ The sign-off cannot toggle SLEEP in a legal state, so the Liberty's SLEEP and SL
 
 | Cell, pin | Device | Hand (fF) | Liberty (fF) | Liberty over hand |
 |---|---|---|---|---|
-| lbd_fbuf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.447 | 0.80 |
-| lbd_fbuf_1 SLEEP_B | MSN, nfet_01v8 2 × 0.42 / 0.15 | 1.460 | 1.379 | 0.94 |
+| lbd_fbuf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.446 | 0.80 |
+| lbd_fbuf_1 SLEEP_B | MSN, nfet_01v8 2 × 0.42 / 0.15 | 1.460 | 1.378 | 0.94 |
 | lbd_buf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.477 | 0.81 |
-| lbd_buf_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.671 | 0.85 |
+| lbd_buf_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.669 | 0.85 |
+| lbd_and2_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.460 | 0.80 |
+| lbd_and2_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.667 | 0.85 |
+| lbd_black_1 SLEEP | MKS_G and MKS_P, pfet_01v8_hvt 0.84 / 0.25 each | 3.628 | 2.835 | 0.78 |
+| lbd_black_1 SLEEP_B | MSN, nfet_01v8 4 × 0.60 / 0.15 | 4.173 | 3.571 | 0.86 |
 
 ```
-tclsh benches/gatecap.tcl tt lbd_fbuf_1 SLEEP SLEEP_B
-tclsh benches/gatecap.tcl tt lbd_buf_1 SLEEP SLEEP_B
+tclsh benches/gatecap.tcl tt CELL SLEEP SLEEP_B
 ```
 
 A full swing draws less than the full oxide capacitance, because the channel is off for part of it, and the wiring adds 0.2 to 0.3 fF. tests/test_gatecap.tcl holds the Liberty between 0.6 and 1.2 times the hand figure, so a factor of 2 fails.
@@ -304,3 +502,35 @@ The final finger counts were then set on the drawn cells, where the wiring of a 
 | 6 evaluate, 3 foot, 3 precharge fingers | 128.5 | 222.1 | 4.6 | 25 sites |
 | 6 evaluate, 4 foot, 3 precharge fingers | 120.0 | 226.1 | 4.5 | 26 sites |
 | 6 evaluate, 4 foot, 3 precharge fingers, output stage narrowed | 110.7 | 236.7 | 4.5 | 26 sites |
+
+The decks benches/sizing/and2_speed.sp and benches/sizing/black_speed.sp do the same for lbd_and2_1 and lbd_black_1 at the reference point. They sweep the stack, foot and precharge fingers, the keeper length, the output stage and the NMOS sleep fingers, and scale an estimate of the wiring capacitance with the estimated width of the cell. One column of each deck holds the drawn sizing. For lbd_and2_1 (the last column) the deck gives 111.0 ps from CLK, 105.3 ps from A, 107.0 ps from B and 130.4 ps of precharge, a mismatch of 14.9%, and a noise margin of 38.8% of VDD. The deck's wiring is capacitance alone, and the extraction of the drawn cell, with wire resistance, gives 153.7, 135.0, 140.4 and 146.5 ps (see Delays).
+
+## Footing of the black cell
+
+The architecture first planned lbd_black_1 as footless and left the footing to a chain on the schematic, because the footless precharge ripple was expected to decide the carry tree's clock period. The deck benches/footing/chain.sp builds the critical path of the carry tree twice, once with footless and once with footed black cells. Each path has an entry lbd_fbuf_1 (the committed schematic), a provisional footed AND2 and five black levels, each of which takes the level before on GL with PH high. Every net carries the GH input of one more black cell and 3 fF of wire, and each cell written in the deck carries 2 fF on its dynamic nodes and 1.5 fF on its outputs. The footed black cell of the study shares one foot between its halves.
+
+The study used its own sizing, not the final one of Device sizes: four fingers per stack device, three GH fingers, six foot fingers and three precharge fingers per half, with every lvt finger 0.59 µm wide. Run it at tt from a scratch folder whose .spiceinit holds `set ngbehavior=hsa`, with ROOT the repository root:
+
+```
+sed 's/^M/XM/' $ROOT/cells/lbd_fbuf_1/lbd_fbuf_1.cdl > lbd_fbuf_1.spice
+ngspice -b $ROOT/benches/footing/chain.sp
+```
+
+The deck measures the evaluate wave from the CLK rise to the rise of the last level. It then finds the shortest low phase of CLK (50% to 50%) after which every level stays below 10% of VDD for 2 ns from the next CLK rise. The search checks that 0.1 ns fails and 3 ns passes, then halves the interval twelve times. The high phase needs the evaluate wave and 0.1 ns allowed for the setup of the capturing flop, and the least period is the sum of the two phases.
+
+| Black cell | Evaluate wave (ps) | High phase (ps) | Low phase (ps) | Least period (ns) |
+|---|---|---|---|---|
+| footless | 571 | 671 | 708, the precharge ripple through the levels | 1.38 |
+| footed, one shared foot | 598 | 698 | 298, set by the AND2 | 1.00 |
+
+The footed chain evaluates 27 ps later through its longer stacks but precharges every level at once. Its black levels fall below 10% of VDD 282 to 287 ps after the CLK fall, and the AND2 before them takes longest. The footed cell saves about 0.38 ns of clock period, so lbd_black_1 is footed.
+
+The deck also prints lone black cells of the study's sizing at the reference point, with GL and PL rising together while PH is high, and the footed cell once more from CLK with every input but GH high.
+
+| Lone cell, study sizing | G (ps) | P (ps) |
+|---|---|---|
+| footless, evaluate from GL and PL | 85.9 | 83.8 |
+| footless, precharge | 159.1 | 153.2 |
+| footed, evaluate from GL and PL | 92.1 | 89.5 |
+| footed, evaluate from CLK | 107.5 | 105.7 |
+| footed, precharge | 167.0 | 158.0 |
