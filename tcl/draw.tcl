@@ -382,16 +382,9 @@ proc ::lbd::finish {folder} {
             port_here $net locali input signal
         }
     }
-    foreach {net layer y use} [list \
-            VGND metal1 0.0 ground \
-            VNB pwell 0.0 ground \
-            VPB nwell $height power \
-            VPWR metal1 $height power] {
-        if {$layer eq "metal1"} {
-            box_um 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
-        } else {
-            box_um 0.145 [expr {$y - 0.085}] 0.315 [expr {$y + 0.085}]
-        }
+    foreach entry [::lbd::template::supply_ports $sites] {
+        lassign $entry net layer use x1 y1 x2 y2
+        box_um $x1 $y1 $x2 $y2
         port_here $net $layer bidirectional $use
     }
     foreach entry $ports {

@@ -13,6 +13,9 @@ namespace eval ::lbd::template {
     variable rail_li1 0.17
     variable mcon 0.17
 
+    # Bias labels, 0.62 um in from the cell edge of their rail
+    variable bias_inset 0.62
+
     # Wells, shaped as in the kit's rows so that neighbours merge
     variable nwell_bottom 1.305
     variable nwell_overhang 0.19
@@ -94,6 +97,33 @@ proc ::lbd::template::frame {sites} {
         list $layer [on_grid [format %.3f $x1]] [on_grid [format %.3f $y1]] \
             [on_grid [format %.3f $x2]] [on_grid [format %.3f $y2]] $net
     }]
+}
+
+# Supply and bias ports in the kit's order, as {net layer use x1 y1 x2 y2} in um
+#
+# A rail is labelled over its whole met1 box, so each bias label is kept inside its
+# well and clear of the rail boxes. Magic refuses port class and port use while a
+# second label lies under a port's box.
+proc ::lbd::template::supply_ports {sites} {
+    variable height
+    variable rail_metal1
+    variable bias_inset
+    set width [width $sites]
+    set half [expr {$rail_metal1 / 2}]
+    set ports {}
+    foreach {net layer use centre} [list \
+            VGND metal1 ground 0.0 \
+            VNB pwell ground $bias_inset \
+            VPB nwell power [expr {$height - $bias_inset}] \
+            VPWR metal1 power $height] {
+        if {$layer eq "metal1"} {
+            set box [list 0 [expr {$centre - $half}] $width [expr {$centre + $half}]]
+        } else {
+            set box [list 0.145 [expr {$centre - 0.085}] 0.315 [expr {$centre + 0.085}]]
+        }
+        lappend ports [list $net $layer $use {*}[lmap value $box {on_grid [format %.3f $value]}]]
+    }
+    return $ports
 }
 
 # Centres of the rail contacts, one in the middle of each site

@@ -89,6 +89,48 @@ set frame [::lbd::template::frame 3]
 ::test::equal "n-well past both sides" {lindex $frame 4} {nwell -0.190 1.305 1.570 2.910 VPB}
 ::test::equal "one rail contact a site" {::lbd::template::rail_contacts 3} {0.230 0.690 1.150}
 
+puts "template: supply and bias ports"
+
+# List the pairs of ports where the first one's box overlaps the second one's label
+proc overlapping {ports} {
+    set pairs {}
+    foreach one $ports {
+        lassign $one net layer use x1 y1 x2 y2
+        foreach other $ports {
+            lassign $other label - - left bottom right top
+            if {$label ne $net && $left < $x2 && $right > $x1 && $bottom < $y2 && $top > $y1} {
+                lappend pairs [list $net $label]
+            }
+        }
+    }
+    return $pairs
+}
+set ports [::lbd::template::supply_ports 3]
+::test::equal "ports in the kit's order" {lmap port $ports {lindex $port 0}} {VGND VNB VPB VPWR}
+::test::equal "VGND labelled over its rail" {lindex $ports 0} {VGND metal1 ground 0.000 -0.240 1.380 0.240}
+::test::equal "VNB label in the p-well, clear of the rail" {lindex $ports 1} {VNB pwell ground 0.145 0.535 0.315 0.705}
+::test::equal "VPB label in the n-well, clear of the rail" {lindex $ports 2} {VPB nwell power 0.145 2.015 0.315 2.185}
+::test::equal "VPWR labelled over its rail" {lindex $ports 3} {VPWR metal1 power 0.000 2.480 1.380 2.960}
+::test::equal "no label lies under another port's box" {overlapping $ports} {}
+::test::equal "bias labels at the rail centres lie under the rails" {
+    overlapping [list {VGND metal1 ground 0 -0.24 1.38 0.24} {VNB pwell ground 0.145 -0.085 0.315 0.085} \
+        {VPB nwell power 0.145 2.635 0.315 2.805} {VPWR metal1 power 0 2.48 1.38 2.96}]
+} {{VGND VNB} {VNB VGND} {VPB VPWR} {VPWR VPB}}
+::test::equal "a label just clear of a rail's box" {
+    overlapping {{VPB nwell power 0.145 2.31 0.315 2.48} {VPWR metal1 power 0 2.48 1.38 2.96}}
+} {}
+::test::equal "a label 0.005 um under a rail's box" {
+    overlapping {{VPB nwell power 0.145 2.315 0.315 2.485} {VPWR metal1 power 0 2.48 1.38 2.96}}
+} {{VPB VPWR} {VPWR VPB}}
+::test::equal "bias labels inside their wells" {
+    lmap port [lrange $ports 1 2] well [list [lindex $frame 5] [lindex $frame 4]] {
+        lassign $port - - - x1 y1 x2 y2
+        lassign $well - left bottom right top
+        expr {$x1 >= $left && $x2 <= $right && $y1 >= $bottom && $y2 <= $top}
+    }
+} {1 1}
+::test::fails "supply ports of a cell of no sites" {::lbd::template::supply_ports 0} "*whole number of sites*"
+
 puts "template: implant and threshold layers"
 proc device {model width gate {length 0.15}} {
     lassign [::lbd::template::device_span $model $width] bottom top
