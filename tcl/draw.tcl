@@ -334,14 +334,30 @@ proc ::lbd::pin {net direction x y} {
     lappend ports [list $net $direction $x $y]
 }
 
-# Make the label under the box a numbered port
+# Make the label under the box a numbered port, and check that it took
+#
+# Magic only prints a message when it refuses a port command (for example "Exactly one
+# label may be present under the cursor box" while a second label lies under the box),
+# and the build goes on. The port is therefore read back by name, so that a refusal
+# fails the build instead of leaving a pin with no direction or use in the LEF.
 proc ::lbd::port_here {net layer class use} {
+    variable cell
     variable port_index
     label $net FreeSans 0.1um 0 0 0 c $layer
     incr port_index
     port make $port_index
     port class $class
     port use $use
+
+    # Read the port back
+    set wanted [list $port_index $class $use]
+    set taken [list [port $net index] [port $net class] [port $net use]]
+    if {$taken ne $wanted} {
+        lassign $taken index_taken class_taken use_taken
+        error "Magic refused a port command for pin $net of $cell, which reads index\
+            '$index_taken', class '$class_taken' and use '$use_taken' instead of\
+            $port_index, $class and $use: no other label may lie under the pin's box"
+    }
 }
 
 # Label an inner node with its schematic name, so that benches can probe it

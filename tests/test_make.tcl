@@ -107,6 +107,11 @@ foreach view {mag/lbd_buf_1.mag gds/lbd_buf_1.gds lef/lbd_buf_1.lef} {
     dict get [make_run gds CELL=lbd_buf_1 BUILD=$scratch/early LAYOUT=$root/tests/cases/layout/narrow_keeper.tcl] status
 } 2
 ::test::equal "and leaves none of the stale views" {views_left $scratch/early lbd_buf_1} {}
+::test::equal "a port command that Magic refuses fails make" {
+    set refused [make_run gds CELL=lbd_fbuf_1 BUILD=$scratch/refused LAYOUT=$root/tests/cases/layout/label_under_rail.tcl]
+    list [dict get $refused status] [regexp -inline -line {^layout: FAILED .*$} [dict get $refused stdout]]
+} {2 {{layout: FAILED Magic refused a port command for pin VPWR of lbd_fbuf_1, which reads index '', class '' and use '' instead of 5, bidirectional and power: no other label may lie under the pin's box}}}
+::test::equal "and leaves no view" {views_left $scratch/refused lbd_fbuf_1} {}
 ::test::equal "a failed recipe still deletes its target" {
     regexp -line {^\.DELETE_ON_ERROR:} [dict get [make_run -p -n pending] stdout]
 } 1

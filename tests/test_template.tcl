@@ -208,6 +208,7 @@ proc build {cell layout} {
     set ::env(BUILD) $scratch/build
     set status [catch {exec {*}$magic 2>@1} output]
     unset ::env(LAYOUT)
+    set ::output $output
     return [list $status [lindex [regexp -inline {layout: FAILED [^\n]*} $output] 0]]
 }
 ::test::equal "a small cell builds" {lindex [build one_inverter one_inverter.tcl] 0} 0
@@ -220,6 +221,12 @@ proc build {cell layout} {
 ::test::equal "a column over the rule fails the build" {build wide_column wide_column.tcl} {1 {layout: FAILED lvt MN (0.59 um) under hvt MP (0.84 um) is 1.430 um in one column, over 1.375 um}}
 ::test::equal "no fingers fails the build" {build no_fingers no_fingers.tcl} {1 {layout: FAILED finger count '0' is not a positive whole number}}
 ::test::equal "a failed build leaves no layout" {file exists $scratch/build/mag/outside.mag} 0
+::test::equal "a label under the VPWR rail fails the build" {build label_under_rail label_under_rail.tcl} \
+    {1 {layout: FAILED Magic refused a port command for pin VPWR of label_under_rail, which reads index '', class '' and use '' instead of 5, bidirectional and power: no other label may lie under the pin's box}}
+::test::equal "where Magic says why" {regexp {Exactly one label may be present under the cursor box} $output} 1
+::test::equal "and writes no view" {glob -nocomplain $scratch/build/*/label_under_rail.*} {}
+::test::equal "the same cell with no stray label builds" {lindex [build one_inverter one_inverter.tcl] 0} 0
+::test::equal "and Magic refuses no port command" {regexp {Exactly one label} $output} 0
 
 file delete -force $scratch
 ::test::finish template
