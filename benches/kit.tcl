@@ -28,6 +28,14 @@ namespace eval ::kit {
         }}
     }
 
+    # name the axes of the tables read
+    variable axis_names {
+        input_net_transition {input transition}
+        total_output_net_capacitance {output load}
+        related_pin_transition {related pin transition}
+        constrained_pin_transition {constrained pin transition}
+    }
+
     variable libraries {}
 }
 
@@ -427,8 +435,12 @@ proc ::kit::index {table template key what} {
     error "garbled table: no $key in $what or its template"
 }
 
-# Read a delay table as rows over input transition and columns over output load
-proc ::kit::table {library arc kind what} {
+# Read a table as rows over its first axis and columns over its second
+# The keys stay transition and load whatever the axes, because the lookup reads
+# those. A constraint table takes the related pin's transition as its first axis.
+proc ::kit::table {library arc kind what {axes {input_net_transition total_output_net_capacitance}}} {
+    variable axis_names
+    set labels [lmap axis $axes {dict get $axis_names $axis}]
     set found [find $arc group $kind]
     if {[llength $found] == 0} {
         error "no $kind table in $what"
@@ -444,12 +456,12 @@ proc ::kit::table {library arc kind what} {
     }
     set template [dict get $library templates $name]
 
-    # find which index is transition and which is load
+    # find which index is the first axis and which the second
     set first [attribute $template variable_1 "template $name"]
     set second [attribute $template variable_2 "template $name"]
     set variables [list $first $second]
-    if {[lsort $variables] ne {input_net_transition total_output_net_capacitance}} {
-        error "template $name of $what runs over {$variables}, not input transition and output load"
+    if {[lsort $variables] ne [lsort $axes]} {
+        error "template $name of $what runs over {$variables}, not [join $labels { and }]"
     }
     set rows [index $body $template index_1 $what]
     set columns [index $body $template index_2 $what]
@@ -471,9 +483,9 @@ proc ::kit::table {library arc kind what} {
         error "garbled table: [llength $matrix] rows against [llength $rows] in index_1 of $what"
     }
 
-    # transpose a table whose first index is the load
-    if {$first eq "input_net_transition"} {
-        return [dict create transition $rows load $columns values $matrix]
+    # transpose a table whose first index is the second axis
+    if {$first eq [lindex $axes 0]} {
+        return [dict create transition $rows load $columns values $matrix names $labels]
     }
     set turned {}
     for {set column 0} {$column < [llength $columns]} {incr column} {
@@ -483,7 +495,7 @@ proc ::kit::table {library arc kind what} {
         }
         lappend turned $line
     }
-    return [dict create transition $columns load $rows values $turned]
+    return [dict create transition $columns load $rows values $turned names $labels]
 }
 
 # Find the interval of an index that holds a point, and the fraction across it
@@ -506,10 +518,11 @@ proc ::kit::bracket {axis point name what} {
     return [list $i [expr {($point - $low) / ($high - $low)}]]
 }
 
-# Interpolate a table bilinearly at a transition and load in the library's units
+# Interpolate a table bilinearly at a point of its two axes in the library's units
 proc ::kit::lookup {table transition load {what "the table"}} {
-    lassign [bracket [dict get $table transition] $transition "input transition" $what] row across
-    lassign [bracket [dict get $table load] $load "output load" $what] column up
+    lassign [dict get $table names] first second
+    lassign [bracket [dict get $table transition] $transition $first $what] row across
+    lassign [bracket [dict get $table load] $load $second $what] column up
     set values [dict get $table values]
     set next_row [expr {$row + 1}]
     set next_column [expr {$column + 1}]
