@@ -9,36 +9,75 @@ namespace eval ::figures {
     variable transition 100.0
     variable load 5.0
 
-    # list the cells, each arc as {input timing_type edge}
+    # list the cells, each output with its arcs as {input timing_type edge}
+    # and each setup or hold as {pin related_pin timing_type edge}
     # The kit need not give the internal power of every arc, so a kit energy may be missing.
     variable cells {
         lbd_fbuf_1 {
-            library domino output X pins {CLK A SLEEP SLEEP_B} energies required
-            arcs {{CLK rising_edge rise} {CLK falling_edge fall} {A combinational_rise rise}}
+            library domino pins {CLK A SLEEP SLEEP_B} energies required
+            outputs {X {{CLK rising_edge rise} {CLK falling_edge fall} {A combinational_rise rise}}}
+            constraints {{A CLK setup_rising fall} {A CLK hold_falling rise}}
         }
         lbd_buf_1 {
-            library domino output X pins {CLK A SLEEP SLEEP_B} energies required
-            arcs {{A combinational rise} {A combinational fall}}
+            library domino pins {CLK A SLEEP SLEEP_B} energies required
+            outputs {X {{A combinational rise} {A combinational fall}}}
+            constraints {{A CLK setup_rising fall} {A CLK hold_rising rise}}
+        }
+        lbd_and2_1 {
+            library domino pins {CLK A B SLEEP SLEEP_B} energies required
+            outputs {
+                X {{CLK rising_edge rise} {CLK falling_edge fall} {A combinational_rise rise} {B combinational_rise rise}}
+            }
+            constraints {
+                {A CLK setup_rising fall} {A CLK hold_falling rise}
+                {B CLK setup_rising fall} {B CLK hold_falling rise}
+            }
+        }
+        lbd_black_1 {
+            library domino pins {CLK GH PH GL PL SLEEP SLEEP_B} energies required
+            outputs {
+                G {{CLK rising_edge rise} {CLK falling_edge fall}
+                   {GH combinational_rise rise} {PH combinational_rise rise} {GL combinational_rise rise}}
+                P {{CLK rising_edge rise} {CLK falling_edge fall} {PH combinational_rise rise} {PL combinational_rise rise}}
+            }
+            constraints {
+                {GH CLK setup_rising fall} {GH CLK hold_falling rise}
+                {PH CLK setup_rising fall} {PH CLK hold_falling rise}
+                {GL CLK setup_rising fall} {GL CLK hold_falling rise}
+                {PL CLK setup_rising fall} {PL CLK hold_falling rise}
+            }
         }
         sky130_fd_sc_hd__buf_1 {
-            library kit output X pins {A} energies optional
-            arcs {{A combinational rise} {A combinational fall}}
+            library kit pins {A} energies optional
+            outputs {X {{A combinational rise} {A combinational fall}}}
         }
         sky130_fd_sc_hd__and2_1 {
-            library kit output X pins {A B} energies optional slower {A B}
-            arcs {{A combinational rise} {A combinational fall} {B combinational rise} {B combinational fall}}
+            library kit pins {A B} energies optional slower {A B}
+            outputs {X {{A combinational rise} {A combinational fall} {B combinational rise} {B combinational fall}}}
+        }
+        sky130_fd_sc_hd__a21o_1 {
+            library kit pins {A1 A2 B1} energies optional slower {A1 A2 B1}
+            outputs {
+                X {{A1 combinational rise} {A1 combinational fall} {A2 combinational rise} {A2 combinational fall}
+                   {B1 combinational rise} {B1 combinational fall}}
+            }
         }
     }
 
-    # list the timing types that carry a delay
+    # list the timing types that carry a delay, and those that carry a check
     variable delay_types {combinational combinational_rise combinational_fall rising_edge falling_edge}
+    variable check_types {setup_rising setup_falling hold_rising hold_falling}
+
+    # mark the block of a Markdown file that holds the printed tables
+    variable markers {{<!-- figures.tcl begin -->} {<!-- figures.tcl end -->}}
 }
 
 source [file join $::figures::root benches kit.tcl]
 
 # Print one progress line
+# Progress goes to stderr, so that stdout holds the tables alone.
 proc ::figures::say {text} {
-    puts $text
+    puts stderr $text
 }
 
 # Read one attribute as a number
@@ -191,6 +230,58 @@ proc ::figures::energy {source pin cell output input edge need what} {
     return [expr {$value * [dict get $source femtojoules]}]
 }
 
+# List the setup and hold tables of a cell's inputs as {pin related type edge arc}
+proc ::figures::checks {body cell} {
+    variable check_types
+    set found {}
+    foreach group [::kit::find $body group pin] {
+        set attributes [lindex $group 3]
+        if {[llength [::kit::find $attributes simple direction]]
+                && [::kit::attribute $attributes direction "pin [lindex $group 2] of $cell"] eq "output"} {
+            continue
+        }
+        foreach pin [lindex $group 2] {
+            foreach timing [::kit::find $attributes group timing] {
+                set arc [lindex $timing 3]
+                set what "a timing group of $cell/$pin"
+                set related [::kit::attribute $arc related_pin $what]
+                set type [::kit::attribute $arc timing_type $what]
+
+                # refuse checks that one row per edge cannot hold
+                if {$type ni $check_types} {
+                    error "$cell $pin against $related is a $type check, and the figures cover setup and hold only"
+                }
+                if {[llength [::kit::find $arc simple when]]} {
+                    error "$cell $pin against $related ($type) has a when condition, and the figures give one row per check"
+                }
+
+                set edges 0
+                foreach edge {rise fall} {
+                    if {[llength [::kit::find $arc group ${edge}_constraint]]} {
+                        incr edges
+                        foreach clock [regexp -all -inline {\S+} $related] {
+                            lappend found [list $pin $clock $type $edge $arc]
+                        }
+                    }
+                }
+                if {!$edges} {
+                    error "$cell $pin against $related ($type) has neither rise_constraint nor fall_constraint"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Interpolate a setup or hold in ps with both pins at the reference transition
+proc ::figures::constraint {library arc edge what} {
+    variable transition
+    set kind ${edge}_constraint
+    set table [::kit::table $library $arc $kind $what {related_pin_transition constrained_pin_transition}]
+    set slew [expr {$transition / [dict get $library picoseconds]}]
+    return [expr {[::kit::lookup $table $slew $slew "$kind of $what"] * [dict get $library picoseconds]}]
+}
+
 # Pick the arc of the slowest input on one edge
 proc ::figures::slower {arcs inputs edge} {
     set worst {}
@@ -208,6 +299,23 @@ proc ::figures::slower {arcs inputs edge} {
         error "no $edge arc from any of {$inputs}"
     }
     return $worst
+}
+
+# Find the one entry of a list of tables that matches a listed arc or check
+proc ::figures::match {found entry what cell} {
+    set matches {}
+    foreach item $found {
+        if {[lrange $item 0 end-1] eq $entry} {
+            lappend matches [lindex $item end]
+        }
+    }
+    if {![llength $matches]} {
+        error "no $what in cell $cell"
+    }
+    if {[llength $matches] > 1} {
+        error "$what is given [llength $matches] times in cell $cell"
+    }
+    return [lindex $matches 0]
 }
 
 # Read every figure of one cell in ps, fF, fJ and pW
@@ -241,50 +349,70 @@ proc ::figures::gather {name spec source} {
     }
     dict set figures pins $pins
 
-    # check that every arc of the output is listed
-    set output [dict get $spec output]
-    set pin [::kit::pin $body $name $output]
-    set timings [timings $pin $name $output]
-    set listed [dict get $spec arcs]
-    foreach timing $timings {
-        if {[lrange $timing 0 2] ni $listed} {
-            lassign $timing input type edge
-            error "$name has an arc $input ($type) to $output $edge that the figures do not list"
-        }
-    }
-
-    # read each listed arc at the reference point
     set arcs {}
-    foreach entry $listed {
-        lassign $entry input type edge
-        set what "$name $input ($type) to $output $edge"
-        set matches {}
+    dict set figures slower {}
+    dict for {output listed} [dict get $spec outputs] {
+        # check that every arc of the output is listed
+        set pin [::kit::pin $body $name $output]
+        set timings [timings $pin $name $output]
         foreach timing $timings {
-            if {[lrange $timing 0 2] eq $entry} {
-                lappend matches [lindex $timing 3]
+            if {[lrange $timing 0 2] ni $listed} {
+                lassign $timing input type edge
+                error "$name has an arc $input ($type) to $output $edge that the figures do not list"
             }
         }
-        if {![llength $matches]} {
-            error "no arc $input ($type) to $output $edge in cell $name"
+
+        # read each listed arc at the reference point
+        set own {}
+        foreach entry $listed {
+            lassign $entry input type edge
+            set what "$name $input ($type) to $output $edge"
+            set arc [match $timings $entry "arc $input ($type) to $output $edge" $name]
+            set delay [expr {[point $library $arc cell_$edge $what] * $picoseconds}]
+            set slew [expr {[point $library $arc ${edge}_transition $what] * $picoseconds}]
+            set energy [energy $source $pin $name $output $input $edge [dict get $spec energies] $what]
+            lappend own [dict create input $input type $type edge $edge output $output \
+                delay $delay slew $slew energy $energy]
         }
-        if {[llength $matches] > 1} {
-            error "arc $input ($type) to $output $edge is given [llength $matches] times in cell $name"
+        lappend arcs {*}$own
+
+        # pick the slowest input of each edge
+        if {[dict exists $spec slower]} {
+            dict set figures among [dict get $spec slower]
+            foreach edge {rise fall} {
+                dict lappend figures slower [slower $own [dict get $spec slower] $edge]
+            }
         }
-        set arc [lindex $matches 0]
-        set delay [expr {[point $library $arc cell_$edge $what] * $picoseconds}]
-        set slew [expr {[point $library $arc ${edge}_transition $what] * $picoseconds}]
-        set energy [energy $source $pin $name $output $input $edge [dict get $spec energies] $what]
-        lappend arcs [dict create input $input type $type edge $edge output $output \
-            delay $delay slew $slew energy $energy]
     }
     dict set figures arcs $arcs
 
-    # pick the slower input of each edge
-    dict set figures slower {}
-    if {[dict exists $spec slower]} {
-        dict set figures among [dict get $spec slower]
-        foreach edge {rise fall} {
-            dict lappend figures slower [slower $arcs [dict get $spec slower] $edge]
+    # check that every setup and hold is listed, then read each at the reference point
+    set listed {}
+    if {[dict exists $spec constraints]} {
+        set listed [dict get $spec constraints]
+    }
+    set found [checks $body $name]
+    foreach check $found {
+        if {[lrange $check 0 3] ni $listed} {
+            lassign $check pin related type edge
+            error "$name has a $type ${edge}_constraint of $pin against $related that the figures do not list"
+        }
+    }
+    set constraints {}
+    foreach entry $listed {
+        lassign $entry pin related type edge
+        set arc [match $found $entry "$type ${edge}_constraint of $pin against $related" $name]
+        set value [constraint $library $arc $edge "$name $pin against $related ($type)"]
+        lappend constraints [dict create pin $pin related $related type $type edge $edge value $value]
+    }
+    dict set figures constraints $constraints
+
+    # check that every pin of the cell is listed
+    foreach group [::kit::find $body group pin] {
+        foreach pin [lindex $group 2] {
+            if {$pin ni [dict get $spec pins] && ![dict exists $spec outputs $pin]} {
+                error "$name has a pin $pin that the figures do not list"
+            }
         }
     }
 
@@ -323,13 +451,14 @@ proc ::figures::table {heading rows} {
     return [join $lines \n]
 }
 
-# Write the five tables of gathered cells
+# Write the six tables of gathered cells
 proc ::figures::tables {gathered} {
     set areas {}
     set pins {}
     set delays {}
     set energies {}
     set leakages {}
+    set constraints {}
     foreach figures $gathered {
         set name [dict get $figures name]
         lappend areas [list $name [dict get $figures library] [show [dict get $figures area] 4]]
@@ -351,16 +480,28 @@ proc ::figures::tables {gathered} {
                 lappend energies [list $name $input $type "$output $edge" [show $energy]]
             }
         }
-        foreach arc [dict get $figures slower] {
-            set among [join [dict get $figures among] ", "]
-            dict with arc {
-                lappend delays [list $name "$input (slower of $among)" $type "$output $edge" [show $delay] [show $slew]]
+
+        # add the kit's slowest input after its arcs
+        if {[llength [dict get $figures slower]]} {
+            set among [dict get $figures among]
+            set label [expr {[llength $among] > 2 ? "slowest" : "slower"}]
+            foreach arc [dict get $figures slower] {
+                dict with arc {
+                    lappend delays [list $name "$input ($label of [join $among {, }])" $type "$output $edge" \
+                        [show $delay] [show $slew]]
+                }
             }
         }
 
         lappend leakages [list $name cell_leakage_power "" [show [dict get $figures leakage]]]
         foreach state [dict get $figures states] {
             lappend leakages [list $name leakage_power [lindex $state 0] [show [lindex $state 1]]]
+        }
+
+        foreach check [dict get $figures constraints] {
+            dict with check {
+                lappend constraints [list $name "$pin $edge" $type $related [show $value]]
+            }
         }
     }
 
@@ -370,21 +511,98 @@ proc ::figures::tables {gathered} {
     lappend text [table {Cell From "Timing type" To "Delay (ps)" "Slew (ps)"} $delays]
     lappend text [table {Cell From "Timing type" To "Energy (fJ)"} $energies]
     lappend text [table {Cell Figure When "Leakage (pW)"} $leakages]
+    lappend text [table {Cell Pin "Timing type" "Related pin" "Constraint (ps)"} $constraints]
     return [join $text \n\n]
 }
 
-# Read both libraries and give the tables
-proc ::figures::run {ours kit} {
+# Read both libraries and give the tables of every cell, or of those named
+proc ::figures::run {ours kit {names {}}} {
     variable cells
     variable transition
     variable load
+    if {![llength $names]} {
+        set names [dict keys $cells]
+    }
+    foreach name $names {
+        if {![dict exists $cells $name]} {
+            error "no cell $name in the figures' list"
+        }
+    }
     set sources [dict create domino [open_library $ours] kit [open_library $kit]]
-    say "interpolating at [format %g $transition] ps input transition and [format %g $load] fF load"
+    say "interpolating at [format %g $transition] ps input transition and [format %g $load] fF load,\
+        and setups and holds at [format %g $transition] ps on both pins"
     set gathered {}
-    dict for {name spec} $cells {
+    foreach name $names {
+        set spec [dict get $cells $name]
         lappend gathered [gather $name $spec [dict get $sources [dict get $spec library]]]
     }
     return [tables $gathered]
+}
+
+# Find the marker lines of the printed block in Markdown text, as line numbers
+proc ::figures::markers {lines path} {
+    variable markers
+    set found {}
+    foreach marker $markers {
+        set at [lsearch -all -exact [lmap line $lines {string trimright $line}] $marker]
+        if {![llength $at]} {
+            error "no line $marker in $path"
+        }
+        if {[llength $at] > 1} {
+            error "[llength $at] lines $marker in $path"
+        }
+        lappend found [lindex $at 0]
+    }
+    lassign $found begin end
+    if {$end < $begin} {
+        error "$path ends the block of figures.tcl before it begins it"
+    }
+    return $found
+}
+
+# Give the block of Markdown text between the markers, without its blank edges
+proc ::figures::block {markdown path} {
+    set lines [split $markdown \n]
+    lassign [markers $lines $path] begin end
+    return [string trim [join [lrange $lines $begin+1 $end-1] \n] \n]
+}
+
+# Put tables between the markers of Markdown text
+proc ::figures::splice {markdown text path} {
+    set lines [split $markdown \n]
+    lassign [markers $lines $path] begin end
+    return [join [concat [lrange $lines 0 $begin] [list "" $text ""] [lrange $lines $end end]] \n]
+}
+
+# Read a UTF-8 text file
+proc ::figures::read_text {path} {
+    if {![file isfile $path]} {
+        error "no Markdown file $path"
+    }
+    set handle [open $path]
+    fconfigure $handle -encoding utf-8
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Rewrite the block of a Markdown file in place
+# Write a copy beside the file and rename it, so that a failed write leaves the file whole.
+proc ::figures::rewrite {path text} {
+    set markdown [read_text $path]
+    set spliced [splice $markdown $text $path]
+    if {$spliced eq $markdown} {
+        say "$path already holds these tables"
+        return 0
+    }
+    set copy $path.figures
+    set handle [open $copy w]
+    fconfigure $handle -encoding utf-8 -translation lf
+    puts -nonewline $handle $spliced
+    close $handle
+    file rename -force $copy $path
+    say "rewrote the tables of $path"
+    return 1
 }
 
 # Run from the command line
@@ -392,8 +610,19 @@ proc ::figures::main {arguments} {
     variable root
     variable liberty
     variable kit_liberty
-    if {[llength $arguments] > 2} {
-        error "usage: tclsh char/figures.tcl \[LIBERTY\] \[KITLIBERTY\]"
+    set usage "usage: tclsh char/figures.tcl \[--update MARKDOWN\] \[LIBERTY \[KITLIBERTY\]\]"
+
+    # read the options
+    set markdown ""
+    if {[lindex $arguments 0] eq "--update"} {
+        if {[llength $arguments] < 2} {
+            error $usage
+        }
+        set markdown [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] > 2 || [llength [lsearch -all -glob $arguments -*]]} {
+        error $usage
     }
     lassign $arguments ours kit
     if {$ours eq ""} {
@@ -405,9 +634,13 @@ proc ::figures::main {arguments} {
         }
         set kit [file join $::env(PDK_ROOT) $kit_liberty]
     }
+
     set text [run $ours $kit]
+    if {$markdown ne ""} {
+        rewrite $markdown $text
+        return
+    }
     fconfigure stdout -encoding utf-8
-    puts ""
     puts $text
 }
 

@@ -57,6 +57,18 @@ proc arc {figures input edge} {
     error "no $input $edge arc"
 }
 
+# Name the first line in which a block differs from the printed tables
+proc difference {block printed} {
+    set old [split $block \n]
+    set new [split $printed \n]
+    for {set line 0} {$line < max([llength $old], [llength $new])} {incr line} {
+        if {[lindex $old $line] ne [lindex $new $line]} {
+            return "line [expr {$line + 1}] of the block is {[lindex $old $line]}, printed {[lindex $new $line]}"
+        }
+    }
+    return none
+}
+
 puts "reading figures at a grid point"
 # Every table of domino.lib runs over 0.05, 0.1 and 0.2 ns and 0.002, 0.005 and 0.008 pF,
 # so the reference point is the middle entry of each.
@@ -78,7 +90,19 @@ set text [::figures::run $domino $kit]
 ::test::equal "cell leakage in pW" {column $text {Leakage (pW)} {lbd_fbuf_1 cell_leakage_power} 3} 650.000
 ::test::equal "state leakage in pW" {column $text {Leakage (pW)} {lbd_fbuf_1 leakage_power CLK&A} 3} 1.700
 ::test::equal "a state with an OR kept whole" {column $text {Leakage (pW)} {lbd_buf_1 leakage_power !A|!CLK} 3} 706.500
-::test::equal "five tables" {regexp -all -line {^\|---} $text} 5
+::test::equal "and2 CLK rise" {lrange [row $text {Delay (ps)} {lbd_and2_1 CLK rising_edge {X rise}}] 4 5} {154.000 56.000}
+::test::equal "and2 B rise" {lrange [row $text {Delay (ps)} {lbd_and2_1 B combinational_rise {X rise}}] 4 5} {141.000 57.000}
+::test::equal "and2 CLK fall energy" {column $text {Energy (fJ)} {lbd_and2_1 CLK falling_edge {X fall}} 4} 131.000
+::test::equal "and2 evaluated leakage" {column $text {Leakage (pW)} {lbd_and2_1 leakage_power CLK&A&B} 3} 8.400
+::test::equal "setup of lbd_fbuf_1" {row $text {Constraint (ps)} {lbd_fbuf_1 {A fall}}} {lbd_fbuf_1 {A fall} setup_rising CLK -78.000}
+::test::equal "hold of lbd_fbuf_1" {row $text {Constraint (ps)} {lbd_fbuf_1 {A rise}}} {lbd_fbuf_1 {A rise} hold_falling CLK -45.000}
+::test::equal "positive setup of lbd_buf_1" {row $text {Constraint (ps)} {lbd_buf_1 {A fall}}} {lbd_buf_1 {A fall} setup_rising CLK 69.000}
+::test::equal "rising hold of lbd_buf_1" {row $text {Constraint (ps)} {lbd_buf_1 {A rise}}} {lbd_buf_1 {A rise} hold_rising CLK -77.000}
+::test::equal "and2 setup of B" {column $text {Constraint (ps)} {lbd_and2_1 {B fall}} 4} -102.000
+::test::equal "six tables" {regexp -all -line {^\|---} $text} 6
+::test::equal "cells in order" {lmap line [lrange [split [lindex [split [string map {\n\n \x02} $text] \x02] 0] \n] 2 end] {
+    lindex [split $line |] 1
+}} {{ lbd_fbuf_1 } { lbd_buf_1 } { lbd_and2_1 } { lbd_black_1 } { sky130_fd_sc_hd__buf_1 } { sky130_fd_sc_hd__and2_1 } { sky130_fd_sc_hd__a21o_1 }}
 
 puts "interpolating between points"
 # buf_1 of kit.lib has entries at 0.05 and 0.2 ns and at 0.002 and 0.008 pF only. The
@@ -105,8 +129,11 @@ set buffer [gather $kit sky130_fd_sc_hd__buf_1 [dict get $::figures::cells sky13
 
 puts "a library in other units"
 # domino_ps.lib holds the two buffers of domino.lib in ps, fF, pW and mV
+set buffers {lbd_fbuf_1 lbd_buf_1 sky130_fd_sc_hd__buf_1}
 set said {}
-::test::equal "same tables from ps, fF, pW and mV" {::figures::run [file join $cases domino_ps.lib] $kit} $text
+set printed [::figures::run [file join $cases domino_ps.lib] $kit $buffers]
+::test::equal "same tables from ps, fF, pW and mV" {set printed} [::figures::run $domino $kit $buffers]
+::test::equal "setup read in ps" {column $printed {Constraint (ps)} {lbd_fbuf_1 {A fall}} 4} -78.000
 ::test::equal "units read from the header" {lindex $said 1} \
     "figures_domino: time unit 1 ps, load unit 1 fF, energy unit 1e-06 fJ, leakage unit 1 pW"
 
@@ -131,8 +158,101 @@ set arcs {{input A edge rise delay 2.0} {input B edge rise delay 3.0} {input A e
 ::test::equal "A slower, listed second" {dict get [::figures::slower $arcs {B A} fall] input} A
 ::test::fails "no arc of the inputs" {::figures::slower $arcs {C D} rise} "no rise arc from any of {C D}"
 
+puts "the slowest of three inputs"
+# B1 is slowest on the rise (130 against 125 and 120 ps) and A1 on the fall (200 against 190 and 180 ps)
+foreach cell {sky130_fd_sc_hd__a21o_1 kit_a21o_turned} {
+    foreach order {{A1 A2 B1} {A1 B1 A2} {A2 A1 B1} {A2 B1 A1} {B1 A1 A2} {B1 A2 A1}} {
+        set spec [dict get $::figures::cells sky130_fd_sc_hd__a21o_1]
+        dict set spec slower $order
+        set figures [gather $kit $cell $spec]
+        ::test::equal "$cell, inputs $order, both edges" {lmap arc [dict get $figures slower] {
+            list [dict get $arc input] [dict get $arc edge] [format %.3f [dict get $arc delay]]
+        }} {{B1 rise 130.000} {A1 fall 200.000}}
+    }
+}
+::test::equal "printed slowest rise" {lrange [row $text {Delay (ps)} {sky130_fd_sc_hd__a21o_1 {B1 (slowest of A1, A2, B1)}}] 3 5} {{X rise} 130.000 54.000}
+::test::equal "printed slowest fall" {lrange [row $text {Delay (ps)} {sky130_fd_sc_hd__a21o_1 {A1 (slowest of A1, A2, B1)}}] 3 5} {{X fall} 200.000 42.000}
+::test::equal "a21o energy" {column $text {Energy (fJ)} {sky130_fd_sc_hd__a21o_1 A2 combinational {X fall}} 4} 7.000
+set arcs {
+    {input A1 edge rise delay 2.0} {input A2 edge rise delay 3.0} {input B1 edge rise delay 4.0}
+    {input A1 edge fall delay 6.0} {input A2 edge fall delay 5.0} {input B1 edge fall delay 4.0}
+}
+foreach order {{A1 A2 B1} {B1 A2 A1} {A2 B1 A1}} {
+    ::test::equal "B1 slowest rise, inputs $order" {dict get [::figures::slower $arcs $order rise] input} B1
+    ::test::equal "A1 slowest fall, inputs $order" {dict get [::figures::slower $arcs $order fall] input} A1
+}
+
+puts "a cell of two outputs"
+set black [dict get $::figures::cells lbd_black_1]
+::test::equal "G from CLK" {lrange [row $text {Delay (ps)} {lbd_black_1 CLK rising_edge {G rise}}] 4 5} {168.000 72.000}
+::test::equal "P from CLK" {lrange [row $text {Delay (ps)} {lbd_black_1 CLK rising_edge {P rise}}] 4 5} {169.000 67.000}
+::test::equal "G precharge" {lrange [row $text {Delay (ps)} {lbd_black_1 CLK falling_edge {G fall}}] 4 5} {179.000 44.000}
+::test::equal "P precharge" {lrange [row $text {Delay (ps)} {lbd_black_1 CLK falling_edge {P fall}}] 4 5} {163.000 41.000}
+::test::equal "PH to G" {lrange [row $text {Delay (ps)} {lbd_black_1 PH combinational_rise {G rise}}] 4 5} {157.000 73.000}
+::test::equal "PH to P" {lrange [row $text {Delay (ps)} {lbd_black_1 PH combinational_rise {P rise}}] 4 5} {150.000 66.000}
+::test::equal "PH energy of G" {column $text {Energy (fJ)} {lbd_black_1 PH combinational_rise {G rise}} 4} 64.000
+::test::equal "PH energy of P" {column $text {Energy (fJ)} {lbd_black_1 PH combinational_rise {P rise}} 4} 63.000
+::test::equal "nine arcs" {llength [dict get [gather $domino lbd_black_1 $black] arcs]} 9
+::test::equal "setups and holds of four pins" {lmap check [dict get [gather $domino lbd_black_1 $black] constraints] {
+    format "%s %s %.3f" [dict get $check pin] [dict get $check edge] [dict get $check value]
+}} {{GH fall -107.000} {GH rise -49.000} {PH fall -104.000} {PH rise -70.000} {GL fall -117.000} {GL rise -41.000} {PL fall -119.000} {PL rise -43.000}}
+::test::fails "output P not listed" {
+    set spec $black
+    dict unset spec outputs P
+    gather $domino lbd_black_1 $spec
+} "lbd_black_1 has a pin P that the figures do not list"
+::test::fails "arc of P not listed" {
+    set spec $black
+    dict set spec outputs P [lrange [dict get $spec outputs P] 0 end-1]
+    gather $domino lbd_black_1 $spec
+} "lbd_black_1 has an arc PL (combinational_rise) to P rise that the figures do not list"
+::test::fails "arc of the other output asked of G" {
+    set spec $black
+    dict set spec outputs G [concat [dict get $spec outputs G] {{PL combinational_rise rise}}]
+    gather $domino lbd_black_1 $spec
+} "no arc PL (combinational_rise) to G rise in cell lbd_black_1"
+::test::fails "data pin not listed" {
+    set spec $black
+    dict set spec pins {CLK GH PH GL SLEEP SLEEP_B}
+    gather $domino lbd_black_1 $spec
+} "lbd_black_1 has a pin PL that the figures do not list"
+
+puts "setups and holds"
+set checked {
+    library domino pins {CLK A} energies required outputs {X {{A combinational rise}}}
+    constraints {{A CLK setup_rising fall} {A CLK hold_falling rise}}
+}
+::test::equal "turned template, same setup" {dict get [lindex [dict get [gather $domino lbd_turned_check $checked] constraints] 0] value} -78.0
+set library [::kit::library $domino]
+foreach cell {lbd_no_hold lbd_turned_check} {
+    set arc [lindex [::figures::checks [::kit::cell $library $cell] $cell] 0 end]
+    set table [::kit::table $library $arc fall_constraint $cell {related_pin_transition constrained_pin_transition}]
+    ::test::equal "$cell, slow CLK and fast A" {::kit::lookup $table 0.2 0.05} -0.076
+    ::test::equal "$cell, fast CLK and slow A" {::kit::lookup $table 0.05 0.2} -0.08
+}
+::test::fails "missing hold" {gather $domino lbd_no_hold $checked} "no hold_falling rise_constraint of A against CLK in cell lbd_no_hold"
+::test::fails "hold not listed" {
+    set spec [dict get $::figures::cells lbd_fbuf_1]
+    dict set spec constraints {{A CLK setup_rising fall}}
+    gather $domino lbd_fbuf_1 $spec
+} "lbd_fbuf_1 has a hold_falling rise_constraint of A against CLK that the figures do not list"
+::test::fails "hold asked of a kit cell" {
+    set spec [dict get $::figures::cells sky130_fd_sc_hd__buf_1]
+    dict set spec constraints {{A CLK hold_falling rise}}
+    gather $kit sky130_fd_sc_hd__buf_1 $spec
+} "no hold_falling rise_constraint of A against CLK in cell sky130_fd_sc_hd__buf_1"
+::test::fails "garbled setup" {gather $domino lbd_garbled_check $checked} "garbled table: {-0.O78} is not a number*"
+::test::fails "data transition just past the table" {gather $domino lbd_short_check $checked} \
+    "constrained pin transition 0.1 is outside the table (0.05 to 0.0999) of fall_constraint of lbd_short_check A against CLK (setup_rising)"
+::test::fails "template over the load" {gather $domino lbd_check_over_load $checked} \
+    "template constraint_over_load of * runs over {related_pin_transition total_output_net_capacitance}, not related pin transition and constrained pin transition"
+::test::fails "pulse width check" {gather $domino lbd_pulse $checked} \
+    "lbd_pulse A against CLK is a min_pulse_width check, and the figures cover setup and hold only"
+::test::fails "check without a table" {gather $domino lbd_empty_check $checked} \
+    "lbd_empty_check A against CLK (hold_falling) has neither rise_constraint nor fall_constraint"
+
 puts "the edges of the tables"
-set single {library domino output X pins {A} energies required arcs {{A combinational rise}}}
+set single {library domino pins {A} energies required outputs {X {{A combinational rise}}}}
 ::test::near "point on the last corner" {dict get [arc [gather $domino lbd_edge $single] A rise] delay} 89.0 1e-9
 ::test::fails "transition just past the table" {gather $domino lbd_short_transition $single} \
     "input transition 0.1 is outside the table (0.05 to 0.0999) of cell_rise of lbd_short_transition A*"
@@ -143,10 +263,11 @@ set single {library domino output X pins {A} energies required arcs {{A combinat
 
 puts "missing and garbled inputs"
 set buffer [dict get $::figures::cells lbd_buf_1]
-set both {library domino output X pins {A} energies required arcs {{A combinational rise} {A combinational fall}}}
+set both {library domino pins {A} energies required outputs {X {{A combinational rise} {A combinational fall}}}}
 ::test::fails "missing Liberty" {::figures::run [file join $cases none.lib] $kit} "no Liberty file *none.lib"
 ::test::fails "missing kit Liberty" {::figures::run $domino [file join $cases nokit.lib]} "no Liberty file *nokit.lib"
-::test::fails "missing cell" {gather $domino lbd_and2_1 $buffer} "no cell lbd_and2_1 in *domino.lib"
+::test::fails "missing cell" {gather $domino lbd_or2_1 $buffer} "no cell lbd_or2_1 in *domino.lib"
+::test::fails "cell not in the list" {::figures::run $domino $kit {lbd_or2_1}} "no cell lbd_or2_1 in the figures' list"
 ::test::fails "missing pin" {gather $domino lbd_no_sleep_b $buffer} "no pin SLEEP_B in cell lbd_no_sleep_b"
 ::test::fails "missing arc" {gather $domino lbd_no_fall $both} "no arc A (combinational) to X fall in cell lbd_no_fall"
 ::test::fails "missing slew" {gather $domino lbd_no_slew $single} "no rise_transition table in lbd_no_slew A*"
@@ -173,6 +294,44 @@ if {[info exists ::env(PDK_ROOT)]} {
     ::test::fails "no PDK_ROOT" {::figures::main {}} "PDK_ROOT is not set*"
     set ::env(PDK_ROOT) $kept
 }
+
+puts "the block of a Markdown file"
+set scratch [file join $root build test_figures [pid]]
+file mkdir $scratch
+set copy [file join $scratch block.md]
+file copy -force [file join $cases block.md] $copy
+set before [::figures::read_text $copy]
+::test::equal "stale block read" {::figures::block $before $copy} \
+    "| Cell | Library | Area (\u00b5m\u00b2) |\n|---|---|---|\n| lbd_fbuf_1 | figures_domino | 30.0000 |"
+::test::equal "stale block found" {difference [::figures::block $before $copy] $text} \
+    "line 3 of the block is {| lbd_fbuf_1 | figures_domino | 30.0000 |}, printed {| lbd_fbuf_1 | figures_domino | 32.5000 |}"
+::test::equal "stale block rewritten" {::figures::rewrite $copy $text} 1
+set after [::figures::read_text $copy]
+::test::equal "block holds the tables" {::figures::block $after $copy} $text
+::test::equal "text before kept" {string range $after 0 [string first "<!-- figures.tcl end" $after]-1} \
+    "[string range $before 0 [string first "\n\n| Cell" $before]]\n$text\n\n"
+::test::equal "text after kept" {string range $after [string first "<!-- figures.tcl end" $after] end} \
+    [string range $before [string first "<!-- figures.tcl end" $before] end]
+::test::equal "fresh block left alone" {::figures::rewrite $copy $text} 0
+::test::equal "file unchanged the second time" {::figures::read_text $copy} $after
+::test::equal "no copy left beside it" {glob -nocomplain -directory $scratch *.figures} {}
+::test::fails "no end marker" {::figures::block [::figures::read_text [file join $cases no_end.md]] no_end.md} \
+    "no line <!-- figures.tcl end --> in no_end.md"
+::test::fails "markers twice" {::figures::rewrite [file join $cases twice.md] $text} \
+    "2 lines <!-- figures.tcl begin --> in *twice.md"
+::test::fails "markers reversed" {::figures::rewrite [file join $cases reversed.md] $text} \
+    "*reversed.md ends the block of figures.tcl before it begins it"
+::test::fails "no Markdown file" {::figures::rewrite [file join $cases none.md] $text} "no Markdown file *none.md"
+::test::fails "update without a file" {::figures::main {--update}} "usage: *"
+::test::fails "unknown option" {::figures::main [list --write $copy]} "usage: *"
+
+puts "the update option"
+file copy -force [file join $cases block.md] $copy
+::figures::main [list --update $copy $domino $kit]
+::test::equal "block rewritten from the command" {::figures::block [::figures::read_text $copy] $copy} $text
+set run [exec tclsh [file join $root char figures.tcl] --update $copy $domino $kit 2>@1]
+::test::equal "command reports a fresh block" {string match "*already holds these tables*" $run} 1
+file delete -force $scratch
 
 puts "the committed typical Liberty"
 set typical [file join $root lib lbdomino__tt_025C_1v80.lib]

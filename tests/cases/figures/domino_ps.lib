@@ -1,4 +1,4 @@
-/* The two buffers of domino.lib in ps, fF, pW and mV */
+/* The two buffers of domino.lib, with their setups and holds, in ps, fF, pW and mV */
 library ("figures_domino") {
     delay_model : "table_lookup";
     time_unit : "1ps";
@@ -18,6 +18,12 @@ library ("figures_domino") {
         variable_2 : "total_output_net_capacitance";
         index_1("50, 100, 200");
         index_2("2, 5, 8");
+    }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("50, 100, 200");
+        index_2("50, 100, 200");
     }
     /* energies are in fF times mV squared, 1e-21 J */
     power_lut_template ("energy_3x3") {
@@ -48,6 +54,20 @@ library ("figures_domino") {
             capacitance : 5.8;
             rise_capacitance : 5.8;
             fall_capacitance : 2.9;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3x3") {
+                    values("-84, -82, -80", "-80, -78, -76", "-76, -74, -72");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_3x3") {
+                    values("-51, -49, -47", "-47, -45, -43", "-43, -41, -39");
+                }
+            }
         }
         pin ("SLEEP") {
             direction : "input";
@@ -128,6 +148,20 @@ library ("figures_domino") {
         pin ("A") {
             direction : "input";
             capacitance : 3.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("constraint_3x3") {
+                    values("63, 65, 67", "67, 69, 71", "71, 73, 75");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_3x3") {
+                    values("-83, -81, -79", "-79, -77, -75", "-75, -73, -71");
+                }
+            }
         }
         pin ("SLEEP") {
             direction : "input";

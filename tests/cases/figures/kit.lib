@@ -213,4 +213,280 @@ library ("figures_kit") {
             }
         }
     }
+    cell ("sky130_fd_sc_hd__a21o_1") {
+        leakage_power () {
+            value : 3300.0;
+            when : "!A1&!A2&B1";
+        }
+        leakage_power () {
+            value : 620.0;
+            when : "A1&A2&B1";
+        }
+        area : 7.5;
+        cell_leakage_power : 5900.0;
+        pin ("A1") {
+            capacitance : 0.0024;
+            direction : "input";
+        }
+        pin ("A2") {
+            capacitance : 0.0023;
+            direction : "input";
+        }
+        pin ("B1") {
+            capacitance : 0.0024;
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.020, 0.020", "0.020, 0.020");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.004, 0.004", "0.004, 0.004");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.021, 0.021", "0.021, 0.021");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.007, 0.007", "0.007, 0.007");
+                }
+            }
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.015, 0.015", "0.015, 0.015");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.006, 0.006", "0.006, 0.006");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.120, 0.120", "0.120, 0.120");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.055, 0.055", "0.055, 0.055");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.200, 0.200", "0.200, 0.200");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.042, 0.042", "0.042, 0.042");
+                }
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "A2";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.125, 0.125", "0.125, 0.125");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.056, 0.056", "0.056, 0.056");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.190, 0.190", "0.190, 0.190");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.043, 0.043", "0.043, 0.043");
+                }
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "B1";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.130, 0.130", "0.130, 0.130");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.054, 0.054", "0.054, 0.054");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.180, 0.180", "0.180, 0.180");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.044, 0.044", "0.044, 0.044");
+                }
+                timing_type : "combinational";
+            }
+        }
+    }
+    cell ("kit_a21o_turned") {
+        leakage_power () {
+            value : 3300.0;
+            when : "!A1&!A2&B1";
+        }
+        leakage_power () {
+            value : 620.0;
+            when : "A1&A2&B1";
+        }
+        area : 7.5;
+        cell_leakage_power : 5900.0;
+        pin ("B1") {
+            capacitance : 0.0024;
+            direction : "input";
+        }
+        pin ("A2") {
+            capacitance : 0.0023;
+            direction : "input";
+        }
+        pin ("A1") {
+            capacitance : 0.0024;
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.015, 0.015", "0.015, 0.015");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.006, 0.006", "0.006, 0.006");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.021, 0.021", "0.021, 0.021");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.007, 0.007", "0.007, 0.007");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.020, 0.020", "0.020, 0.020");
+                }
+                fall_power ("power_outputs_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.004, 0.004", "0.004, 0.004");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.130, 0.130", "0.130, 0.130");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.054, 0.054", "0.054, 0.054");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.180, 0.180", "0.180, 0.180");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.044, 0.044", "0.044, 0.044");
+                }
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "A2";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.125, 0.125", "0.125, 0.125");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.056, 0.056", "0.056, 0.056");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.190, 0.190", "0.190, 0.190");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.043, 0.043", "0.043, 0.043");
+                }
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "A1";
+                cell_rise ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.120, 0.120", "0.120, 0.120");
+                }
+                rise_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.055, 0.055", "0.055, 0.055");
+                }
+                cell_fall ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.200, 0.200", "0.200, 0.200");
+                }
+                fall_transition ("del_2_2") {
+                    index_1("0.05, 0.2");
+                    index_2("0.002, 0.008");
+                    values("0.042, 0.042", "0.042, 0.042");
+                }
+                timing_type : "combinational";
+            }
+        }
+    }
 }

@@ -1,0 +1,6 @@
+# Test datasheet
+
+<!-- figures.tcl begin -->
+
+| Cell | Library | Area (µm²) |
+|---|---|---|

@@ -1,0 +1,7 @@
+# Test datasheet
+
+<!-- figures.tcl end -->
+
+| Cell | Library | Area (µm²) |
+
+<!-- figures.tcl begin -->

@@ -1,0 +1,7 @@
+# Test datasheet
+
+<!-- figures.tcl begin -->
+<!-- figures.tcl end -->
+
+<!-- figures.tcl begin -->
+<!-- figures.tcl end -->
