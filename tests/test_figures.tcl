@@ -352,4 +352,12 @@ puts "  table entry at 0.1 ns and 0.005 pF: $entry ps"
     column $printed {Delay (ps)} {lbd_fbuf_1 CLK rising_edge {X rise}} 4
 } $entry
 
+puts "the committed datasheet"
+# Refresh the block with tclsh char/figures.tcl --update doc/datasheet.md when this fails.
+::test::equal "datasheet tables are those of the committed Liberty" {
+    set datasheet [file join $root doc datasheet.md]
+    set block [::figures::block [::figures::read_text $datasheet] $datasheet]
+    difference $block [::figures::run $typical [file join $::env(PDK_ROOT) $::figures::kit_liberty]]
+} none
+
 ::test::finish figures

@@ -379,9 +379,9 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 | lbd_black_1 | PH rise to P rise | `combinational_rise` | CLK, GL and PL high |
 | lbd_black_1 | PL rise to P rise | `combinational_rise` | CLK and PH high |
 
-The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (69.8 ps at the reference point).
+The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (see Figures at the reference point).
 
-The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is 178.9 ps in the Liberty and at most 174.0 ps in the bench.
+The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is at most 174.0 ps in the bench and slower in the Liberty (see Figures at the reference point).
 
 Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. A run fails when X rises above 10% of VDD in the window that the check guards.
 
@@ -402,71 +402,204 @@ The Verilog models (verilog/) are written by char/verilog.tcl from the hand-writ
 
 ### Figures at the reference point
 
-The tables below give the typical Liberty (lib/lbdomino__tt_025C_1v80.lib, written by `make lib`) at 0.1 ns and 5 fF, beside the kit's sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__and2_1 and sky130_fd_sc_hd__a21o_1 from the kit's typical Liberty at the same point. `tclsh char/figures.tcl` prints the figures of the buffers, buf_1 and and2_1, interpolating the kit's tables bilinearly. It does not list lbd_and2_1, lbd_black_1 or a21o_1 yet. Their figures were read from the same two files with the procedures of char/figures.tcl (`::figures::gather` with the pins and arcs of each cell and output, and `::figures::tables`), and their setups and holds with the Liberty reader of benches/kit.tcl at the grid point of 0.1 ns.
+The tables below are printed by `tclsh char/figures.tcl`, which reads the typical Liberty (lib/lbdomino__tt_025C_1v80.lib, written by `make lib`) and the kit's typical Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib under the kit's libs.ref). Delays, slews and energies are taken at 0.1 ns input transition and 5 fF load, and setups and holds with both CLK and the data pin at 0.1 ns. Both are points of the grid of the domino tables, and the kit's tables are interpolated bilinearly. The kit cells are those of the speed ratios (sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__and2_1 and sky130_fd_sc_hd__a21o_1), and the rows marked slower or slowest repeat, for each edge, the arc of the input that the ratios use (see Speed against the kit). After you rebuild the Liberty, refresh the tables with `tclsh char/figures.tcl --update doc/datasheet.md`. tests/test_figures.tcl fails while they differ from what the script prints.
 
-| Figure | lbd_fbuf_1 | lbd_buf_1 | buf_1 | and2_1 |
+<!-- figures.tcl begin -->
+
+| Cell | Library | Area (µm²) |
+|---|---|---|
+| lbd_fbuf_1 | lbdomino__tt_025C_1v80 | 32.5310 |
+| lbd_buf_1 | lbdomino__tt_025C_1v80 | 23.7730 |
+| lbd_and2_1 | lbdomino__tt_025C_1v80 | 42.5410 |
+| lbd_black_1 | lbdomino__tt_025C_1v80 | 66.3140 |
+| sky130_fd_sc_hd__buf_1 | sky130_fd_sc_hd__tt_025C_1v80 | 3.7536 |
+| sky130_fd_sc_hd__and2_1 | sky130_fd_sc_hd__tt_025C_1v80 | 6.2560 |
+| sky130_fd_sc_hd__a21o_1 | sky130_fd_sc_hd__tt_025C_1v80 | 7.5072 |
+
+| Cell | Pin | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|---|
-| area (µm²) | 32.531 | 23.773 | 3.754 | 6.256 |
-| data pin capacitance (fF) | 5.787 (A) | 3.481 (A) | 2.103 (A) | 1.462 (A), 1.496 (B) |
-| CLK capacitance (fF) | 7.908 | 6.894 | | |
-| SLEEP / SLEEP_B capacitance (fF) | 1.446 / 1.378 | 1.477 / 2.669 | | |
-| X rise delay (ps) | 110.7 from CLK, 94.6 from A | 89.7 from A | 113.5 | 146.0 (B, the slower) |
-| X fall delay (ps) | 236.8 from CLK | 69.8 from A | 122.3 | 186.0 (B, the slower) |
-| X rise / fall slew (ps) | 44.3 / 71.9 (CLK arcs) | 44.4 / 39.6 | 70.9 / 39.5 | 67.3 / 45.5 (B) |
-| leakage, mean of the states (pW) | 649.3 | 471.8 | 1.181 | 2.665 |
-| leakage, evaluated (CLK&A) (pW) | 1.759 | 2.375 | | |
+| lbd_fbuf_1 | CLK | 7.908 | 7.908 | 7.807 |
+| lbd_fbuf_1 | A | 5.787 | 5.787 | 2.921 |
+| lbd_fbuf_1 | SLEEP | 1.446 |  |  |
+| lbd_fbuf_1 | SLEEP_B | 1.378 |  |  |
+| lbd_buf_1 | CLK | 6.894 | 6.894 | 6.876 |
+| lbd_buf_1 | A | 3.481 |  |  |
+| lbd_buf_1 | SLEEP | 1.477 |  |  |
+| lbd_buf_1 | SLEEP_B | 2.669 |  |  |
+| lbd_and2_1 | CLK | 27.092 | 27.092 | 26.807 |
+| lbd_and2_1 | A | 4.023 | 4.023 | 2.094 |
+| lbd_and2_1 | B | 4.098 | 4.098 | 3.165 |
+| lbd_and2_1 | SLEEP | 1.460 |  |  |
+| lbd_and2_1 | SLEEP_B | 2.667 |  |  |
+| lbd_black_1 | CLK | 26.935 | 26.935 | 26.696 |
+| lbd_black_1 | GH | 1.850 | 1.850 | 1.102 |
+| lbd_black_1 | PH | 7.756 | 7.756 | 5.820 |
+| lbd_black_1 | GL | 3.148 | 3.148 | 1.696 |
+| lbd_black_1 | PL | 3.111 | 3.111 | 1.657 |
+| lbd_black_1 | SLEEP | 2.835 |  |  |
+| lbd_black_1 | SLEEP_B | 3.571 |  |  |
+| sky130_fd_sc_hd__buf_1 | A | 2.103 | 2.191 | 2.015 |
+| sky130_fd_sc_hd__and2_1 | A | 1.462 | 1.492 | 1.431 |
+| sky130_fd_sc_hd__and2_1 | B | 1.496 | 1.560 | 1.431 |
+| sky130_fd_sc_hd__a21o_1 | A1 | 2.392 | 2.471 | 2.313 |
+| sky130_fd_sc_hd__a21o_1 | A2 | 2.334 | 2.434 | 2.233 |
+| sky130_fd_sc_hd__a21o_1 | B1 | 2.420 | 2.594 | 2.246 |
 
-| Figure | lbd_and2_1 | lbd_black_1 | a21o_1 |
+| Cell | From | Timing type | To | Delay (ps) | Slew (ps) |
+|---|---|---|---|---|---|
+| lbd_fbuf_1 | CLK | rising_edge | X rise | 110.714 | 44.321 |
+| lbd_fbuf_1 | CLK | falling_edge | X fall | 236.782 | 71.888 |
+| lbd_fbuf_1 | A | combinational_rise | X rise | 94.579 | 44.972 |
+| lbd_buf_1 | A | combinational | X rise | 89.714 | 44.432 |
+| lbd_buf_1 | A | combinational | X fall | 69.781 | 39.593 |
+| lbd_and2_1 | CLK | rising_edge | X rise | 153.716 | 55.731 |
+| lbd_and2_1 | CLK | falling_edge | X fall | 146.489 | 43.143 |
+| lbd_and2_1 | A | combinational_rise | X rise | 135.882 | 55.594 |
+| lbd_and2_1 | B | combinational_rise | X rise | 141.206 | 55.899 |
+| lbd_black_1 | CLK | rising_edge | G rise | 167.949 | 71.800 |
+| lbd_black_1 | CLK | falling_edge | G fall | 178.893 | 43.236 |
+| lbd_black_1 | GH | combinational_rise | G rise | 153.469 | 72.107 |
+| lbd_black_1 | PH | combinational_rise | G rise | 157.111 | 71.898 |
+| lbd_black_1 | GL | combinational_rise | G rise | 145.097 | 71.308 |
+| lbd_black_1 | CLK | rising_edge | P rise | 168.491 | 66.662 |
+| lbd_black_1 | CLK | falling_edge | P fall | 163.280 | 41.245 |
+| lbd_black_1 | PH | combinational_rise | P rise | 150.107 | 66.421 |
+| lbd_black_1 | PL | combinational_rise | P rise | 140.570 | 66.238 |
+| sky130_fd_sc_hd__buf_1 | A | combinational | X rise | 113.510 | 70.925 |
+| sky130_fd_sc_hd__buf_1 | A | combinational | X fall | 122.294 | 39.477 |
+| sky130_fd_sc_hd__and2_1 | A | combinational | X rise | 144.245 | 67.362 |
+| sky130_fd_sc_hd__and2_1 | A | combinational | X fall | 166.947 | 44.192 |
+| sky130_fd_sc_hd__and2_1 | B | combinational | X rise | 145.951 | 67.291 |
+| sky130_fd_sc_hd__and2_1 | B | combinational | X fall | 186.034 | 45.512 |
+| sky130_fd_sc_hd__and2_1 | B (slower of A, B) | combinational | X rise | 145.951 | 67.291 |
+| sky130_fd_sc_hd__and2_1 | B (slower of A, B) | combinational | X fall | 186.034 | 45.512 |
+| sky130_fd_sc_hd__a21o_1 | A1 | combinational | X rise | 129.939 | 56.709 |
+| sky130_fd_sc_hd__a21o_1 | A1 | combinational | X fall | 183.315 | 41.925 |
+| sky130_fd_sc_hd__a21o_1 | A2 | combinational | X rise | 133.403 | 56.652 |
+| sky130_fd_sc_hd__a21o_1 | A2 | combinational | X fall | 203.911 | 43.716 |
+| sky130_fd_sc_hd__a21o_1 | B1 | combinational | X rise | 104.411 | 54.567 |
+| sky130_fd_sc_hd__a21o_1 | B1 | combinational | X fall | 180.246 | 43.630 |
+| sky130_fd_sc_hd__a21o_1 | A2 (slowest of A1, A2, B1) | combinational | X rise | 133.403 | 56.652 |
+| sky130_fd_sc_hd__a21o_1 | A2 (slowest of A1, A2, B1) | combinational | X fall | 203.911 | 43.716 |
+
+| Cell | From | Timing type | To | Energy (fJ) |
+|---|---|---|---|---|
+| lbd_fbuf_1 | CLK | rising_edge | X rise | 21.800 |
+| lbd_fbuf_1 | CLK | falling_edge | X fall | 67.714 |
+| lbd_fbuf_1 | A | combinational_rise | X rise | 30.657 |
+| lbd_buf_1 | A | combinational | X rise | 32.122 |
+| lbd_buf_1 | A | combinational | X fall | 79.186 |
+| lbd_and2_1 | CLK | rising_edge | X rise | 2.243 |
+| lbd_and2_1 | CLK | falling_edge | X fall | 131.223 |
+| lbd_and2_1 | A | combinational_rise | X rise | 47.755 |
+| lbd_and2_1 | B | combinational_rise | X rise | 48.001 |
+| lbd_black_1 | CLK | rising_edge | G rise | 16.346 |
+| lbd_black_1 | CLK | falling_edge | G fall | 125.558 |
+| lbd_black_1 | GH | combinational_rise | G rise | 34.553 |
+| lbd_black_1 | PH | combinational_rise | G rise | 63.473 |
+| lbd_black_1 | GL | combinational_rise | G rise | 34.151 |
+| lbd_black_1 | CLK | rising_edge | P rise | 15.949 |
+| lbd_black_1 | CLK | falling_edge | P fall | 118.052 |
+| lbd_black_1 | PH | combinational_rise | P rise | 63.473 |
+| lbd_black_1 | PL | combinational_rise | P rise | 37.413 |
+| sky130_fd_sc_hd__buf_1 | A | combinational | X rise | 12.308 |
+| sky130_fd_sc_hd__buf_1 | A | combinational | X fall | 3.532 |
+| sky130_fd_sc_hd__and2_1 | A | combinational | X rise | 16.623 |
+| sky130_fd_sc_hd__and2_1 | A | combinational | X fall | 1.687 |
+| sky130_fd_sc_hd__and2_1 | B | combinational | X rise | 17.117 |
+| sky130_fd_sc_hd__and2_1 | B | combinational | X fall | 3.319 |
+| sky130_fd_sc_hd__a21o_1 | A1 | combinational | X rise | 20.142 |
+| sky130_fd_sc_hd__a21o_1 | A1 | combinational | X fall | 4.047 |
+| sky130_fd_sc_hd__a21o_1 | A2 | combinational | X rise | 20.539 |
+| sky130_fd_sc_hd__a21o_1 | A2 | combinational | X fall | 7.164 |
+| sky130_fd_sc_hd__a21o_1 | B1 | combinational | X rise | 15.475 |
+| sky130_fd_sc_hd__a21o_1 | B1 | combinational | X fall | 5.929 |
+
+| Cell | Figure | When | Leakage (pW) |
 |---|---|---|---|
-| area (µm²) | 42.541 | 66.314 | 7.507 |
-| data pin capacitance (fF) | 4.023 (A), 4.098 (B) | 1.850 (GH), 7.756 (PH), 3.148 (GL), 3.111 (PL) | 2.392 (A1), 2.334 (A2), 2.420 (B1) |
-| CLK capacitance (fF) | 27.092 | 26.935 | |
-| SLEEP / SLEEP_B capacitance (fF) | 1.460 / 2.667 | 2.835 / 3.571 | |
-| rise delay (ps) | X: 153.7 from CLK, 135.9 from A, 141.2 from B | G: 167.9 from CLK, 153.5 from GH, 157.1 from PH, 145.1 from GL. P: 168.5 from CLK, 150.1 from PH, 140.6 from PL | 133.4 (A2, the slowest) |
-| fall delay (ps) | X: 146.5 from CLK | G: 178.9 from CLK. P: 163.3 from CLK | 203.9 (A2, the slowest) |
-| rise / fall slew of the CLK arcs (ps) | 55.7 / 43.1 | G: 71.8 / 43.2. P: 66.7 / 41.2 | 56.7 / 43.7 (A2) |
-| leakage, mean of the states (pW) | 720.3 | 565.2 | 5.903 |
-| leakage, evaluated (pW) | 8.415 (CLK&A&B) | 5.036 (G and P high) | |
+| lbd_fbuf_1 | cell_leakage_power |  | 649.265 |
+| lbd_fbuf_1 | leakage_power | !CLK&!A | 858.483 |
+| lbd_fbuf_1 | leakage_power | CLK&!A | 872.865 |
+| lbd_fbuf_1 | leakage_power | CLK&A | 1.759 |
+| lbd_fbuf_1 | leakage_power | !CLK&A | 863.952 |
+| lbd_buf_1 | cell_leakage_power |  | 471.793 |
+| lbd_buf_1 | leakage_power | !CLK&!A | 706.501 |
+| lbd_buf_1 | leakage_power | CLK&!A | 706.503 |
+| lbd_buf_1 | leakage_power | CLK&A | 2.375 |
+| lbd_and2_1 | cell_leakage_power |  | 720.314 |
+| lbd_and2_1 | leakage_power | !CLK&!A&!B | 858.188 |
+| lbd_and2_1 | leakage_power | CLK&!A&!B | 857.674 |
+| lbd_and2_1 | leakage_power | CLK&!A&B | 867.729 |
+| lbd_and2_1 | leakage_power | CLK&A&!B | 858.784 |
+| lbd_and2_1 | leakage_power | CLK&A&B | 8.415 |
+| lbd_and2_1 | leakage_power | !CLK&A&B | 871.092 |
+| lbd_black_1 | cell_leakage_power |  | 565.159 |
+| lbd_black_1 | leakage_power | !CLK&!GH&!PH&!GL&!PL | 859.007 |
+| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&!PL | 869.808 |
+| lbd_black_1 | leakage_power | !CLK&!GH&PH&!GL&PL | 869.460 |
+| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&PL | 869.971 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&!PL | 861.974 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&PL | 863.325 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&!PL | 863.306 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&PL | 864.270 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&!PL | 876.735 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&PL | 442.818 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&!PL | 438.950 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&PL | 5.036 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&!PL | 431.466 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&PL | 433.710 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&!PL | 431.491 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&PL | 433.872 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&!GL&!PL | 438.950 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&!GL&PL | 5.036 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&GL&!PL | 438.952 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&GL&PL | 5.036 |
+| sky130_fd_sc_hd__buf_1 | cell_leakage_power |  | 1.181 |
+| sky130_fd_sc_hd__buf_1 | leakage_power | A | 1.181 |
+| sky130_fd_sc_hd__buf_1 | leakage_power | !A | 1.181 |
+| sky130_fd_sc_hd__and2_1 | cell_leakage_power |  | 2.665 |
+| sky130_fd_sc_hd__and2_1 | leakage_power | !A&B | 3.172 |
+| sky130_fd_sc_hd__and2_1 | leakage_power | !A&!B | 2.844 |
+| sky130_fd_sc_hd__and2_1 | leakage_power | A&B | 1.474 |
+| sky130_fd_sc_hd__and2_1 | leakage_power | A&!B | 3.170 |
+| sky130_fd_sc_hd__a21o_1 | cell_leakage_power |  | 5.903 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | !A1&!A2&B1 | 3.302 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | !A1&!A2&!B1 | 10.982 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | !A1&A2&B1 | 3.302 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | !A1&A2&!B1 | 11.414 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | A1&!A2&B1 | 3.302 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | A1&!A2&!B1 | 11.213 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | A1&A2&B1 | 0.623 |
+| sky130_fd_sc_hd__a21o_1 | leakage_power | A1&A2&!B1 | 3.086 |
 
-The A pin of lbd_fbuf_1 draws 5.8 fF when it rises with CLK high, where it discharges the node, and 2.9 fF with CLK low. PH of lbd_black_1 draws most of any data pin, because it gates a device in both stacks. CLK of lbd_and2_1 and lbd_black_1 draws about 27 fF, because it drives fourteen precharge fingers and a wide foot. The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which sleep leaves every cell with its dynamic nodes low, leaks 1.8, 2.4, 8.4 and 5.0 pW in the four cells. A state of lbd_black_1 with one half evaluated leaks 431 to 443 pW. Leakage at the other corners is in their Liberty files. Two states of lbd_black_1 at ff_n40C_1v95 disagree with the sign-off's own run (550 pW against 83 pW, and 11.1 pW against 8.0 pW) and stand in signoff/pending.
+| Cell | Pin | Timing type | Related pin | Constraint (ps) |
+|---|---|---|---|---|
+| lbd_fbuf_1 | A fall | setup_rising | CLK | -78.125 |
+| lbd_fbuf_1 | A rise | hold_falling | CLK | -44.922 |
+| lbd_buf_1 | A fall | setup_rising | CLK | 69.336 |
+| lbd_buf_1 | A rise | hold_rising | CLK | -77.148 |
+| lbd_and2_1 | A fall | setup_rising | CLK | -117.188 |
+| lbd_and2_1 | A rise | hold_falling | CLK | -44.922 |
+| lbd_and2_1 | B fall | setup_rising | CLK | -101.563 |
+| lbd_and2_1 | B rise | hold_falling | CLK | -56.641 |
+| lbd_black_1 | GH fall | setup_rising | CLK | -107.422 |
+| lbd_black_1 | GH rise | hold_falling | CLK | -48.828 |
+| lbd_black_1 | PH fall | setup_rising | CLK | -103.516 |
+| lbd_black_1 | PH rise | hold_falling | CLK | -70.312 |
+| lbd_black_1 | GL fall | setup_rising | CLK | -117.188 |
+| lbd_black_1 | GL rise | hold_falling | CLK | -41.016 |
+| lbd_black_1 | PL fall | setup_rising | CLK | -119.141 |
+| lbd_black_1 | PL rise | hold_falling | CLK | -42.969 |
 
-| Cell | Arc | Energy (fJ) |
-|---|---|---|
-| lbd_fbuf_1 | CLK rise, X rise | 21.8 |
-| lbd_fbuf_1 | CLK fall, X fall | 67.7 |
-| lbd_fbuf_1 | A rise, X rise | 30.7 |
-| lbd_buf_1 | A rise, X rise | 32.1 |
-| lbd_buf_1 | A fall, X fall | 79.2 |
-| lbd_and2_1 | CLK rise, X rise | 2.2 |
-| lbd_and2_1 | CLK fall, X fall | 131.2 |
-| lbd_and2_1 | A rise, X rise | 47.8 |
-| lbd_and2_1 | B rise, X rise | 48.0 |
-| lbd_black_1 | CLK rise, G and P rise (G arc) | 16.3 |
-| lbd_black_1 | CLK rise, G and P rise (P arc) | 15.9 |
-| lbd_black_1 | CLK fall, G fall | 125.6 |
-| lbd_black_1 | CLK fall, P fall | 118.1 |
-| lbd_black_1 | GH rise, G rise | 34.6 |
-| lbd_black_1 | PH rise, G and P rise | 63.5 |
-| lbd_black_1 | GL rise, G rise | 34.2 |
-| lbd_black_1 | PL rise, P rise | 37.4 |
-| sky130_fd_sc_hd__buf_1 | A rise, X rise / A fall, X fall | 12.3 / 3.5 |
-| sky130_fd_sc_hd__and2_1 | B rise, X rise / B fall, X fall | 17.1 / 3.3 |
-| sky130_fd_sc_hd__a21o_1 | A2 rise, X rise / A2 fall, X fall | 20.5 / 7.2 |
+<!-- figures.tcl end -->
 
-A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The CLK rise and PH arcs of lbd_black_1 are taken with both outputs rising (see How the cells are characterised), so their energies hold both halves. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
+A pin whose rise and fall capacitances are equal has only its `capacitance` listed. The rise capacitance of A in lbd_fbuf_1 is well above its fall capacitance, because A discharges the node when it rises with CLK high. PH of lbd_black_1 draws the most of any data pin, because it gates a device in both stacks. CLK of lbd_and2_1 and lbd_black_1 draws several times as much as CLK of a buffer, because it drives fourteen precharge fingers and a wide foot.
 
-| Cell and pin, typical, CLK and data at 0.1 ns | Setup (ps) | Hold (ps) |
-|---|---|---|
-| lbd_fbuf_1, A | −78.1 (A may fall 78 ps after CLK rises) | −44.9 (A may rise 45 ps before CLK falls) |
-| lbd_buf_1, A | 69.3 (A must fall 69 ps before CLK rises) | −77.1 (A may rise 77 ps before CLK rises) |
-| lbd_and2_1, A | −117.2 | −44.9 |
-| lbd_and2_1, B | −101.6 | −56.6 |
-| lbd_black_1, GH | −107.4 | −48.8 |
-| lbd_black_1, PH | −103.5 | −70.3 |
-| lbd_black_1, GL | −117.2 | −41.0 |
-| lbd_black_1, PL | −119.1 | −43.0 |
+A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The CLK rise and PH arcs of lbd_black_1 are taken with both outputs rising (see How the cells are characterised), so each of their G and P rows holds the energy of both halves, and the two must not be added. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
 
-These come from the same Liberty. The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage. The checks of lbd_and2_1 and lbd_black_1 read as those of lbd_fbuf_1. Every data input of these cells may fall as late as 101 ps after CLK rises and rise as early as 41 ps before CLK falls.
+The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which every dynamic node is low as sleep leaves it, leaks least. Three states of lbd_black_1 evaluate both halves (G and P high). A state of lbd_black_1 with one half evaluated leaks about half as much as a state with neither. Leakage at the other corners is in their Liberty files. Two states of lbd_black_1 at ff_n40C_1v95 disagree with the sign-off's own run (550 pW against 83 pW, and 11.1 pW against 8.0 pW) and stand in signoff/pending.
+
+The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage. Its hold is taken against the CLK rise (`hold_rising`), and the holds of the footed cells against the CLK fall. The checks of lbd_and2_1 and lbd_black_1 read as those of lbd_fbuf_1, and every data input of these cells may fall after CLK rises and rise before CLK falls.
 
 ### SLEEP capacitance by hand
 
