@@ -30,6 +30,14 @@ LIBS := $(if $(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corne
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 MODELS := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
 
+# Record the wall and CPU seconds of every step of the test for the projection
+# on two cores, in a record of the caller's or in a fresh one
+ifndef STEP_RECORD
+STEP_RECORD := $(BUILD)/steps.tsv
+FRESH_RECORD := 1
+endif
+export STEP_RECORD
+
 # Views of one cell in the build folder
 views_of = $(BUILD)/mag/$(1).mag $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef
 
@@ -101,10 +109,12 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-# Print the sign-off's verdict again after the pending list, so that it is the
-# last line on the screen. The exit status is the sign-off's, and any verdict
-# other than PASS or OPEN fails.
+# Print the sign-off's verdict again after the pending list and the projection
+# of the run on two cores, so that it is the last line on the screen. The exit
+# status is the sign-off's, and any verdict other than PASS or OPEN fails.
 test:
+	@mkdir -p $(BUILD)
+	@$(if $(FRESH_RECORD),rm -f $(STEP_RECORD))
 	@scripts/timed "unit tests" $(UNIT)
 	@scripts/timed "layout and abstracts" $(MAKE) --no-print-directory views
 	@scripts/timed "extraction" $(MAKE) --no-print-directory extract
@@ -115,6 +125,7 @@ test:
 	@scripts/timed "sign-off" bash -c '$(SIGNOFF) run $(CONFIG) | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}'; \
 		status=$$?; \
 		$(MAKE) --no-print-directory pending; \
+		tclsh scripts/projection.tcl $(STEP_RECORD) $(BUILD)/char/*/profile.txt || status=1; \
 		verdict=$$(tail -n 1 $(BUILD)/signoff.txt); \
 		if [[ $$verdict != SIGNOFF\ * ]]; then \
 			echo "no SIGNOFF verdict: the last line of the sign-off was '$$verdict'"; \

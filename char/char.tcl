@@ -12,16 +12,25 @@ namespace eval ::char {
     variable settle 5e-9
     variable settle_constraint 2e-9
 
-    # Read leakage 200 ns after the last edge, because a node that has just
-    # switched still moves by enough at 5 ns to add a few pA
-    variable settle_leakage 200e-9
-    variable leakage_step 1e-9
+    # Simulator settings of the arc, capacitance and leakage runs: integration
+    # method, tolerances and the largest time step (s)
+    variable options {method=gear reltol=1e-4 trtol=0.3 bypass=1}
+    variable arc_step 200e-12
 
-    # Largest time step and relative tolerance of a setup or hold run. The
-    # searches are most of the characterisation time, and these settings move
-    # a constraint by less than one halving step of about 1 ps.
-    variable search_step 20e-12
-    variable search_reltol 1e-3
+    # Tolerances and largest time step of a setup or hold run
+    variable search_options {reltol=1e-3 trtol=0.15}
+    variable search_step 100e-12
+
+    # Half the width of the first bracket of a setup or hold search around the
+    # offset that the points before predict (s), and its halvings to 1 ps
+    variable guess_width 16e-12
+    variable guess_halvings 5
+
+    # Read leakage at the end of a long quiet run, and once more a decade
+    # earlier: a node isolated by off devices at -40 C settles over
+    # microseconds, so the two readings must agree before the state counts
+    variable settle_leakage 1e-3
+    variable leakage_agree 0.01
 
     # Wait this much longer before the measured edge of an arc whose earlier
     # edges raise an output, so that the output has settled
@@ -316,201 +325,221 @@ proc ::char::ports {cell path} {
     return $ports
 }
 
-# Plan the transient runs: the grid runs every arc, each in a slot of its
-# cell; later runs reuse the slots for capacitance, leakage and the setup and
-# hold searches at the reference transition and load, so that the circuit
-# stays as small as the arcs need.
-proc ::char::plan {runs} {
-    set slots {}
-    set arcs {}
-    set kinds {capacitance {} leakage {} constraint {}}
-    foreach run $runs {
-        set cell [dict get $run cell]
-        set kind [dict get $run kind]
-        if {$kind eq "arc"} {
-            dict lappend arcs $cell $run
-        } else {
-            dict with kinds {
-                dict lappend $kind $cell $run
-            }
-        }
+# Lines of the kit's combined models for one process: the section of
+# sky130.lib.spice as the kit writes it, with each include made absolute.
+# ngspice takes about 8 s over a .lib call and longer for each further circuit
+# that makes one, while the same lines load in well under a second.
+proc ::char::models {process} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
     }
-    dict for {kind lists} $kinds {
-        foreach cell [dict keys $lists] {
-            if {![dict exists $arcs $cell]} {
-                error "$cell has no arc to characterise"
-            }
-        }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        error "missing kit models $path"
     }
-
-    # Slots of each cell
-    set grid {}
-    set rounds {capacitance {} leakage {} constraint {}}
-    dict for {cell list} $arcs {
-        set count [llength $list]
-        for {set index 1} {$index <= $count} {incr index} {
-            dict set slots ${cell}_s$index $cell
-        }
-        set index 0
-        foreach run $list {
-            lappend grid [dict replace $run slot ${cell}_s[incr index]]
-        }
-
-        # Deal the other runs of the cell over its slots, a round at a time
-        dict for {kind lists} $kinds {
-            if {![dict exists $lists $cell]} {
-                continue
-            }
-            set index 0
-            foreach run [dict get $lists $cell] {
-                set round [expr {$index / $count}]
-                set slot ${cell}_s[expr {$index % $count + 1}]
-                dict update rounds $kind found {
-                    dict lappend found $round [dict replace $run slot $slot]
-                }
-                incr index
-            }
-        }
-    }
-    return [dict create slots $slots grid $grid extra [dict get $rounds capacitance] \
-        leakage [dict get $rounds leakage] constraints [dict get $rounds constraint]]
-}
-
-# Lines that set every slot of a round to its run's waveforms and load
-proc ::char::setup {runs vdd transition load} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set folder [file dirname $path]
+    set found 0
+    set ended 0
     set lines {}
-    foreach run $runs {
-        set slot [dict get $run slot]
-        dict for {pin points} [waveforms $run $vdd [expr {$transition * 1e-9}]] {
-            lappend lines "alter @[source_name $slot $pin]\[pwl\] = \[ [pwl $points] \]"
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$found} {
+            set found [regexp -nocase "^\\.lib\\s+$process\$" $line]
+            continue
         }
-        foreach output [dict get $::cells::cells [dict get $run cell] outputs] {
-            lappend lines "alter c[node $slot $output] = [format %.6g [expr {$load * 1e-12}]]"
+        if {[regexp -nocase {^\.endl\M} $line]} {
+            set ended 1
+            break
         }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $line -> name]} {
+            set included [file join $folder $name]
+            if {![file isfile $included]} {
+                error "section $process of $path includes $name, which is missing"
+            }
+            lappend lines ".include \"$included\""
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } else {
+            error "section $process of $path holds a line other than .param and .include: $line"
+        }
+    }
+    if {!$found} {
+        error "$path has no section $process"
+    }
+    if {!$ended} {
+        error "section $process of $path has no .endl"
+    }
+    if {![llength [lsearch -all -regexp $lines {^\.include}]]} {
+        error "section $process of $path includes no model file"
     }
     return $lines
 }
 
-# Transient command of one transition
-proc ::char::transient {times} {
-    set step [expr {min([dict get $times ramp] / 10.0, 20e-12)}]
-    return "tran [format %.4g $step] [format %.6g [dict get $times stop]] 0 20p"
+# Netlist of one cell's circuit: the cell with a supply of its own, a source on
+# every input and a load on every output
+proc ::char::circuit {corner cell} {
+    variable extracted
+    variable options
+    set netlist [file normalize [file join $extracted $cell.spice]]
+    set ports [ports $cell $netlist]
+    set lines [list "Characterisation of $cell at [dict get $corner name]"]
+    lappend lines "* generated by char/char.tcl; each run alters the sources and loads"
+    lappend lines {*}[models [dict get $corner process]]
+    lappend lines ".include \"$netlist\""
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".option gmin=1e-15 klu $options noinit"
+
+    # Tie both supplies and both bodies to the cell's own supply and ground
+    set nets {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend nets ${cell}_vdd}
+            VGND - VNB {lappend nets 0}
+            default {lappend nets [node $cell $port]}
+        }
+    }
+    lappend lines "x$cell [join $nets] $cell"
+    lappend lines "v${cell}_vdd ${cell}_vdd 0 [dict get $corner vdd]"
+    foreach pin [dict get $::cells::cells $cell inputs] {
+        lappend lines "[source_name $cell $pin] [node $cell $pin] 0 pwl(0 0)"
+    }
+    foreach output [dict get $::cells::cells $cell outputs] {
+        lappend lines "c[node $cell $output] [node $cell $output] 0 1f"
+    }
+    lappend lines ".end"
+    return [join $lines "\n"]\n
 }
 
-# Write the whole deck of one corner
-proc ::char::deck {corner cells} {
-    variable extracted
+# Lines that set the cell to a run's waveforms and load
+proc ::char::alters {run vdd transition load} {
+    set cell [dict get $run cell]
+    set lines {}
+    dict for {pin points} [waveforms $run $vdd [expr {$transition * 1e-9}]] {
+        lappend lines "alter @[source_name $cell $pin]\[pwl\] = \[ [pwl $points] \]"
+    }
+    foreach output [dict get $::cells::cells $cell outputs] {
+        lappend lines "alter c[node $cell $output] = [format %.6g [expr {$load * 1e-12}]]"
+    }
+    return $lines
+}
+
+# Transient command of one arc or capacitance run
+proc ::char::transient {times} {
+    variable arc_step
+    set step [expr {min([dict get $times ramp] / 10.0, $arc_step)}]
+    return "tran [format %.4g $step] [format %.6g [dict get $times stop]] 0 [format %.4g $arc_step]"
+}
+
+# Control lines that print the wall clock and CPU time of the session at the
+# end of a phase
+proc ::char::mark {phase cell} {
+    variable here
+    return "shell sh [file join $here usage.sh] $phase $cell"
+}
+
+# Control lines of every run of one cell, a phase at a time, with the names
+# they print and the transients of each phase
+proc ::char::cell_lines {corner cell runs folder} {
     variable settle_leakage
-    variable leakage_step
     set vdd [dict get $corner vdd]
-    set runs [runs $cells]
-    set plan [plan $runs]
     lassign $::cells::reference reference_transition reference_load
-
-    # Header
-    set lines [list "Characterisation of [join $cells {, }] at [dict get $corner name]"]
-    lappend lines "* generated by char/char.tcl; each run alters the sources and loads of the slots"
-    lappend lines ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]"
-    foreach cell $cells {
-        lappend lines ".include \"[file normalize [file join $extracted $cell.spice]]\""
+    set byKind {arc {} capacitance {} leakage {} constraint {}}
+    foreach run $runs {
+        dict lappend byKind [dict get $run kind] $run
     }
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".option gmin=1e-15 klu method=gear reltol=1e-4 trtol=0.15 noinit"
-    lappend lines ""
-
-    # Slots, each with its own supply so that energy and leakage are its own
-    dict for {slot cell} [dict get $plan slots] {
-        set nets {}
-        foreach port [ports $cell [file join $extracted $cell.spice]] {
-            switch -- $port {
-                VPWR - VPB {lappend nets ${slot}_vdd}
-                VGND - VNB {lappend nets 0}
-                default {lappend nets [node $slot $port]}
-            }
-        }
-        lappend lines "x$slot [join $nets] $cell"
-        lappend lines "v${slot}_vdd ${slot}_vdd 0 $vdd"
-        foreach pin [dict get $::cells::cells $cell inputs] {
-            lappend lines "[source_name $slot $pin] [node $slot $pin] 0 pwl(0 0)"
-        }
-        foreach output [dict get $::cells::cells $cell outputs] {
-            lappend lines "c[node $slot $output] [node $slot $output] 0 1f"
-        }
+    if {![llength [dict get $byKind arc]]} {
+        error "$cell has no arc to characterise"
     }
-
-    # Grid of the arcs
-    lappend lines "" ".control" "set num_threads=1" "set noaskquit"
-    lappend lines "save [join [saved [dict get $plan slots]] { }]"
+    set path [file join $folder $cell.cir]
+    if {[regexp {\s} $path]} {
+        error "the run folder $folder holds white space, which ngspice's source command cannot take"
+    }
+    set lines [list "source $path" "save [join [saved $cell] { }]" [mark load $cell]]
     set expected {}
+    set counts {}
 
-    # Run the grid long enough for the latest measured edge
-    set lead 0
-    foreach run [dict get $plan grid] {
-        set lead [expr {max($lead, [lead $run])}]
+    # Arcs at every grid point, with one transient for the arcs of the two
+    # outputs that the same edge from the same state gives
+    set shared {}
+    foreach run [dict get $byKind arc] {
+        dict lappend shared [list [dict get $run pin] [dict get $run edge] [dict get $run levels] \
+            [dict get $run before] [dict get $run with]] $run
     }
+    set count 0
     set tindex 0
     foreach transition $::cells::transitions {
         incr tindex
         set lindex 0
-        set times [timing [expr {$transition * 1e-9}] $lead]
         foreach load $::cells::loads {
             incr lindex
             set point "${tindex}_$lindex"
-            lappend lines "echo point $point transition $transition load $load"
-            lappend lines {*}[setup [dict get $plan grid] $vdd $transition $load]
-            lappend lines [transient $times]
-            foreach run [dict get $plan grid] {
-                set own [timing [expr {$transition * 1e-9}] [lead $run]]
-                foreach {line name} [measures $run $vdd $own $point] {
-                    lappend lines $line
-                    lappend expected $name
+            lappend lines "echo $cell point $point transition $transition load $load"
+            dict for {key group} $shared {
+                set times [timing [expr {$transition * 1e-9}] [lead [lindex $group 0]]]
+                lappend lines {*}[alters [lindex $group 0] $vdd $transition $load] [transient $times]
+                incr count
+                foreach run $group {
+                    foreach {line name} [measures $run $vdd $times $point] {
+                        lappend lines $line
+                        lappend expected $name
+                    }
                 }
+                lappend lines "destroy all"
             }
-            lappend lines "destroy all"
         }
     }
+    lappend lines [mark arcs $cell]
+    dict set counts arcs $count
 
     # Capacitance at the reference point
     set times [timing [expr {$reference_transition * 1e-9}]]
-    dict for {round list} [dict get $plan extra] {
-        lappend lines "echo round [expr {$round + 1}] of capacitance"
-        lappend lines {*}[setup $list $vdd $reference_transition $reference_load]
-        lappend lines [transient $times]
-        foreach run $list {
-            foreach {line name} [measures $run $vdd $times ref] {
-                lappend lines $line
-                lappend expected $name
-            }
+    set count 0
+    foreach run [dict get $byKind capacitance] {
+        lappend lines {*}[alters $run $vdd $reference_transition $reference_load] [transient $times]
+        incr count
+        foreach {line name} [measures $run $vdd $times ref] {
+            lappend lines $line
+            lappend expected $name
         }
         lappend lines "destroy all"
     }
+    lappend lines [mark capacitance $cell]
+    dict set counts capacitance $count
 
-    # Leakage long after the last edge, with a coarse time step once the cell is still
-    set times [dict replace $times stop [expr {[dict get $times edge] + [dict get $times ramp] + $settle_leakage}]]
-    dict for {round list} [dict get $plan leakage] {
-        lappend lines "echo round [expr {$round + 1}] of leakage"
-        lappend lines {*}[setup $list $vdd $reference_transition $reference_load]
-        lappend lines "tran 1p [format %.6g [dict get $times stop]] 0 [format %.6g $leakage_step]"
-        foreach run $list {
-            foreach {line name} [measures $run $vdd $times ref] {
-                lappend lines $line
-                lappend expected $name
-            }
+    # Leakage at the end of a long quiet run, whose steps grow once the edges are over
+    set times [dict replace $times stop $settle_leakage]
+    set count 0
+    foreach run [dict get $byKind leakage] {
+        lappend lines {*}[alters $run $vdd $reference_transition $reference_load]
+        lappend lines "tran 1p [format %.6g $settle_leakage] 0 [format %.6g [expr {$settle_leakage / 100.0}]]"
+        incr count
+        foreach {line name} [measures $run $vdd $times ref] {
+            lappend lines $line
+            lappend expected $name
         }
         lappend lines "destroy all"
     }
+    lappend lines [mark leakage $cell]
+    dict set counts leakage $count
+
     # Setup and hold, searched by halving at each point of their grid
-    lappend lines "option reltol=[format %.6g $::char::search_reltol]"
-    set rindex 0
-    foreach related $::cells::related_transitions {
-        incr rindex
-        set cindex 0
-        foreach constrained $::cells::constrained_transitions {
-            incr cindex
-            set point "${rindex}_$cindex"
-            dict for {round list} [dict get $plan constraints] {
-                lappend lines "echo constraint round [expr {$round + 1}] point $point related $related constrained $constrained"
-                foreach {line name} [search $list $vdd $related $constrained $point] {
+    lappend lines "option $::char::search_options"
+    foreach run [dict get $byKind constraint] {
+        set rindex 0
+        foreach related $::cells::related_transitions {
+            incr rindex
+            set cindex 0
+            foreach constrained $::cells::constrained_transitions {
+                incr cindex
+                set point "${rindex}_$cindex"
+                lappend lines "echo $cell [dict get $run arc] point $point related $related constrained $constrained"
+                foreach {line name} [search $run $vdd $related $constrained $rindex $cindex] {
                     lappend lines $line
                     if {$name ne ""} {
                         lappend expected $name
@@ -519,8 +548,39 @@ proc ::char::deck {corner cells} {
             }
         }
     }
+    lappend lines [mark constraints $cell] "remcirc"
+    return [dict create lines $lines expected $expected counts $counts]
+}
+
+# Write the decks of one corner: a circuit for each cell and the control deck
+# that loads them one after another into the one session
+proc ::char::deck {corner cells {folder .}} {
+    set runs [runs $cells]
+    set folder [file normalize $folder]
+    set lines [list "Characterisation of [join $cells {, }] at [dict get $corner name]"]
+    lappend lines "* generated by char/char.tcl; each cell's circuit is loaded in turn"
+    lappend lines ".control" "set num_threads=1" "set noaskquit" [mark start -]
+    set circuits {}
+    set expected {}
+    set counts {}
+    foreach cell $cells {
+        set own {}
+        foreach run $runs {
+            if {[dict get $run cell] eq $cell} {
+                lappend own $run
+            }
+        }
+        dict set circuits $cell [circuit $corner $cell]
+        set part [cell_lines $corner $cell $own $folder]
+        lappend lines {*}[dict get $part lines]
+        lappend expected {*}[dict get $part expected]
+        dict for {phase count} [dict get $part counts] {
+            dict incr counts $phase $count
+        }
+    }
     lappend lines "quit" ".endc" ".end"
-    return [dict create text [join $lines "\n"]\n expected $expected runs $runs]
+    return [dict create text [join $lines "\n"]\n circuits $circuits expected $expected \
+        runs $runs transients $counts]
 }
 
 # Times of a constraint run: the related edge's midpoint, the end and the ramps (s)
@@ -590,128 +650,146 @@ proc ::char::worst {slot outputs start end} {
     return $lines
 }
 
-# Control lines that search the setup or hold of every run of a round by
-# halving the offset, after checking that the two ends of the range bracket it.
-# A run fails on the highest output in its window or at the window's end, since
-# a maximum over time points misses an output still rising as the window closes.
-proc ::char::search {runs vdd related constrained point} {
+# Control lines of one setup or hold transient at an offset, leaving the
+# highest output of its window in the variable worst_SLOT
+proc ::char::attempt {steps slot offset transient} {
+    set lines [list "let offset_$slot = $offset"]
+    lappend lines {*}[lrange $steps 0 2] $transient {*}[lindex $steps 3]
+    lappend lines "set worst_$slot = \"\$&worst_$slot\"" "destroy all"
+    return $lines
+}
+
+# Offset that the results of earlier points of a run predict for a point of
+# the grid, or nothing for the first point: the neighbour before it in a row
+# or column, a line through the two before it, or a plane through three
+proc ::char::guess {id rindex cindex} {
+    set known [lmap pair {{0 0} {0 1} {1 0} {1 1} {0 2} {2 0}} {
+        lassign $pair r c
+        expr {"\$kv_${id}_[expr {$rindex - $r}]_[expr {$cindex - $c}]"}
+    }]
+    lassign $known - left up corner far_left far_up
+    if {$rindex == 1 && $cindex == 1} {
+        return ""
+    } elseif {$rindex == 1} {
+        return [expr {$cindex == 2 ? $left : "$left + 2 * ($left - $far_left)"}]
+    } elseif {$cindex == 1} {
+        return [expr {$rindex == 2 ? $up : "$up + 2 * ($up - $far_up)"}]
+    }
+    return "$left + $up - $corner"
+}
+
+# Control lines that search the setup or hold of one run at one point of its
+# grid by halving the offset between two ends that bracket it. The ends are
+# first taken close around the offset that the earlier points predict, and the
+# whole range is searched where they do not bracket it. A run fails on the
+# highest output in its window or at the window's end, since a maximum over
+# time points misses an output still rising as the window closes.
+proc ::char::search {run vdd related constrained rindex cindex} {
     variable fail_level
+    variable guess_width
+    variable guess_halvings
+    set point "${rindex}_$cindex"
     set times [constraint_timing $related $constrained]
     set middle [dict get $times middle]
     set stop [dict get $times stop]
-    set range [dict get $times range]
+    set range [format %.6g [dict get $times range]]
     set ramp [dict get $times constrained_ramp]
     set threshold [format %.6g [expr {$fail_level * $vdd}]]
+    set slot [dict get $run cell]
+    set id [dict get $run id]
     set result {}
 
     # Fixed pins and loads
     lassign $::cells::reference reference_transition reference_load
-    foreach run $runs {
-        set slot [dict get $run slot]
-        foreach pin [dict keys [dict get $run levels]] {
-            if {$pin eq [dict get $run pin]} {
-                continue
-            }
-            set points [constraint_waveform $run $pin $vdd $times]
-            lappend result "alter @[source_name $slot $pin]\[pwl\] = \[ [pwl $points] \]" {}
+    foreach pin [dict keys [dict get $run levels]] {
+        if {$pin eq [dict get $run pin]} {
+            continue
         }
-        foreach output [dict get $run outputs] {
-            lappend result "alter c[node $slot $output] = [format %.6g [expr {$reference_load * 1e-12}]]" {}
-        }
+        set points [constraint_waveform $run $pin $vdd $times]
+        lappend result "alter @[source_name $slot $pin]\[pwl\] = \[ [pwl $points] \]" {}
+    }
+    foreach output [dict get $run outputs] {
+        lappend result "alter c[node $slot $output] = [format %.6g [expr {$reference_load * 1e-12}]]" {}
     }
 
     # Offset of the constrained edge's midpoint before the related one for a
     # setup, after it for a hold
-    set steps {}
-    foreach run $runs {
-        set slot [dict get $run slot]
-        set sign [expr {[string match setup* [dict get $run type]] ? "-" : "+"}]
-        set level [dict get $run levels [dict get $run pin]]
-        set target [expr {[dict get $run edge] eq "rise" ? 1 : 0}]
-        if {$target == $level} {
-            error "[dict get $run cell]: [dict get $run pin] cannot [dict get $run edge] from $level"
-        }
-        set from [format %.6g [expr {$level * $vdd}]]
-        set to [format %.6g [expr {$target * $vdd}]]
-        switch -- [dict get $run window] {
-            after {set window [list $middle $stop]}
-            before {set window [list 0 $middle]}
-            all {set window [list 0 $stop]}
-            end {set window [list [expr {$stop - 0.2e-9}] $stop]}
-        }
-        lassign $window start end
-        dict set steps $slot [list \
-            "let begin_$slot = [format %.6g [expr {$middle - $ramp / 2.0}]] $sign offset_$slot" \
-            "let end_$slot = begin_$slot + [format %.6g $ramp]" \
-            "alter @[source_name $slot [dict get $run pin]]\[pwl\] = \[ 0 $from \$&begin_$slot $from \$&end_$slot $to \]" \
-            [worst $slot [dict get $run outputs] $start $end]]
+    set sign [expr {[string match setup* [dict get $run type]] ? "-" : "+"}]
+    set level [dict get $run levels [dict get $run pin]]
+    set target [expr {[dict get $run edge] eq "rise" ? 1 : 0}]
+    if {$target == $level} {
+        error "[dict get $run cell]: [dict get $run pin] cannot [dict get $run edge] from $level"
     }
+    set from [format %.6g [expr {$level * $vdd}]]
+    set to [format %.6g [expr {$target * $vdd}]]
+    switch -- [dict get $run window] {
+        after {set window [list $middle $stop]}
+        before {set window [list 0 $middle]}
+        all {set window [list 0 $stop]}
+        end {set window [list [expr {$stop - 0.2e-9}] $stop]}
+    }
+    lassign $window start end
+    set steps [list \
+        "let begin_$slot = [format %.6g [expr {$middle - $ramp / 2.0}]] $sign offset_$slot" \
+        "let end_$slot = begin_$slot + [format %.6g $ramp]" \
+        "alter @[source_name $slot [dict get $run pin]]\[pwl\] = \[ 0 $from \$&begin_$slot $from \$&end_$slot $to \]" \
+        [worst $slot [dict get $run outputs] $start $end]]
     set transient "tran 2p [format %.6g $stop] 0 [format %.6g $::char::search_step]"
 
-    # Both ends of the range
-    foreach {side offset} [list f -$range p $range] {
-        foreach run $runs {
-            set slot [dict get $run slot]
-            lappend result "let offset_$slot = [format %.6g $offset]" {}
-            foreach line [lrange [dict get $steps $slot] 0 2] {
-                lappend result $line {}
-            }
+    # Ends of the whole range
+    set whole [list "set transients_$slot = 2" "set halvings_$slot = $::cells::halvings"]
+    lappend whole {*}[attempt $steps $slot -$range $transient] "set early_$slot = \"\$worst_$slot\""
+    lappend whole {*}[attempt $steps $slot $range $transient] "set late_$slot = \"\$worst_$slot\""
+    lappend whole "set low_$slot = -$range" "set high_$slot = $range"
+
+    # Ends close around the predicted offset, and the whole range where they miss
+    set guess [guess $id $rindex $cindex]
+    if {$guess eq ""} {
+        set lines $whole
+    } else {
+        set width [format %.6g $guess_width]
+        set lines [list "let guess_$slot = $guess"]
+        lappend lines {*}[attempt $steps $slot "guess_$slot - $width" $transient] "set early_$slot = \"\$worst_$slot\""
+        lappend lines {*}[attempt $steps $slot "guess_$slot + $width" $transient] "set late_$slot = \"\$worst_$slot\""
+        lappend lines "if \$early_$slot > $threshold & \$late_$slot <= $threshold" \
+            "let low_$slot = guess_$slot - $width" "set low_$slot = \"\$&low_$slot\"" \
+            "let high_$slot = guess_$slot + $width" "set high_$slot = \"\$&high_$slot\"" \
+            "set transients_$slot = 2" "set halvings_$slot = $guess_halvings" "else"
+        foreach line $whole {
+            lappend lines [string map [list "transients_$slot = 2" "transients_$slot = 4"] $line]
         }
-        lappend result $transient {}
-        foreach run $runs {
-            set slot [dict get $run slot]
-            set name ${side}_[dict get $run id]_$point
-            foreach line [lindex [dict get $steps $slot] 3] {
-                lappend result $line {}
-            }
-            lappend result "echo $name = \$&worst_$slot" $name
-        }
-        lappend result "destroy all" {}
+        lappend lines "end"
     }
+    foreach line $lines {
+        lappend result $line {}
+    }
+    lappend result "echo f_${id}_$point = \$early_$slot" f_${id}_$point
+    lappend result "echo p_${id}_$point = \$late_$slot" p_${id}_$point
 
     # Halvings
-    foreach run $runs {
-        set slot [dict get $run slot]
-        lappend result "set low_$slot = -[format %.6g $range]" {} "set high_$slot = [format %.6g $range]" {}
+    lappend result "repeat \$halvings_$slot" {}
+    lappend result "let offset_$slot = (\$low_$slot + \$high_$slot) / 2" {}
+    lappend result "set middle_$slot = \"\$&offset_$slot\"" {}
+    foreach line [lrange [attempt $steps $slot offset_$slot $transient] 1 end] {
+        lappend result $line {}
     }
-    lappend result "repeat $::cells::halvings" {}
-    foreach run $runs {
-        set slot [dict get $run slot]
-        lappend result "let offset_$slot = (\$low_$slot + \$high_$slot) / 2" {}
-        lappend result "set middle_$slot = \"\$&offset_$slot\"" {}
-        foreach line [lrange [dict get $steps $slot] 0 2] {
-            lappend result $line {}
-        }
-    }
-    lappend result $transient {}
-    foreach run $runs {
-        set slot [dict get $run slot]
-        foreach line [lindex [dict get $steps $slot] 3] {
-            lappend result $line {}
-        }
-        lappend result "if worst_$slot > $threshold" {} "set low_$slot = \"\$middle_$slot\"" {} \
-            "else" {} "set high_$slot = \"\$middle_$slot\"" {} "end" {}
-    }
-    lappend result "destroy all" {} "end" {}
-    foreach run $runs {
-        set slot [dict get $run slot]
-        set name k_[dict get $run id]_$point
-        lappend result "echo $name = \$high_$slot" $name
-    }
+    lappend result "if \$worst_$slot > $threshold" {} "set low_$slot = \"\$middle_$slot\"" {} \
+        "else" {} "set high_$slot = \"\$middle_$slot\"" {} "end" {} "end" {}
+    lappend result "echo k_${id}_$point = \$high_$slot" k_${id}_$point
+    lappend result "set kv_${id}_$point = \"\$high_$slot\"" {}
+    lappend result "let transients_$slot = \$transients_$slot + \$halvings_$slot" {}
+    lappend result "echo n_${id}_$point = \$&transients_$slot" n_${id}_$point
     return $result
 }
 
 # Vectors that the measures read
-proc ::char::saved {slots} {
-    set vectors {}
-    dict for {slot cell} $slots {
-        lappend vectors "i(v${slot}_vdd)"
-        foreach pin [dict get $::cells::cells $cell inputs] {
-            lappend vectors "v([node $slot $pin])" "i([source_name $slot $pin])"
-        }
-        foreach output [dict get $::cells::cells $cell outputs] {
-            lappend vectors "v([node $slot $output])"
-        }
+proc ::char::saved {cell} {
+    set vectors [list "i(v${cell}_vdd)"]
+    foreach pin [dict get $::cells::cells $cell inputs] {
+        lappend vectors "v([node $cell $pin])" "i([source_name $cell $pin])"
+    }
+    foreach output [dict get $::cells::cells $cell outputs] {
+        lappend vectors "v([node $cell $output])"
     }
     return $vectors
 }
@@ -722,7 +800,7 @@ proc ::char::measures {run vdd times point} {
     variable slew_low
     variable slew_high
     set id [dict get $run id]
-    set slot [dict get $run slot]
+    set slot [dict get $run cell]
     set kind [dict get $run kind]
     set edge [dict get $run edge]
     set half [format %.6g [expr {$vdd * $delay_level}]]
@@ -755,6 +833,9 @@ proc ::char::measures {run vdd times point} {
         leakage {
             set name l_${id}
             lappend result "meas tran $name find $supply at=$stop" $name
+            set name u_${id}
+            set earlier [format %.6g [expr {[dict get $times stop] / 10.0}]]
+            lappend result "meas tran $name find $supply at=$earlier" $name
         }
     }
     return $result
@@ -795,7 +876,8 @@ proc ::char::results {text expected} {
 # Name the cell, arc and grid point of a measurement
 proc ::char::describe {name} {
     set kinds {d delay s slew q energy c capacitance l leakage
-        k constraint f "output at the early end of the search"
+        u "leakage a decade before the end" k constraint n "transients of the search"
+        f "output at the early end of the search"
         p "output at the late end of the search"}
     set kind [dict get $kinds [string index $name 0]]
 
@@ -812,7 +894,7 @@ proc ::char::describe {name} {
     if {$cell eq ""} {
         return "$kind $name"
     }
-    if {[regexp {^[kfp]$} [string index $name 0]] && [regexp {^(.+)_([0-9]+)_([0-9]+)$} $rest -> arc r c]} {
+    if {[regexp {^[kfpn]$} [string index $name 0]] && [regexp {^(.+)_([0-9]+)_([0-9]+)$} $rest -> arc r c]} {
         set related [lindex $::cells::related_transitions [expr {$r - 1}]]
         set constrained [lindex $::cells::constrained_transitions [expr {$c - 1}]]
         return "$kind of $cell $arc at related transition $related ns, constrained transition $constrained ns"
@@ -822,30 +904,92 @@ proc ::char::describe {name} {
         set load [lindex $::cells::loads [expr {$l - 1}]]
         return "$kind of $cell arc $arc at transition $transition ns, load $load pF"
     }
-    if {[regexp {^[cl]$} [string index $name 0]] && [regexp {^(cap|leak)([0-9]+)$} $rest -> what index]} {
+    if {[regexp {^[clu]$} [string index $name 0]] && [regexp {^(cap|leak)([0-9]+)$} $rest -> what index]} {
         return "$kind run $index of $cell"
     }
     return "$kind $name"
 }
 
-# Run ngspice on a deck in a folder and return its log
-proc ::char::simulate {folder text} {
+# Write the decks of one corner into a folder and give the control deck's path
+proc ::char::write {folder deck} {
+    file mkdir $folder
+    dict for {cell text} [dict get $deck circuits] {
+        set file [open [file join $folder $cell.cir] w]
+        puts -nonewline $file $text
+        close $file
+    }
+    set path [file join $folder char.sp]
+    set file [open $path w]
+    puts -nonewline $file [dict get $deck text]
+    close $file
+    return $path
+}
+
+# Run ngspice on the decks of one corner in a folder and return its log
+proc ::char::simulate {folder deck} {
     variable ngspice
     if {[auto_execok $ngspice] eq ""} {
         error "ngspice not found ($ngspice)"
     }
-    file mkdir $folder
-    set deck [file join $folder char.sp]
+    set path [write $folder $deck]
     set log [file join $folder char.log]
-    set file [open $deck w]
-    puts -nonewline $file $text
-    close $file
-    if {[catch {exec $ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: [lindex [split $message \n] 0] (see $log)"
+    if {[catch {exec $ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on $path: [lindex [split $message \n] 0] (see $log)"
     }
     set file [open $log]
     set result [read $file]
     close $file
+    return $result
+}
+
+# Sum the wall and CPU seconds of each phase from the session's clock marks,
+# which must come in the order the deck wrote them
+proc ::char::profile {text cells counts} {
+    set phases {load arcs capacitance leakage constraints}
+    set order [list start -]
+    foreach cell $cells {
+        foreach phase $phases {
+            lappend order $phase $cell
+        }
+    }
+    set marks {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        if {![string match "usage *" $line]} {
+            continue
+        }
+        if {![regexp {^usage (\S+) (\S+) ([0-9]+\.[0-9]+) ([0-9]+) ([0-9]+)$} $line -> phase cell wall ticks rate] || $rate == 0} {
+            error "garbled clock mark: $line"
+        }
+        lappend marks [list $phase $cell $wall [expr {double($ticks) / $rate}]]
+    }
+    if {[llength $marks] != [llength $order] / 2} {
+        error "the session printed [llength $marks] clock marks, not [expr {[llength $order] / 2}]"
+    }
+    set result {}
+    foreach phase $phases {
+        dict set result phases $phase [list 0.0 0.0 [expr {[dict exists $counts $phase] ? [dict get $counts $phase] : 0}]]
+    }
+    foreach cell $cells {
+        dict set result cells $cell {0.0 0.0}
+    }
+    set previous {}
+    foreach mark $marks {phase cell} $order {
+        if {[lindex $mark 0] ne $phase || [lindex $mark 1] ne $cell} {
+            error "clock mark [lrange $mark 0 1] where $phase $cell was due"
+        }
+        if {$previous ne ""} {
+            set wall [expr {[lindex $mark 2] - [lindex $previous 2]}]
+            set cpu [expr {[lindex $mark 3] - [lindex $previous 3]}]
+            if {$wall < 0 || $cpu < 0} {
+                error "clock mark $phase $cell runs backwards"
+            }
+            lassign [dict get $result phases $phase] phase_wall phase_cpu count
+            dict set result phases $phase [list [expr {$phase_wall + $wall}] [expr {$phase_cpu + $cpu}] $count]
+            lassign [dict get $result cells $cell] cell_wall cell_cpu
+            dict set result cells $cell [list [expr {$cell_wall + $wall}] [expr {$cell_cpu + $cpu}]]
+        }
+        set previous $mark
+    }
     return $result
 }
 
@@ -856,14 +1000,47 @@ proc ::char::main {argv} {
     }
     set cells [lassign $argv name output folder]
     set corner [corner $name]
-    say "char: $name: writing the deck for [join $cells {, }]"
-    set deck [deck $corner $cells]
-    say "char: $name: [llength [dict get $deck expected]] measurements in [llength $::cells::transitions] by [llength $::cells::loads] runs"
+    say "char: $name: writing the decks for [join $cells {, }]"
+    set deck [deck $corner $cells $folder]
+    say "char: $name: [llength [dict get $deck expected]] measurements, [::tcl::mathop::+ {*}[dict values [dict get $deck transients]]] transients and the searches"
     set started [clock milliseconds]
-    set log [simulate $folder [dict get $deck text]]
+    set log [simulate $folder $deck]
     say "char: $name: ngspice took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set values [results $log [dict get $deck expected]]
     set tables [::liberty::tables $corner [dict get $deck runs] $values]
+
+    # Count the transients of the searches, which stop short where a guess brackets
+    set counts [dict get $deck transients]
+    dict set counts constraints 0
+    dict for {key value} $values {
+        if {[string match n_* $key]} {
+            dict incr counts constraints [expr {int($value)}]
+        }
+    }
+
+    # Print the profile of the session and keep it beside the log
+    set lines {}
+    set wall 0.0
+    set cpu 0.0
+    set profile [profile $log $cells $counts]
+    dict for {phase figures} [dict get $profile phases] {
+        lassign $figures phase_wall phase_cpu count
+        lappend lines [format "char: %s: phase %-11s %4d transients %7.1f s wall %7.1f s CPU" $name $phase $count $phase_wall $phase_cpu]
+        set wall [expr {$wall + $phase_wall}]
+        set cpu [expr {$cpu + $phase_cpu}]
+    }
+    dict for {cell figures} [dict get $profile cells] {
+        lassign $figures cell_wall cell_cpu
+        lappend lines [format "char: %s: cell  %-11s %4s            %7.1f s wall %7.1f s CPU" $name $cell "" $cell_wall $cell_cpu]
+    }
+    lappend lines [format "char: %s: session %-9s %4s            %7.1f s wall %7.1f s CPU" $name "" "" $wall $cpu]
+    foreach line $lines {
+        say $line
+    }
+    set file [open [file join $folder profile.txt] w]
+    puts $file [join $lines \n]
+    close $file
+
     file mkdir [file dirname $output]
     ::liberty::write $output $corner $cells $tables
     say "char: $name: wrote $output"

@@ -89,6 +89,18 @@ proc ::liberty::value {values name} {
     return $value
 }
 
+# Supply current of a leakage run, which must agree with the reading a decade
+# before the end of the run within the characteriser's share or 0.01 pA
+proc ::liberty::settled {values id} {
+    set current [value $values l_$id]
+    set earlier [value $values u_$id]
+    set allowed [expr {max(abs($current) * $::char::leakage_agree, 1e-14)}]
+    if {abs($current - $earlier) > $allowed} {
+        error "not settled: [::char::describe l_$id] is $current A at the end of the run and $earlier A a decade before"
+    }
+    return $current
+}
+
 # Turn the measurements of one corner into tables per cell
 #   delays and slews in ns, energies in pJ, capacitances in pF, leakage in nW
 proc ::liberty::tables {corner runs values} {
@@ -102,7 +114,7 @@ proc ::liberty::tables {corner runs values} {
     set leaking {}
     foreach run $runs {
         if {[dict get $run kind] eq "leakage"} {
-            set current [value $values l_[dict get $run id]]
+            set current [settled $values [dict get $run id]]
             dict set leaking [dict get $run cell] [when [state $run]] [expr {-$current}]
         }
     }
@@ -209,7 +221,7 @@ proc ::liberty::tables {corner runs values} {
                 dict set tables $cell constraints $constraints
             }
             leakage {
-                set current [value $values l_$id]
+                set current [settled $values $id]
                 set power [expr {-$current * $vdd * 1e9}]
                 set leakage [dict get $tables $cell leakage]
                 lappend leakage [list [when [state $run]] $power]

@@ -94,34 +94,43 @@ proc liberty {log name} {
     return [slurp $path]
 }
 
-# Give the simulator settings of a deck: threads, gmin, models, temperature and supply
-proc settings {text} {
-    set lines [split $text "\n"]
+# Give the simulator settings of the decks of one corner: threads, gmin, the
+# kit's section, temperature and supply of every circuit
+proc settings {deck} {
+    set lines [split [dict get $deck text] "\n"]
     set start [lsearch -exact $lines .control]
     set end [lsearch -exact $lines .endc]
     if {$start < 0 || $end < $start} {
         error "the deck has no control block"
     }
-
-    # Read the thread settings inside and outside the control block
     set inside [lsearch -all -inline -regexp [lrange $lines $start $end] {num_threads}]
     set outside [lsearch -all -inline -regexp [concat [lrange $lines 0 $start] [lrange $lines $end end]] {num_threads}]
-    set gmin {}
-    foreach line [lsearch -all -inline -regexp $lines {^\.option}] {
-        foreach {- value} [regexp -all -inline {(?:^|\s)gmin=(\S+)} $line] {
-            lappend gmin $value
+    set result [list threads $inside elsewhere $outside]
+
+    # Read each circuit alike, and give one set of figures when they agree
+    set circuits {}
+    dict for {cell text} [dict get $deck circuits] {
+        set gmin {}
+        foreach line [lsearch -all -inline -regexp [split $text "\n"] {^\.option}] {
+            foreach {- value} [regexp -all -inline {(?:^|\s)gmin=(\S+)} $line] {
+                lappend gmin $value
+            }
         }
+        if {![regexp -line {^\.include\s+"([^"]+)/continuous/parameters_fet_([a-z]+)\.spice"$} $text -> models section]} {
+            error "the circuit of $cell includes no FET parameters of the kit"
+        }
+        if {![regexp -line {^\.temp\s+(\S+)$} $text -> temp]} {
+            error "the circuit of $cell has no .temp line"
+        }
+        if {![regexp -line {^v\S+_vdd\s+\S+\s+0\s+(\S+)$} $text -> vdd]} {
+            error "the circuit of $cell has no supply"
+        }
+        lappend circuits [list gmin $gmin models $models section $section temp $temp vdd $vdd]
     }
-    if {![regexp -line {^\.lib\s+"?([^"\s]+)"?\s+(\S+)$} $text -> models section]} {
-        error "the deck has no .lib line"
+    if {[llength [lsort -unique $circuits]] != 1} {
+        error "the circuits differ: $circuits"
     }
-    if {![regexp -line {^\.temp\s+(\S+)$} $text -> temp]} {
-        error "the deck has no .temp line"
-    }
-    if {![regexp -line {^v\S+_vdd\s+\S+\s+0\s+(\S+)$} $text -> vdd]} {
-        error "the deck has no supply"
-    }
-    return [list threads $inside elsewhere $outside gmin $gmin models $models section $section temp $temp vdd $vdd]
+    return [concat $result [lindex $circuits 0]]
 }
 
 # Give one table of a Liberty file: its two indexes and its rows over the first
@@ -254,7 +263,7 @@ proc agrees {value reference} {
 
 puts "preparing the extracted netlists"
 file mkdir [file join $scratch extracted]
-foreach cell $cells {
+foreach cell {lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1} {
     ::test::equal "extracted netlist of $cell" {snapshot $cell} ok
 }
 set ::char::extracted [file join $scratch extracted]
@@ -320,6 +329,57 @@ if {[catch {
     set check_error "cannot start the setup and hold deck: $message"
 }
 
+# Start the comparison of the characteriser's settings with today's settings of
+# the project, which ran before the session was split into one circuit a cell:
+# gear at trtol 0.15 with steps of at most 20 ps, no device bypass, setup and
+# hold runs at trtol 0.15 with steps of at most 20 ps, and leakage read 200 ns
+# into the run. Both run every arc, capacitance and leakage run of the four
+# cells at 1 ns and 0.5 fF, the grid point where looser settings moved the
+# slews most, and each kind of setup and hold at 0.1 ns.
+puts "starting the comparison of the settings with today's"
+set compared_cells {lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1}
+set product_settings [list options $::char::options arc_step $::char::arc_step \
+    search_options $::char::search_options search_step $::char::search_step settle_leakage $::char::settle_leakage]
+set today_settings {options {method=gear reltol=1e-4 trtol=0.15} arc_step 20e-12
+    search_options {reltol=1e-3 trtol=0.15} search_step 20e-12 settle_leakage 200e-9}
+
+# Write one deck of the comparison and start it, giving its deck and its pipe
+proc comparison {name settings} {
+    set saved_cells $::cells::cells
+    set saved_grid [list $::cells::transitions $::cells::loads $::cells::related_transitions $::cells::constrained_transitions]
+    set saved_settings {}
+    dict for {key value} $settings {
+        dict set saved_settings $key [set ::char::$key]
+        set ::char::$key $value
+    }
+    set ::cells::transitions {1.0}
+    set ::cells::loads {0.0005}
+    set ::cells::related_transitions {0.1}
+    set ::cells::constrained_transitions {0.1}
+    foreach cell {lbd_and2_1 lbd_black_1} {
+        dict set ::cells::cells $cell constraints {}
+    }
+    set status [catch {
+        set folder [file join $::scratch compare_$name]
+        set deck [::char::deck $::corner $::compared_cells $folder]
+        set path [::char::write $folder $deck]
+        set pipe [open "|[list ngspice -b $path] 2>@1" r]
+        dict create deck $deck pipe $pipe
+    } result]
+    set ::cells::cells $saved_cells
+    lassign $saved_grid ::cells::transitions ::cells::loads ::cells::related_transitions ::cells::constrained_transitions
+    dict for {key value} $saved_settings {
+        set ::char::$key $value
+    }
+    return -code $status $result
+}
+set compare {}
+foreach {name settings} [list today $today_settings product $product_settings] {
+    if {[catch {dict set compare $name [comparison $name $settings]} message]} {
+        set compare_error "cannot start the comparison at $name settings: $message"
+    }
+}
+
 puts "missing and failed measurements"
 ::test::fails "missing delay" {::char::results [edited $log d_lbd_fbuf_1_clk_rise_3_3] [dict get $deck expected]} \
     "measurement failed: delay of lbd_fbuf_1 arc clk_rise at [point 3 3]"
@@ -376,7 +436,7 @@ foreach name [dict get $deck expected] {
     set value [dict get $values $name]
     if {[regexp {^([dsq])_.*_([0-9]+)_([0-9]+)$} $name -> kind t l]} {
         set value [expr {(10 * $t + $l) * [dict get {d 1e-12 s 1e-13 q -1e-15} $kind]}]
-    } elseif {[string match l_* $name]} {
+    } elseif {[string match {[lu]_*} $name]} {
         set value 0
     }
     append coded "$name = $value\n"
@@ -411,9 +471,11 @@ foreach {label one other} [list "in run order" $low_state $high_state "swapped" 
 
 puts "simulator settings of every corner"
 set expected_settings [list threads {{set num_threads=1}} elsewhere {} gmin 1e-15 \
-    models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice]
-::test::equal "deck of the run" {settings [slurp [file join $run char.sp]]} \
-    [concat $expected_settings section tt temp 25 vdd 1.8]
+    models $::env(PDK_ROOT)/sky130A/libs.tech/combined]
+::test::equal "deck of the run" {
+    settings [dict create text [slurp [file join $run char.sp]] \
+        circuits [dict create lbd_fbuf_1 [slurp [file join $run lbd_fbuf_1.cir]] lbd_buf_1 [slurp [file join $run lbd_buf_1.cir]]]]
+} [concat $expected_settings section tt temp 25 vdd 1.8]
 foreach {name section temp vdd} {
     tt_025C_1v80 tt 25 1.8
     ss_100C_1v60 ss 100 1.6
@@ -421,7 +483,7 @@ foreach {name section temp vdd} {
     sf_025C_1v80 sf 25 1.8
     fs_025C_1v80 fs 25 1.8
 } {
-    ::test::equal "deck at $name" {settings [dict get [::char::deck [::char::corner $name] $cells] text]} \
+    ::test::equal "deck at $name" {settings [::char::deck [::char::corner $name] $cells $scratch]} \
         [concat $expected_settings section $section temp $temp vdd $vdd]
 }
 ::test::fails "unknown process" {::char::corner nokit_025C_1v80} "corner nokit_025C_1v80 is not of the form *"
@@ -581,20 +643,6 @@ set ::cells::cells $saved
 } 2
 set ::cells::cells $saved
 
-# Read leakage in rounds of its own, long after the last edge
-::test::equal "leakage rounds hold leakage runs only" {
-    set plan [::char::plan [::char::runs {lbd_fbuf_1 lbd_black_1}]]
-    lsort -unique [concat {*}[lmap {round list} [dict get $plan leakage] {lmap run $list {dict get $run kind}}]]
-} leakage
-::test::equal "capacitance rounds hold capacitance runs only" {
-    lsort -unique [concat {*}[lmap {round list} [dict get $plan extra] {lmap run $list {dict get $run kind}}]]
-} capacitance
-::test::equal "every leakage run of the black cell is dealt" {
-    llength [concat {*}[lmap {round list} [dict get $plan leakage] {
-        lmap run $list {expr {[dict get $run cell] eq "lbd_black_1" ? 1 : [continue]}}
-    }]]
-} 20
-
 # Give the CLK falls of the black cell time to evaluate before the measured edge
 ::test::equal "lead of a CLK fall after an evaluation" {::char::lead [dict get $black_arcs g_clk_fall]} $::char::evaluate_lead
 ::test::equal "no lead where the earlier edges raise nothing" {::char::lead [dict get $black_arcs g_gl_rise]} 0
@@ -609,11 +657,6 @@ set ::cells::cells $saved
     format "%.4g %.4g" [expr {[dict get $late edge] - [dict get $plain edge]}] \
         [expr {([dict get $late stop] - [dict get $late edge]) - ([dict get $plain stop] - [dict get $plain edge])}]
 } "1.5e-09 0"
-::test::equal "leakage read 200 ns after the last edge" {
-    set text [dict get [::char::deck $corner {lbd_fbuf_1}] text]
-    regexp -line {^meas tran l_lbd_fbuf_1_leak1 find \S+ at=(\S+)$} $text -> at
-    format %.1f [expr {$at * 1e9}]
-} 200.9
 
 # Take the higher output, with either output the higher one
 set worst_folder [file join $scratch worst]
@@ -689,7 +732,9 @@ set drop [expr {1e-6 * 1.8 * (0.1 / 0.6 + 5) * 1e-9 * 1e12}]
 set base [::liberty::tables $corner [dict get $deck runs] $values]
 foreach {leak state rise fall} {leak3 CLK&A 1 0 leak1 !CLK&!A 0 1 leak2 CLK&!A 0 0} {
     set name l_lbd_buf_1_$leak
-    set raised [::liberty::tables $corner [dict get $deck runs] [measured $name [expr {[dict get $values $name] - 1e-6}]]]
+    set earlier u_lbd_buf_1_$leak
+    set raised [::liberty::tables $corner [dict get $deck runs] [measured $name [expr {[dict get $values $name] - 1e-6}] \
+        $earlier [expr {[dict get $values $earlier] - 1e-6}]]]
     foreach {edge ends} [list rise $rise fall $fall] {
         set label [expr {$ends ? "less" : "unchanged by"}]
         ::test::equal "A $edge energy $label 1 uA more in $state" {
@@ -756,6 +801,50 @@ foreach {key cell related type kind other_type other_kind label} {
     ::test::near "$label within 5%" {set written} $figure 0.05
     ::test::equal "$label: the other edge would fail" {agrees $swapped $figure} 0
     ::test::equal "$label: twice the figure would fail" {agrees [expr {2 * $written}] $figure} 0
+}
+
+puts "settings of the characteriser against today's at 1 ns and 0.5 fF"
+# Read both runs of the comparison
+set compared {}
+::test::equal "comparison ran" {
+    if {[info exists compare_error]} {
+        error $compare_error
+    }
+    foreach name {today product} {
+        set pipe [dict get $compare $name pipe]
+        set text [read $pipe]
+        if {[catch {close $pipe} message]} {
+            error "the comparison at $name settings failed: $message"
+        }
+        dict set compared $name [::char::results $text [dict get $compare $name deck expected]]
+    }
+    lindex ok
+} ok
+
+# Hold each figure to today's within its bound, by the kind of its name
+set bounds {d {0.01 0.5e-12} s {0.02 0.5e-12} q {0.02 1e-17} c {0.01 1e-18} l {0.02 1e-14} k {0 1.5e-12}}
+set worst {}
+if {[dict size $compared] == 2} {
+    foreach name [dict get $compare today deck expected] {
+        set kind [string index $name 0]
+        if {![dict exists $bounds $kind]} {
+            continue
+        }
+        set today [dict get $compared today $name]
+        set product [dict get $compared product $name]
+        lassign [dict get $bounds $kind] share floor
+        set allowed [expr {max(abs($today) * $share, $floor)}]
+        set label "$name at 1 ns and 0.5 fF: [format %.4g $product] against [format %.4g $today]"
+        ::test::equal $label {expr {abs($product - $today) <= $allowed}} 1
+        set ratio [expr {abs($product - $today) / $allowed}]
+        if {![dict exists $worst $kind] || $ratio > [lindex [dict get $worst $kind] 0]} {
+            dict set worst $kind [list $ratio $name $product $today]
+        }
+    }
+}
+dict for {kind entry} $worst {
+    lassign $entry ratio name product today
+    puts [format "  worst %-12s %.2f of its bound: %s, %.4g against %.4g" [dict get {d delay s slew q charge c capacitance l leakage k constraint} $kind] $ratio $name $product $today]
 }
 
 puts "setup and hold just inside and just outside the Liberty at 0.1 ns"

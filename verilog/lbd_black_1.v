@@ -107,7 +107,7 @@ module lbd_black_1 (
         (PH => G) = 0.157;
         (GL => G) = 0.145;
         (negedge CLK => (G : CLK)) = 0.179;
-        (posedge CLK => (P : CLK)) = 0.168;
+        (posedge CLK => (P : CLK)) = 0.169;
         (PH => P) = 0.150;
         (PL => P) = 0.141;
         (negedge CLK => (P : CLK)) = 0.163;

@@ -72,7 +72,7 @@ module lbd_fbuf_1 (
     specify
         (posedge CLK => (X : CLK)) = 0.111;
         (A => X) = 0.095;
-        (negedge CLK => (X : CLK)) = 0.237;
+        (negedge CLK => (X : CLK)) = 0.236;
     endspecify
 
 endmodule

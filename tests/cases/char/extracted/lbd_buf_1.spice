@@ -1,0 +1,3 @@
+* Stand-in for the extracted lbd_buf_1: its ports only
+.subckt lbd_buf_1 CLK A SLEEP SLEEP_B VGND VNB VPB VPWR X
+.ends

@@ -1,0 +1,2 @@
+* Stand-in model file
+.param fet_tt=1

@@ -1,0 +1,148 @@
+# Characteriser decks, profile and leakage checks
+
+set root [file normalize [file dirname [info script]]/..]
+source $root/tests/harness.tcl
+source $root/char/char.tcl
+set cases $root/tests/cases/char
+set standin $cases/standin
+set kit $::env(PDK_ROOT)
+
+# Read a model section of the stand-in kit
+proc standin {process} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $::standin
+    set status [catch {::char::models $process} result]
+    set ::env(PDK_ROOT) $saved
+    return -code $status $result
+}
+
+puts "char: model lines of a process"
+set combined $standin/sky130A/libs.tech/combined
+::test::equal "section with a comment and a quoted include" {standin tt} [list \
+    ".param mismatch_factor=1" ".include \"$combined/models/fet_tt.spice\"" ".include \"$combined/models/fet_common.spice\""]
+::test::fails "process with no section" {standin nokit} "*sky130.lib.spice has no section nokit"
+::test::fails "section with another statement" {standin badline} \
+    "section badline of * holds a line other than .param and .include: .option scale=1.0u"
+::test::fails "section including a missing file" {standin lost} "section lost of * includes models/fet_lost.spice, which is missing"
+::test::fails "section including no model file" {standin params} "section params of * includes no model file"
+::test::fails "section with no end" {standin open} "section open of * has no .endl"
+::test::fails "kit without the library" {
+    set ::env(PDK_ROOT) $cases
+    set status [catch {::char::models tt} result]
+    set ::env(PDK_ROOT) $kit
+    return -code $status $result
+} "missing kit models *"
+::test::equal "the kit's typical section includes its FET models" {
+    expr {[lsearch -exact [::char::models tt] ".include \"$kit/sky130A/libs.tech/combined/continuous/models_fet.spice\""] >= 0}
+} 1
+foreach process {ss ff sf fs} {
+    ::test::equal "the kit's $process section reads" {
+        expr {[lsearch -exact [::char::models $process] ".include \"$kit/sky130A/libs.tech/combined/continuous/parameters_fet_$process.spice\""] >= 0}
+    } 1
+}
+
+puts "char: decks of one corner"
+set ::char::extracted $cases/extracted
+set cells {lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1}
+set corner [::char::corner ss_100C_1v60]
+set deck [::char::deck $corner $cells $root/build/char/ss_100C_1v60]
+set control [split [dict get $deck text] \n]
+::test::equal "one thread in the control deck" {lsearch -all -inline $control "set num_threads=*"} {{set num_threads=1}}
+foreach cell $cells {
+    set circuit [split [dict get $deck circuits $cell] \n]
+    ::test::equal "$cell circuit sets gmin" {regexp {\mgmin=1e-15\M} [lsearch -inline $circuit .option*]} 1
+    ::test::equal "$cell circuit at 100 C" {lsearch -all -inline $circuit .temp*} {{.temp 100}}
+    ::test::equal "$cell circuit loads the kit's ss section" {
+        lrange [lsearch -all -inline -glob $circuit .include*] 0 end-1
+    } [lmap line [::char::models ss] {expr {[string match .include* $line] ? $line : [continue]}}]
+    ::test::equal "$cell supply at 1.6 V" {lsearch -all -inline $circuit "v${cell}_vdd *"} [list "v${cell}_vdd ${cell}_vdd 0 1.6"]
+    ::test::equal "$cell circuit loaded once and removed" {
+        list [llength [lsearch -all $control "source *$cell.cir"]] \
+            [expr {[lsearch $control "source *$cell.cir"] < [lsearch -start [lsearch $control "source *$cell.cir"] $control remcirc]}]
+    } {1 1}
+}
+::test::equal "transients of each phase but the searches" {dict get $deck transients} \
+    [list arcs [expr {30 * 17}] capacitance 44 leakage 33]
+::test::equal "PH rise of G and P in one transient" {
+    set text [dict get $deck text]
+    set delay_g [string first "meas tran d_lbd_black_1_g_ph_rise_3_3 " $text]
+    set delay_p [string first "meas tran d_lbd_black_1_p_ph_rise_3_3 " $text]
+    set between [string range $text $delay_g $delay_p]
+    list [expr {$delay_g > 0 && $delay_p > $delay_g}] [regexp -line {^tran } $between]
+} {1 0}
+::test::equal "GL rise of G in a transient of its own" {
+    set text [dict get $deck text]
+    set delay_gl [string first "meas tran d_lbd_black_1_g_gl_rise_3_3 " $text]
+    set delay_ph [string first "meas tran d_lbd_black_1_g_ph_rise_3_3 " $text]
+    regexp -line {^tran } [string range $text [expr {min($delay_gl, $delay_ph)}] [expr {max($delay_gl, $delay_ph)}]]
+} 1
+::test::equal "a clock mark closes every phase of every cell" {
+    llength [lsearch -all $control "shell sh *usage.sh *"]
+} [expr {1 + 5 * 4}]
+::test::equal "leakage read at the end and a decade before" {
+    regexp -line {^meas tran l_lbd_fbuf_1_leak1 find \S+ at=(\S+)$} [dict get $deck text] -> at
+    regexp -line {^meas tran u_lbd_fbuf_1_leak1 find \S+ at=(\S+)$} [dict get $deck text] -> earlier
+    list $at $earlier
+} {0.001 0.0001}
+::test::fails "run folder with white space" {::char::deck $corner {lbd_buf_1} "$root/build/char/with space"} \
+    "the run folder * holds white space*"
+
+puts "char: leakage that has settled"
+# Give the leakage and its earlier reading of one run
+proc leak {current earlier} {
+    return [::liberty::settled [dict create l_lbd_buf_1_leak2 $current u_lbd_buf_1_leak2 $earlier] lbd_buf_1_leak2]
+}
+::test::equal "readings 0.99% apart" {leak -1.0e-10 -1.0099e-10} -1.0e-10
+::test::fails "readings 1.01% apart, earlier higher" {leak -1.0e-10 -1.0101e-10} \
+    "not settled: leakage run 2 of lbd_buf_1 is -1.0e-10 A at the end of the run and -1.0101e-10 A a decade before"
+::test::fails "readings 1.01% apart, earlier lower" {leak -1.0e-10 -0.9899e-10} "not settled: *"
+::test::equal "readings 0.009 pA apart at a femtoampere" {leak -1.0e-15 -1.0e-14} -1.0e-15
+::test::fails "readings 0.011 pA apart at a femtoampere" {leak -1.0e-15 -1.2e-14} "not settled: *"
+::test::fails "no earlier reading" {::liberty::settled [dict create l_lbd_buf_1_leak2 -1e-10] lbd_buf_1_leak2} \
+    "measurement failed: leakage a decade before the end run 2 of lbd_buf_1"
+::test::fails "garbled earlier reading" {leak -1.0e-10 1.0x-10} "garbled measurement: *"
+
+puts "char: profile of a session"
+# Write the clock marks of a session over the given cells, with one edited
+proc marks {cells {edit {}}} {
+    set lines [list "usage start - 100.00 50 100"]
+    set wall 100.0
+    set ticks 50
+    foreach cell $cells {
+        foreach phase {load arcs capacitance leakage constraints} {
+            set wall [expr {$wall + 2.0}]
+            incr ticks 150
+            lappend lines "usage $phase $cell [format %.2f $wall] $ticks 100"
+        }
+    }
+    foreach {index line} $edit {
+        lset lines $index $line
+    }
+    return "Circuit: x\n[join $lines "\n measured = 1\n"]\n"
+}
+set profile [::char::profile [marks {lbd_buf_1 lbd_fbuf_1}] {lbd_buf_1 lbd_fbuf_1} {arcs 150}]
+::test::equal "arcs of both cells" {dict get $profile phases arcs} {4.0 3.0 150}
+::test::equal "each cell's sum" {dict get $profile cells lbd_fbuf_1} {10.0 7.5}
+::test::equal "load of the first cell counts from the start" {lindex [dict get $profile phases load] 0} 4.0
+::test::fails "a mark missing" {::char::profile [marks {lbd_buf_1}] {lbd_buf_1 lbd_fbuf_1} {}} \
+    "the session printed 6 clock marks, not 11"
+::test::fails "marks out of order" {
+    ::char::profile [marks {lbd_buf_1} {2 "usage capacitance lbd_buf_1 104.00 350 100"}] {lbd_buf_1} {}
+} "clock mark capacitance lbd_buf_1 where arcs lbd_buf_1 was due"
+::test::fails "clock running backwards" {
+    ::char::profile [marks {lbd_buf_1} {2 "usage arcs lbd_buf_1 101.00 350 100"}] {lbd_buf_1} {}
+} "clock mark arcs lbd_buf_1 runs backwards"
+::test::fails "garbled mark" {
+    ::char::profile [marks {lbd_buf_1} {3 "usage capacitance lbd_buf_1 106.00 x50 100"}] {lbd_buf_1} {}
+} "garbled clock mark: usage capacitance lbd_buf_1 106.00 x50 100"
+::test::fails "session not found by the clock" {
+    ::char::profile [marks {lbd_buf_1} {1 "usage load lbd_buf_1 no session found"}] {lbd_buf_1} {}
+} "garbled clock mark: usage load lbd_buf_1 no session found"
+::test::fails "no clock rate" {
+    ::char::profile [marks {lbd_buf_1} {1 "usage load lbd_buf_1 102.00 200 0"}] {lbd_buf_1} {}
+} "garbled clock mark: *"
+::test::equal "the clock script finds no session outside ngspice" {
+    exec sh $root/char/usage.sh arcs lbd_buf_1
+} "\nusage arcs lbd_buf_1 no session found"
+
+::test::finish char

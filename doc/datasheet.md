@@ -344,7 +344,7 @@ X rises at every corner, because the NMOS sleep device cuts the pull-down whatev
 
 ### How the cells are characterised
 
-The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner, which loads the kit's combined models once, places each cell in a few slots with a supply of its own, and sweeps every arc, input transition and load by altering the sources and loads between transient runs. The corners run side by side, never more at once than the cores (`make lib`). With the four cells, each session took 17 to 19 minutes on one core in the run that wrote the committed Liberty.
+The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) simulates the netlists that `signoff extract` writes into build/extracted, which carry the wire resistance and capacitance of the layout. It runs exactly one ngspice session for each corner. The session loads a circuit for each cell in turn, holding one instance of the cell with a supply of its own, a source on every input and a load on every output, and sweeps every arc, input transition and load by altering the sources and the load between transient runs. A cell alone in its circuit takes only the time steps that its own edges need. In one circuit of all four cells in 18 slots, every transient took the steps of every slot and cost about four times as much. Each circuit loads the kit's combined models through the lines of the corner's section of libs.tech/combined/sky130.lib.spice, with every include made absolute, because ngspice spends about 8 s on a `.lib` call and longer on each further circuit that makes one. The four circuits load in about 2 s in all. The corners run side by side, never more at once than JOBS (`make lib`).
 
 | Item | Value |
 |---|---|
@@ -355,6 +355,23 @@ The characteriser (char/char.tcl, with the cells and arcs in char/cells.tcl) sim
 | thresholds | 50% for delays, 20% and 80% for slews |
 | input edge | a straight ramp from rail to rail over the transition divided by 0.6 |
 | reference point | 0.1 ns and 0.005 pF, a point of the grid |
+
+Every circuit runs with gmin of 1e-15 S, KLU and one thread. The settings below were chosen from the profile of the sessions, and each one that is looser than before was compared with the settings of the single circuit that came before (gear at trtol 0.15 and reltol 1e-4, steps of at most 20 ps, no device bypass, and leakage read 200 ns into the run). tests/views_char.tcl runs that comparison at every build of the views. It simulates every arc, capacitance and leakage run of the four cells at 1 ns and 0.5 fF, the grid point where looser settings moved the slews most, and the setup and hold of both buffers at 0.1 ns, once with each set of settings. It holds every delay within 1% or 0.5 ps, every slew within 2% or 0.5 ps, every supply charge within 2%, every capacitance within 1%, every leakage within 2% and every setup or hold within 1.5 ps of the earlier settings.
+
+| Setting | Arcs, capacitance and leakage | Setup and hold searches |
+|---|---|---|
+| integration | gear | gear |
+| reltol | 1e-4 | 1e-3 |
+| trtol | 0.3 | 0.15 |
+| largest time step | 200 ps | 100 ps |
+| device bypass | on | on |
+
+Leakage is the supply current at the end of a run of 1 ms with the state's inputs, read once more a decade earlier. The two readings must agree within 1% or 0.01 pA, or the build stops and names the state. A node of lbd_black_1 that is isolated by off devices at −40 °C still moved 200 ns into the run, which the single deck read as 550 pW where the state leaks 84 pW.
+
+Each session prints the transients and the wall and CPU seconds of each phase and of each cell, and keeps them in build/char/CORNER/profile.txt. `make test` adds up the CPU time of every step and projects the run onto two cores with scripts/projection.tcl.
+
+<!-- profile begin -->
+<!-- profile end -->
 
 The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.3 ns of input transition, where a slow data edge has already turned on the evaluate fingers at its 50% point, and a simulation between the points (a run outside the project, at 0.2, 0.45, 0.6 and 0.8 ns) showed the 5 by 5 tables up to 11% fast at 0.6 ns. A point at 0.6 ns brought every delay between points within 3.5%, apart from the fall arc of lbd_buf_1, whose delay is close to zero at slow edges and is 2.3 ps (10%) fast at 0.8 ns and 1 fF.
 
@@ -383,7 +400,7 @@ The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and tho
 
 The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is at most 174.0 ps in the bench and slower in the Liberty (see Figures at the reference point).
 
-Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. A run fails when X rises above 10% of VDD in the window that the check guards.
+Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset until it is known to 1 ps. At the first point of a check's grid it halves ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. At every later point it first tries two ends 16 ps either side of the offset that the points before predict (the point before in the row or column, a line through the two before, or a plane through three), and halves five times when they fail and pass. Where they do not, it searches the whole range. A run fails when an output rises above 10% of VDD in the window that the check guards.
 
 | Cell | Check | Liberty | The data edge must | Window of the 10% limit |
 |---|---|---|---|---|
