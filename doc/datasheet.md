@@ -394,7 +394,7 @@ Every data pin has a setup and a hold against CLK. The characteriser moves the d
 | lbd_and2_1, lbd_black_1 | setup of each data pin | `setup_rising`, `fall_constraint` | fall before CLK rises | after the CLK edge |
 | lbd_and2_1, lbd_black_1 | hold of each data pin | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
 
-A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck and simulates each setup and hold of the buffers 3 ps either side of its limit. The setups and holds of lbd_and2_1 and lbd_black_1 have no such check of the project's own yet.
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck and simulates each setup and hold of the buffers 3 ps either side of its limit. tests/views_constraints.tcl does the same for every setup and hold of lbd_and2_1 and lbd_black_1, with both G and P of the black cell watched.
 
 Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (for the buffers, CLK with A low and high and A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and every data input low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
 
