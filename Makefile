@@ -20,7 +20,7 @@ BUILD := build
 
 CELLS := lbd_fbuf_1 lbd_buf_1 lbd_and2_1 lbd_black_1
 LAYOUT_SOURCES := tcl/template.tcl tcl/draw.tcl tcl/build.tcl
-CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl
+CHAR_SOURCES := char/char.tcl char/cells.tcl char/liberty.tcl char/usage.sh
 
 # Liberty corners: the specification's three, then the cross corners of the sleep rows
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_100C_1v80 fs_100C_1v80
@@ -28,6 +28,7 @@ TYPICAL := tt_025C_1v80
 JOBS ?= $(shell nproc)
 LIBS := $(if $(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corner).lib))
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
+PROFILES = $(wildcard $(if $(LIBS),$(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/profile.txt)))
 MODELS := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
 
 # Record the wall and CPU seconds of every step of the test for the projection
@@ -109,8 +110,8 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-# Print the sign-off's verdict again after the pending list and the projection
-# of the run on two cores, so that it is the last line on the screen. The exit
+# Print the projection of the run on two cores, then the pending list and the
+# sign-off's verdict again, so that the verdict is the last line on the screen. The exit
 # status is the sign-off's, and any verdict other than PASS or OPEN fails.
 test:
 	@mkdir -p $(BUILD)
@@ -124,8 +125,8 @@ test:
 	@mkdir -p $(BUILD)
 	@scripts/timed "sign-off" bash -c '$(SIGNOFF) run $(CONFIG) | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}'; \
 		status=$$?; \
+		tclsh scripts/projection.tcl $(STEP_RECORD) $(PROFILES) || status=1; \
 		$(MAKE) --no-print-directory pending; \
-		tclsh scripts/projection.tcl $(STEP_RECORD) $(BUILD)/char/*/profile.txt || status=1; \
 		verdict=$$(tail -n 1 $(BUILD)/signoff.txt); \
 		if [[ $$verdict != SIGNOFF\ * ]]; then \
 			echo "no SIGNOFF verdict: the last line of the sign-off was '$$verdict'"; \

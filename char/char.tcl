@@ -28,9 +28,14 @@ namespace eval ::char {
 
     # Read leakage at the end of a long quiet run, and once more a decade
     # earlier: a node isolated by off devices at -40 C settles over
-    # microseconds, so the two readings must agree before the state counts
+    # microseconds, so the two readings must agree before the state counts.
+    # ngspice takes a supply current as converged within abstol, 1 pA unless
+    # set, which is the size of these currents, so the leakage runs tighten it
+    # and the runs after them take the default again.
     variable settle_leakage 1e-3
     variable leakage_agree 0.01
+    variable leakage_options {abstol=1e-15}
+    variable default_options {abstol=1e-12}
 
     # Wait this much longer before the measured edge of an arc whose earlier
     # edges raise an output, so that the output has settled
@@ -449,11 +454,11 @@ proc ::char::cell_lines {corner cell runs folder} {
     variable settle_leakage
     set vdd [dict get $corner vdd]
     lassign $::cells::reference reference_transition reference_load
-    set byKind {arc {} capacitance {} leakage {} constraint {}}
+    set by_kind {arc {} capacitance {} leakage {} constraint {}}
     foreach run $runs {
-        dict lappend byKind [dict get $run kind] $run
+        dict lappend by_kind [dict get $run kind] $run
     }
-    if {![llength [dict get $byKind arc]]} {
+    if {![llength [dict get $by_kind arc]]} {
         error "$cell has no arc to characterise"
     }
     set path [file join $folder $cell.cir]
@@ -467,7 +472,7 @@ proc ::char::cell_lines {corner cell runs folder} {
     # Arcs at every grid point, with one transient for the arcs of the two
     # outputs that the same edge from the same state gives
     set shared {}
-    foreach run [dict get $byKind arc] {
+    foreach run [dict get $by_kind arc] {
         dict lappend shared [list [dict get $run pin] [dict get $run edge] [dict get $run levels] \
             [dict get $run before] [dict get $run with]] $run
     }
@@ -500,7 +505,7 @@ proc ::char::cell_lines {corner cell runs folder} {
     # Capacitance at the reference point
     set times [timing [expr {$reference_transition * 1e-9}]]
     set count 0
-    foreach run [dict get $byKind capacitance] {
+    foreach run [dict get $by_kind capacitance] {
         lappend lines {*}[alters $run $vdd $reference_transition $reference_load] [transient $times]
         incr count
         foreach {line name} [measures $run $vdd $times ref] {
@@ -515,7 +520,8 @@ proc ::char::cell_lines {corner cell runs folder} {
     # Leakage at the end of a long quiet run, whose steps grow once the edges are over
     set times [dict replace $times stop $settle_leakage]
     set count 0
-    foreach run [dict get $byKind leakage] {
+    lappend lines "option $::char::leakage_options"
+    foreach run [dict get $by_kind leakage] {
         lappend lines {*}[alters $run $vdd $reference_transition $reference_load]
         lappend lines "tran 1p [format %.6g $settle_leakage] 0 [format %.6g [expr {$settle_leakage / 100.0}]]"
         incr count
@@ -525,12 +531,12 @@ proc ::char::cell_lines {corner cell runs folder} {
         }
         lappend lines "destroy all"
     }
-    lappend lines [mark leakage $cell]
+    lappend lines "option $::char::default_options" [mark leakage $cell]
     dict set counts leakage $count
 
     # Setup and hold, searched by halving at each point of their grid
     lappend lines "option $::char::search_options"
-    foreach run [dict get $byKind constraint] {
+    foreach run [dict get $by_kind constraint] {
         set rindex 0
         foreach related $::cells::related_transitions {
             incr rindex

@@ -7,7 +7,8 @@ to R14. A second review of the plan raised five cases against the buffers,
 the Liberty views, the carry tree and the sleep state (issue "Cases from a
 second review of the plan"). A second round of the architecture's review,
 after the first buffers were drawn, raised R15 to R18 on speed, sleep margin
-and clocking. The table gives, for every finding and case, the
+and clocking, and a third round after the four central cells landed raised R19
+to R23 on the tree bench, the CI budget and charge sharing. The table gives, for every finding and case, the
 test or run that covers it in this repository, or the step of the order of
 work that will build it. A finding or case that is not built yet also has its
 row in ``signoff/pending``.
@@ -116,7 +117,8 @@ Findings
      - built for the cell
    * - R11
      - CI minutes
-     - ``.ci/run`` and ``make test`` print the minutes of every step
+     - ``.ci/run`` and ``make test`` print the wall and CPU minutes of every
+       step and a projection of the run on two cores (see R21)
      - built
    * - R12
      - ngspice threads
@@ -220,6 +222,39 @@ Findings
    * - R18
      - falling-edge flops at the block's inputs
      - not built yet (order of work, step 5, with the tree's wrapper)
+     - not built yet
+   * - **Third round of the architecture's review**
+     -
+     -
+     -
+   * - R19
+     - when the tree bench judges a carry
+     - not built yet (the tree bench, order of work, step 5)
+     - not built yet
+   * - R20
+     - the tree bench's period at the cross corners
+     - not built yet (the tree bench, order of work, step 5)
+     - not built yet
+   * - R21
+     - the CI budget in CPU minutes
+     - ``scripts/timed`` prints the wall and CPU minutes of every step of
+       ``.ci/run`` and ``make test``, and ``scripts/projection.tcl`` projects
+       the run onto two cores, taking the corner sessions' CPU time from
+       their profiles (``tests/test_projection.tcl`` compares one projection
+       with a sum worked out in its comments). Each characterisation session
+       prints the transients, wall and CPU time of every phase and cell. The
+       CI run on a clean clone printed CHARCPU CPU min for characterisation,
+       against the budget of 16, and CITWOCORE min for the whole run on two
+       cores; the miss stands in ``signoff/pending``. No block flow exists
+       yet, so no thread count is given to one.
+     - built, budget missed
+   * - R22
+     - net names of the routed block
+     - not built yet (the tree bench, order of work, step 5)
+     - not built yet
+   * - R23
+     - charge-sharing cases that can fail
+     - not built yet (order of work, step 6)
      - not built yet
 
 Second plan review

@@ -85,11 +85,12 @@ proc ::projection::report {record profiles} {
         lassign $step name wall cpu
         set projected [expr {max($wall, $cpu / $cores)}]
         if {$name eq "characterisation"} {
-            if {![llength $sessions]} {
-                error "the characterisation step has no session profiles"
-            }
             set found 1
-            set projected [expr {max($projected, [makespan $sessions $cores])}]
+            if {[llength $sessions]} {
+                set projected [expr {max($projected, [makespan $sessions $cores])}]
+            } else {
+                puts "  note: no session profiles, so characterisation is projected from its step alone"
+            }
         }
         puts [format "  %-26s %6.1f min wall %6.1f min CPU %6.1f min on %d cores" $name [expr {$wall / 60}] [expr {$cpu / 60}] [expr {$projected / 60}] $cores]
         set wall_total [expr {$wall_total + $wall}]

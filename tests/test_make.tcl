@@ -142,6 +142,15 @@ set last [lindex $rows end]
     {no SIGNOFF verdict: the last line of the sign-off was 'stand-in sign-off: run signoff/lbdomino.toml'}
 ::test::equal "a missing sign-off command fails" {verdict $scratch/nokit/signoff} \
     [list 1 $last {no SIGNOFF verdict: the last line of the sign-off was ''}]
+::test::equal "a garbled step record fails" {
+    set record $scratch/garbled_steps.tsv
+    set handle [open $record w]
+    puts $handle "unit tests\tforty\t1.0"
+    close $handle
+    set result [make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict STEP_RECORD=$record \
+        "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
+    list [dict get $result status] [regexp {projection: garbled step record: unit tests\tforty\t1.0} [dict get $result stderr]]
+} {2 1}
 ::test::equal "the verdict is printed twice" {
     set result [make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
     llength [lsearch -all [split [dict get $result stdout] \n] {SIGNOFF OPEN x}]

@@ -366,12 +366,19 @@ Every circuit runs with gmin of 1e-15 S, KLU and one thread. The settings below 
 | largest time step | 200 ps | 100 ps |
 | device bypass | on | on |
 
-Leakage is the supply current at the end of a run of 1 ms with the state's inputs, read once more a decade earlier. The two readings must agree within 1% or 0.01 pA, or the build stops and names the state. A node of lbd_black_1 that is isolated by off devices at −40 °C still moved 200 ns into the run, which the single deck read as 550 pW where the state leaks 84 pW.
+Leakage is the supply current at the end of a run of 1 ms with the state's inputs, read once more a decade earlier. The two readings must agree within 1% or 0.01 pA, or the build stops and names the state. The leakage runs set ngspice's current tolerance (abstol) to 1e-15 A, because its default of 1 pA is the size of the currents read. At ff_n40C_1v95, the single deck read one state of lbd_black_1 (CLK high, GH high, the others low) 200 ns into the run as 550 pW, while a node isolated by off devices was still settling, and the state leaks 84 pW. It read another (every input high) as 11.1 pW where the state leaks 10.4 pW. No node of that state moved after 200 ns in the single deck, and its supply current stopped within the default tolerance of the value.
 
 Each session prints the transients and the wall and CPU seconds of each phase and of each cell, and keeps them in build/char/CORNER/profile.txt. `make test` adds up the CPU time of every step and projects the run onto two cores with scripts/projection.tcl.
 
-<!-- profile begin -->
-<!-- profile end -->
+The table gives the transients and CPU seconds of each phase in the run of `make lib` on 8 cores that wrote the committed Liberty. It took 6.0 min of wall time and 25.8 CPU min for the five corners, and lbd_black_1 took 17.3 of those minutes. The single deck that came before took 17 to 19 minutes of one core for each corner when it wrote the previous Liberty. In one instrumented run of it at tt_025C_1v80, loading the models took 25 s and its 30 arc transients of all 18 slots took 13 minutes.
+
+| Corner | Loading (s) | Arcs | Capacitance | Leakage | Setup and hold | Session (s) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 2.9 | 510 in 126.6 s | 44 in 5.7 s | 33 in 6.6 s | 1158 in 172.3 s | 314.1 |
+| ss_100C_1v60 | 2.8 | 510 in 111.5 s | 44 in 5.3 s | 33 in 6.9 s | 1277 in 177.9 s | 304.4 |
+| ff_n40C_1v95 | 3.3 | 510 in 132.3 s | 44 in 6.6 s | 33 in 7.1 s | 1193 in 205.5 s | 354.8 |
+| sf_100C_1v80 | 3.6 | 510 in 103.2 s | 44 in 6.3 s | 33 in 6.9 s | 1242 in 161.4 s | 281.4 |
+| fs_100C_1v80 | 3.6 | 510 in 114.8 s | 44 in 5.0 s | 33 in 5.6 s | 1207 in 163.8 s | 292.9 |
 
 The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.3 ns of input transition, where a slow data edge has already turned on the evaluate fingers at its 50% point, and a simulation between the points (a run outside the project, at 0.2, 0.45, 0.6 and 0.8 ns) showed the 5 by 5 tables up to 11% fast at 0.6 ns. A point at 0.6 ns brought every delay between points within 3.5%, apart from the fall arc of lbd_buf_1, whose delay is close to zero at slow edges and is 2.3 ps (10%) fast at 0.8 ns and 1 fF.
 
@@ -396,7 +403,7 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 | lbd_black_1 | PH rise to P rise | `combinational_rise` | CLK, GL and PL high |
 | lbd_black_1 | PL rise to P rise | `combinational_rise` | CLK and PH high |
 
-The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −44 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (see Figures at the reference point).
+The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −45 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (see Figures at the reference point).
 
 The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is at most 174.0 ps in the bench and slower in the Liberty (see Figures at the reference point).
 
@@ -435,26 +442,26 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 
 | Cell | Pin | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|---|
-| lbd_fbuf_1 | CLK | 7.908 | 7.908 | 7.807 |
-| lbd_fbuf_1 | A | 5.787 | 5.787 | 2.921 |
+| lbd_fbuf_1 | CLK | 7.910 | 7.910 | 7.809 |
+| lbd_fbuf_1 | A | 5.785 | 5.785 | 2.922 |
 | lbd_fbuf_1 | SLEEP | 1.446 |  |  |
-| lbd_fbuf_1 | SLEEP_B | 1.378 |  |  |
-| lbd_buf_1 | CLK | 6.894 | 6.894 | 6.876 |
-| lbd_buf_1 | A | 3.481 |  |  |
-| lbd_buf_1 | SLEEP | 1.477 |  |  |
-| lbd_buf_1 | SLEEP_B | 2.669 |  |  |
-| lbd_and2_1 | CLK | 27.092 | 27.092 | 26.807 |
-| lbd_and2_1 | A | 4.023 | 4.023 | 2.094 |
-| lbd_and2_1 | B | 4.098 | 4.098 | 3.165 |
-| lbd_and2_1 | SLEEP | 1.460 |  |  |
-| lbd_and2_1 | SLEEP_B | 2.667 |  |  |
-| lbd_black_1 | CLK | 26.935 | 26.935 | 26.696 |
-| lbd_black_1 | GH | 1.850 | 1.850 | 1.102 |
-| lbd_black_1 | PH | 7.756 | 7.756 | 5.820 |
-| lbd_black_1 | GL | 3.148 | 3.148 | 1.696 |
-| lbd_black_1 | PL | 3.111 | 3.111 | 1.657 |
-| lbd_black_1 | SLEEP | 2.835 |  |  |
-| lbd_black_1 | SLEEP_B | 3.571 |  |  |
+| lbd_fbuf_1 | SLEEP_B | 1.383 |  |  |
+| lbd_buf_1 | CLK | 6.883 | 6.883 | 6.864 |
+| lbd_buf_1 | A | 3.471 |  |  |
+| lbd_buf_1 | SLEEP | 1.479 |  |  |
+| lbd_buf_1 | SLEEP_B | 2.668 |  |  |
+| lbd_and2_1 | CLK | 27.112 | 27.112 | 26.813 |
+| lbd_and2_1 | A | 4.012 | 4.012 | 2.085 |
+| lbd_and2_1 | B | 4.088 | 4.088 | 3.163 |
+| lbd_and2_1 | SLEEP | 1.459 |  |  |
+| lbd_and2_1 | SLEEP_B | 2.674 |  |  |
+| lbd_black_1 | CLK | 26.954 | 26.954 | 26.700 |
+| lbd_black_1 | GH | 1.845 | 1.845 | 1.101 |
+| lbd_black_1 | PH | 7.744 | 7.744 | 5.793 |
+| lbd_black_1 | GL | 3.142 | 3.142 | 1.691 |
+| lbd_black_1 | PL | 3.104 | 3.104 | 1.652 |
+| lbd_black_1 | SLEEP | 2.837 |  |  |
+| lbd_black_1 | SLEEP_B | 3.573 |  |  |
 | sky130_fd_sc_hd__buf_1 | A | 2.103 | 2.191 | 2.015 |
 | sky130_fd_sc_hd__and2_1 | A | 1.462 | 1.492 | 1.431 |
 | sky130_fd_sc_hd__and2_1 | B | 1.496 | 1.560 | 1.431 |
@@ -464,24 +471,24 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 
 | Cell | From | Timing type | To | Delay (ps) | Slew (ps) |
 |---|---|---|---|---|---|
-| lbd_fbuf_1 | CLK | rising_edge | X rise | 110.714 | 44.321 |
-| lbd_fbuf_1 | CLK | falling_edge | X fall | 236.782 | 71.888 |
-| lbd_fbuf_1 | A | combinational_rise | X rise | 94.579 | 44.972 |
-| lbd_buf_1 | A | combinational | X rise | 89.714 | 44.432 |
-| lbd_buf_1 | A | combinational | X fall | 69.781 | 39.593 |
-| lbd_and2_1 | CLK | rising_edge | X rise | 153.716 | 55.731 |
-| lbd_and2_1 | CLK | falling_edge | X fall | 146.489 | 43.143 |
-| lbd_and2_1 | A | combinational_rise | X rise | 135.882 | 55.594 |
-| lbd_and2_1 | B | combinational_rise | X rise | 141.206 | 55.899 |
-| lbd_black_1 | CLK | rising_edge | G rise | 167.949 | 71.800 |
-| lbd_black_1 | CLK | falling_edge | G fall | 178.893 | 43.236 |
-| lbd_black_1 | GH | combinational_rise | G rise | 153.469 | 72.107 |
-| lbd_black_1 | PH | combinational_rise | G rise | 157.111 | 71.898 |
-| lbd_black_1 | GL | combinational_rise | G rise | 145.097 | 71.308 |
-| lbd_black_1 | CLK | rising_edge | P rise | 168.491 | 66.662 |
-| lbd_black_1 | CLK | falling_edge | P fall | 163.280 | 41.245 |
-| lbd_black_1 | PH | combinational_rise | P rise | 150.107 | 66.421 |
-| lbd_black_1 | PL | combinational_rise | P rise | 140.570 | 66.238 |
+| lbd_fbuf_1 | CLK | rising_edge | X rise | 110.682 | 44.400 |
+| lbd_fbuf_1 | CLK | falling_edge | X fall | 236.062 | 71.943 |
+| lbd_fbuf_1 | A | combinational_rise | X rise | 94.537 | 45.073 |
+| lbd_buf_1 | A | combinational | X rise | 89.662 | 44.493 |
+| lbd_buf_1 | A | combinational | X fall | 69.658 | 39.691 |
+| lbd_and2_1 | CLK | rising_edge | X rise | 153.778 | 55.774 |
+| lbd_and2_1 | CLK | falling_edge | X fall | 146.232 | 43.198 |
+| lbd_and2_1 | A | combinational_rise | X rise | 135.865 | 55.728 |
+| lbd_and2_1 | B | combinational_rise | X rise | 141.330 | 56.127 |
+| lbd_black_1 | CLK | rising_edge | G rise | 167.982 | 71.957 |
+| lbd_black_1 | CLK | falling_edge | G fall | 178.728 | 43.259 |
+| lbd_black_1 | GH | combinational_rise | G rise | 153.497 | 72.364 |
+| lbd_black_1 | PH | combinational_rise | G rise | 157.252 | 72.017 |
+| lbd_black_1 | GL | combinational_rise | G rise | 145.093 | 71.510 |
+| lbd_black_1 | CLK | rising_edge | P rise | 168.562 | 66.832 |
+| lbd_black_1 | CLK | falling_edge | P fall | 163.091 | 41.309 |
+| lbd_black_1 | PH | combinational_rise | P rise | 150.248 | 66.691 |
+| lbd_black_1 | PL | combinational_rise | P rise | 140.577 | 66.445 |
 | sky130_fd_sc_hd__buf_1 | A | combinational | X rise | 113.510 | 70.925 |
 | sky130_fd_sc_hd__buf_1 | A | combinational | X fall | 122.294 | 39.477 |
 | sky130_fd_sc_hd__and2_1 | A | combinational | X rise | 144.245 | 67.362 |
@@ -501,24 +508,24 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 
 | Cell | From | Timing type | To | Energy (fJ) |
 |---|---|---|---|---|
-| lbd_fbuf_1 | CLK | rising_edge | X rise | 21.800 |
-| lbd_fbuf_1 | CLK | falling_edge | X fall | 67.714 |
-| lbd_fbuf_1 | A | combinational_rise | X rise | 30.657 |
-| lbd_buf_1 | A | combinational | X rise | 32.122 |
-| lbd_buf_1 | A | combinational | X fall | 79.186 |
-| lbd_and2_1 | CLK | rising_edge | X rise | 2.243 |
-| lbd_and2_1 | CLK | falling_edge | X fall | 131.223 |
-| lbd_and2_1 | A | combinational_rise | X rise | 47.755 |
-| lbd_and2_1 | B | combinational_rise | X rise | 48.001 |
-| lbd_black_1 | CLK | rising_edge | G rise | 16.346 |
-| lbd_black_1 | CLK | falling_edge | G fall | 125.558 |
-| lbd_black_1 | GH | combinational_rise | G rise | 34.553 |
-| lbd_black_1 | PH | combinational_rise | G rise | 63.473 |
-| lbd_black_1 | GL | combinational_rise | G rise | 34.151 |
-| lbd_black_1 | CLK | rising_edge | P rise | 15.949 |
-| lbd_black_1 | CLK | falling_edge | P fall | 118.052 |
-| lbd_black_1 | PH | combinational_rise | P rise | 63.473 |
-| lbd_black_1 | PL | combinational_rise | P rise | 37.413 |
+| lbd_fbuf_1 | CLK | rising_edge | X rise | 21.748 |
+| lbd_fbuf_1 | CLK | falling_edge | X fall | 67.554 |
+| lbd_fbuf_1 | A | combinational_rise | X rise | 30.605 |
+| lbd_buf_1 | A | combinational | X rise | 32.061 |
+| lbd_buf_1 | A | combinational | X fall | 79.047 |
+| lbd_and2_1 | CLK | rising_edge | X rise | 2.146 |
+| lbd_and2_1 | CLK | falling_edge | X fall | 130.890 |
+| lbd_and2_1 | A | combinational_rise | X rise | 47.683 |
+| lbd_and2_1 | B | combinational_rise | X rise | 47.982 |
+| lbd_black_1 | CLK | rising_edge | G rise | 16.237 |
+| lbd_black_1 | CLK | falling_edge | G fall | 125.313 |
+| lbd_black_1 | GH | combinational_rise | G rise | 34.539 |
+| lbd_black_1 | PH | combinational_rise | G rise | 63.457 |
+| lbd_black_1 | GL | combinational_rise | G rise | 34.115 |
+| lbd_black_1 | CLK | rising_edge | P rise | 15.845 |
+| lbd_black_1 | CLK | falling_edge | P fall | 117.812 |
+| lbd_black_1 | PH | combinational_rise | P rise | 63.457 |
+| lbd_black_1 | PL | combinational_rise | P rise | 37.344 |
 | sky130_fd_sc_hd__buf_1 | A | combinational | X rise | 12.308 |
 | sky130_fd_sc_hd__buf_1 | A | combinational | X fall | 3.532 |
 | sky130_fd_sc_hd__and2_1 | A | combinational | X rise | 16.623 |
@@ -534,42 +541,42 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 
 | Cell | Figure | When | Leakage (pW) |
 |---|---|---|---|
-| lbd_fbuf_1 | cell_leakage_power |  | 649.265 |
+| lbd_fbuf_1 | cell_leakage_power |  | 649.263 |
 | lbd_fbuf_1 | leakage_power | !CLK&!A | 858.483 |
-| lbd_fbuf_1 | leakage_power | CLK&!A | 872.865 |
-| lbd_fbuf_1 | leakage_power | CLK&A | 1.759 |
-| lbd_fbuf_1 | leakage_power | !CLK&A | 863.952 |
+| lbd_fbuf_1 | leakage_power | CLK&!A | 872.869 |
+| lbd_fbuf_1 | leakage_power | CLK&A | 1.753 |
+| lbd_fbuf_1 | leakage_power | !CLK&A | 863.948 |
 | lbd_buf_1 | cell_leakage_power |  | 471.793 |
-| lbd_buf_1 | leakage_power | !CLK&!A | 706.501 |
+| lbd_buf_1 | leakage_power | !CLK&!A | 706.502 |
 | lbd_buf_1 | leakage_power | CLK&!A | 706.503 |
 | lbd_buf_1 | leakage_power | CLK&A | 2.375 |
-| lbd_and2_1 | cell_leakage_power |  | 720.314 |
-| lbd_and2_1 | leakage_power | !CLK&!A&!B | 858.188 |
-| lbd_and2_1 | leakage_power | CLK&!A&!B | 857.674 |
+| lbd_and2_1 | cell_leakage_power |  | 721.593 |
+| lbd_and2_1 | leakage_power | !CLK&!A&!B | 858.181 |
+| lbd_and2_1 | leakage_power | CLK&!A&!B | 858.446 |
 | lbd_and2_1 | leakage_power | CLK&!A&B | 867.729 |
-| lbd_and2_1 | leakage_power | CLK&A&!B | 858.784 |
-| lbd_and2_1 | leakage_power | CLK&A&B | 8.415 |
-| lbd_and2_1 | leakage_power | !CLK&A&B | 871.092 |
-| lbd_black_1 | cell_leakage_power |  | 565.159 |
-| lbd_black_1 | leakage_power | !CLK&!GH&!PH&!GL&!PL | 859.007 |
-| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&!PL | 869.808 |
-| lbd_black_1 | leakage_power | !CLK&!GH&PH&!GL&PL | 869.460 |
-| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&PL | 869.971 |
-| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&!PL | 861.974 |
-| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&PL | 863.325 |
-| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&!PL | 863.306 |
-| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&PL | 864.270 |
-| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&!PL | 876.735 |
-| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&PL | 442.818 |
-| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&!PL | 438.950 |
-| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&PL | 5.036 |
-| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&!PL | 431.466 |
-| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&PL | 433.710 |
-| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&!PL | 431.491 |
-| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&PL | 433.872 |
-| lbd_black_1 | leakage_power | CLK&GH&PH&!GL&!PL | 438.950 |
+| lbd_and2_1 | leakage_power | CLK&A&!B | 865.688 |
+| lbd_and2_1 | leakage_power | CLK&A&B | 8.411 |
+| lbd_and2_1 | leakage_power | !CLK&A&B | 871.102 |
+| lbd_black_1 | cell_leakage_power |  | 566.599 |
+| lbd_black_1 | leakage_power | !CLK&!GH&!PH&!GL&!PL | 859.008 |
+| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&!PL | 869.809 |
+| lbd_black_1 | leakage_power | !CLK&!GH&PH&!GL&PL | 869.455 |
+| lbd_black_1 | leakage_power | !CLK&GH&PH&GL&PL | 869.970 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&!PL | 862.970 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&!GL&PL | 868.315 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&!PL | 868.313 |
+| lbd_black_1 | leakage_power | CLK&!GH&!PH&GL&PL | 873.668 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&!PL | 876.733 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&!GL&PL | 442.817 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&!PL | 438.949 |
+| lbd_black_1 | leakage_power | CLK&!GH&PH&GL&PL | 5.035 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&!PL | 432.064 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&!GL&PL | 437.419 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&!PL | 432.065 |
+| lbd_black_1 | leakage_power | CLK&GH&!PH&GL&PL | 437.418 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&!GL&!PL | 438.951 |
 | lbd_black_1 | leakage_power | CLK&GH&PH&!GL&PL | 5.036 |
-| lbd_black_1 | leakage_power | CLK&GH&PH&GL&!PL | 438.952 |
+| lbd_black_1 | leakage_power | CLK&GH&PH&GL&!PL | 438.950 |
 | lbd_black_1 | leakage_power | CLK&GH&PH&GL&PL | 5.036 |
 | sky130_fd_sc_hd__buf_1 | cell_leakage_power |  | 1.181 |
 | sky130_fd_sc_hd__buf_1 | leakage_power | A | 1.181 |
@@ -591,22 +598,22 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 
 | Cell | Pin | Timing type | Related pin | Constraint (ps) |
 |---|---|---|---|---|
-| lbd_fbuf_1 | A fall | setup_rising | CLK | -78.125 |
-| lbd_fbuf_1 | A rise | hold_falling | CLK | -44.922 |
-| lbd_buf_1 | A fall | setup_rising | CLK | 69.336 |
-| lbd_buf_1 | A rise | hold_rising | CLK | -77.148 |
-| lbd_and2_1 | A fall | setup_rising | CLK | -117.188 |
-| lbd_and2_1 | A rise | hold_falling | CLK | -44.922 |
-| lbd_and2_1 | B fall | setup_rising | CLK | -101.563 |
-| lbd_and2_1 | B rise | hold_falling | CLK | -56.641 |
-| lbd_black_1 | GH fall | setup_rising | CLK | -107.422 |
-| lbd_black_1 | GH rise | hold_falling | CLK | -48.828 |
-| lbd_black_1 | PH fall | setup_rising | CLK | -103.516 |
-| lbd_black_1 | PH rise | hold_falling | CLK | -70.312 |
-| lbd_black_1 | GL fall | setup_rising | CLK | -117.188 |
-| lbd_black_1 | GL rise | hold_falling | CLK | -41.016 |
-| lbd_black_1 | PL fall | setup_rising | CLK | -119.141 |
-| lbd_black_1 | PL rise | hold_falling | CLK | -42.969 |
+| lbd_fbuf_1 | A fall | setup_rising | CLK | -78.711 |
+| lbd_fbuf_1 | A rise | hold_falling | CLK | -46.156 |
+| lbd_buf_1 | A fall | setup_rising | CLK | 69.242 |
+| lbd_buf_1 | A rise | hold_rising | CLK | -76.867 |
+| lbd_and2_1 | A fall | setup_rising | CLK | -117.282 |
+| lbd_and2_1 | A rise | hold_falling | CLK | -46.203 |
+| lbd_and2_1 | B fall | setup_rising | CLK | -101.008 |
+| lbd_and2_1 | B rise | hold_falling | CLK | -56.969 |
+| lbd_black_1 | GH fall | setup_rising | CLK | -106.540 |
+| lbd_black_1 | GH rise | hold_falling | CLK | -49.734 |
+| lbd_black_1 | PH fall | setup_rising | CLK | -103.680 |
+| lbd_black_1 | PH rise | hold_falling | CLK | -70.688 |
+| lbd_black_1 | GL fall | setup_rising | CLK | -116.352 |
+| lbd_black_1 | GL rise | hold_falling | CLK | -42.156 |
+| lbd_black_1 | PL fall | setup_rising | CLK | -118.306 |
+| lbd_black_1 | PL rise | hold_falling | CLK | -44.109 |
 
 <!-- figures.tcl end -->
 
@@ -614,7 +621,7 @@ A pin whose rise and fall capacitances are equal has only its `capacitance` list
 
 A domino arc's energy includes the precharge or discharge of the dynamic node and the fight of the keeper, which is why the falling arcs, which recharge the node, cost most. The CLK rise and PH arcs of lbd_black_1 are taken with both outputs rising (see How the cells are characterised), so each of their G and P rows holds the energy of both halves, and the two must not be added. The kit's figures are its `internal_power` tables as given. They are taken on another basis, which goes negative at large loads, so compare them as orders of size only.
 
-The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which every dynamic node is low as sleep leaves it, leaks least. Three states of lbd_black_1 evaluate both halves (G and P high). A state of lbd_black_1 with one half evaluated leaks about half as much as a state with neither. Leakage at the other corners is in their Liberty files. Two states of lbd_black_1 at ff_n40C_1v95 disagree with the sign-off's own run (550 pW against 83 pW, and 11.1 pW against 8.0 pW) and stand in signoff/pending.
+The leakage of an awake domino cell is several hundred times the kit's, because the lvt evaluate fingers of a precharged node stand off the full supply. The evaluated state, in which every dynamic node is low as sleep leaves it, leaks least. Three states of lbd_black_1 evaluate both halves (G and P high). A state of lbd_black_1 with one half evaluated leaks about half as much as a state with neither. Leakage at the other corners is in their Liberty files.
 
 The setup of lbd_buf_1 is the time its node needs to precharge once A has fallen, so it sets the shortest CLK low phase of a footless stage. Its hold is taken against the CLK rise (`hold_rising`), and the holds of the footed cells against the CLK fall. The checks of lbd_and2_1 and lbd_black_1 read as those of lbd_fbuf_1, and every data input of these cells may fall after CLK rises and rise before CLK falls.
 
@@ -625,13 +632,13 @@ The sign-off cannot toggle SLEEP in a legal state, so the Liberty's SLEEP and SL
 | Cell, pin | Device | Hand (fF) | Liberty (fF) | Liberty over hand |
 |---|---|---|---|---|
 | lbd_fbuf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.446 | 0.80 |
-| lbd_fbuf_1 SLEEP_B | MSN, nfet_01v8 2 × 0.42 / 0.15 | 1.460 | 1.378 | 0.94 |
-| lbd_buf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.477 | 0.81 |
-| lbd_buf_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.669 | 0.85 |
-| lbd_and2_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.460 | 0.80 |
-| lbd_and2_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.667 | 0.85 |
-| lbd_black_1 SLEEP | MKS_G and MKS_P, pfet_01v8_hvt 0.84 / 0.25 each | 3.628 | 2.835 | 0.78 |
-| lbd_black_1 SLEEP_B | MSN, nfet_01v8 4 × 0.60 / 0.15 | 4.173 | 3.571 | 0.86 |
+| lbd_fbuf_1 SLEEP_B | MSN, nfet_01v8 2 × 0.42 / 0.15 | 1.460 | 1.383 | 0.95 |
+| lbd_buf_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.479 | 0.82 |
+| lbd_buf_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.668 | 0.85 |
+| lbd_and2_1 SLEEP | MKS, pfet_01v8_hvt 0.84 / 0.25 | 1.814 | 1.459 | 0.80 |
+| lbd_and2_1 SLEEP_B | MSN, nfet_01v8 3 × 0.60 / 0.15 | 3.129 | 2.674 | 0.85 |
+| lbd_black_1 SLEEP | MKS_G and MKS_P, pfet_01v8_hvt 0.84 / 0.25 each | 3.628 | 2.837 | 0.78 |
+| lbd_black_1 SLEEP_B | MSN, nfet_01v8 4 × 0.60 / 0.15 | 4.173 | 3.573 | 0.86 |
 
 ```
 tclsh benches/gatecap.tcl tt CELL SLEEP SLEEP_B
