@@ -28,7 +28,7 @@ TYPICAL := tt_025C_1v80
 JOBS ?= $(shell nproc)
 LIBS := $(if $(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/lib/lbdomino__$(corner).lib))
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
-PROFILES = $(wildcard $(if $(LIBS),$(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/profile.txt)))
+PROFILES := $(if $(LIBS),$(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/profile.txt))
 MODELS := $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
 
 # Record the wall and CPU seconds of every step of the test for the projection

@@ -30,6 +30,9 @@ proc ::projection::steps {path} {
 
 # Read one corner's characterisation profile: the session's CPU seconds and each cell's
 proc ::projection::profile {path} {
+    if {![file isfile $path]} {
+        error "no session profile $path"
+    }
     set file [open $path]
     set text [read $file]
     close $file

@@ -26,7 +26,15 @@ foreach name {CELL CELLS LAYOUT BUILD SIGNOFF UNIT MAKEFLAGS MFLAGS MAKELEVEL} {
 proc make_run {args} {
     global root scratch
     set status 0
-    if {[catch {exec make --no-print-directory -C $root {*}$args > $scratch/stdout 2> $scratch/stderr} message options]} {
+
+    # Keep the step records of these runs out of the record of the run that called the tests
+    set record [expr {[info exists ::env(STEP_RECORD)] ? $::env(STEP_RECORD) : ""}]
+    unset -nocomplain ::env(STEP_RECORD)
+    set failed [catch {exec make --no-print-directory -C $root {*}$args > $scratch/stdout 2> $scratch/stderr} message options]
+    if {$record ne ""} {
+        set ::env(STEP_RECORD) $record
+    }
+    if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             error "make did not run: $message"
@@ -151,6 +159,19 @@ set last [lindex $rows end]
         "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
     list [dict get $result status] [regexp {projection: garbled step record: unit tests\tforty\t1.0} [dict get $result stderr]]
 } {2 1}
+::test::equal "the caller's step record is left alone" {
+    set record $scratch/caller_steps.tsv
+    set handle [open $record w]
+    puts $handle "packages\t6.0\t5.0"
+    close $handle
+    set ::env(STEP_RECORD) $record
+    make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict "SIGNOFF=bash $cases/signoff.sh OPEN 0"
+    unset ::env(STEP_RECORD)
+    set handle [open $record]
+    set text [read $handle]
+    close $handle
+    set text
+} "packages\t6.0\t5.0\n"
 ::test::equal "the verdict is printed twice" {
     set result [make_run test CELLS= UNIT=true VIEW_TESTS=true BUILD=$scratch/verdict "SIGNOFF=bash $cases/signoff.sh OPEN 0"]
     llength [lsearch -all [split [dict get $result stdout] \n] {SIGNOFF OPEN x}]

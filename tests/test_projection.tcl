@@ -22,6 +22,7 @@ puts "projection: step records"
 puts "projection: session profiles"
 ::test::equal "session and cells" {::projection::profile $cases/tt.txt} {session 293.0 cells {lbd_fbuf_1 15.3 lbd_black_1 209.9}}
 ::test::fails "profile with no session" {::projection::profile $cases/nosession.txt} "profile * gives no session or no cell"
+::test::fails "missing profile" {::projection::profile $cases/nocorner.txt} "no session profile *nocorner.txt"
 
 puts "projection: the report"
 # Check one projection against the sums worked out here: dealt longest first,
