@@ -243,10 +243,13 @@ Findings
        their profiles (``tests/test_projection.tcl`` compares one projection
        with a sum worked out in its comments). Each characterisation session
        prints the transients, wall and CPU time of every phase and cell. The
-       CI run on a clean clone printed CHARCPU CPU min for characterisation,
-       against the budget of 16, and CITWOCORE min for the whole run on two
-       cores; the miss stands in ``signoff/pending``. No block flow exists
-       yet, so no thread count is given to one.
+       CI run on a clean clone of commit 1f05140 printed 5.6 min of wall time
+       and 25.6 CPU min for characterisation, against the budget of 16, and
+       16.8 min of wall time and 58.5 CPU min for the whole run, of which the
+       sign-off took 27.8. Its records, less those that the make tests had
+       added to them in that run, project 32.3 min on two cores. The
+       characterisation miss stands in ``signoff/pending``. No block flow
+       exists yet, so no thread count is given to one.
      - built, budget missed
    * - R22
      - net names of the routed block
