@@ -5,14 +5,20 @@ namespace eval ::projection {
     variable cells_planned 10
 }
 
-# Read the step records as {name wall cpu}, in seconds
-proc ::projection::steps {path} {
+# Read a whole file, naming what is missing
+proc ::projection::slurp {path what} {
     if {![file isfile $path]} {
-        error "no step record $path"
+        error "no $what $path"
     }
     set file [open $path]
     set text [read $file]
     close $file
+    return $text
+}
+
+# Read the step records as {name wall cpu}, in seconds
+proc ::projection::steps {path} {
+    set text [slurp $path "step record"]
     set steps {}
     foreach line [split [string trimright $text \n] \n] {
         set fields [split $line \t]
@@ -30,12 +36,7 @@ proc ::projection::steps {path} {
 
 # Read one corner's characterisation profile: the session's CPU seconds and each cell's
 proc ::projection::profile {path} {
-    if {![file isfile $path]} {
-        error "no session profile $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [slurp $path "session profile"]
     set session ""
     set cells {}
     foreach line [split $text \n] {
