@@ -2,6 +2,14 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches kit.tcl]
 
+# Read a text file
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Give one table of a Liberty file: its two indexes and its rows over the first
 proc table {path cell output related type kind} {
     set library [::kit::library $path]

@@ -19,14 +19,6 @@ set scratch [file join $root build tests char_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Read a text file
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Copy one extracted netlist into the scratch folder, extracting it first if it is missing
 proc snapshot {cell} {
     set netlist [file join $::root build extracted $cell.spice]

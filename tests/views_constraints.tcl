@@ -29,14 +29,6 @@ set timing [::char::constraint_timing $transition $transition]
 set ngspice ngspice
 set scratch [file join $root build tests constraints_[pid]]
 
-# Read a text file
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Give a SPICE number such as 1.2n or 5f in base units
 proc number {text} {
     if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> value suffix] || ![::kit::number $value]} {
