@@ -8,29 +8,45 @@ source [file join $here readers.tcl]
 set cases [file join $here cases char]
 cd $root
 
-# Read the Liberty that make lib built, or the one named on the command line
-set liberty [file join build lib lbdomino__tt_025C_1v80.lib]
+# Read the Liberty that make lib built, or the Liberty in the folder named on the command line
+set libraries [file join build lib]
 if {[llength $argv]} {
-    set liberty [lindex $argv 0]
+    set libraries [lindex $argv 0]
 }
 
+# Decks with their cell and the corners each runs at
 set decks {
-    constraints_and2.sp lbd_and2_1
-    constraints_black_setup.sp lbd_black_1
-    constraints_black_hold.sp lbd_black_1
+    constraints_and2.sp {lbd_and2_1 tt_025C_1v80}
+    constraints_black_setup.sp {lbd_black_1 tt_025C_1v80}
+    constraints_black_hold.sp {lbd_black_1 tt_025C_1v80}
+    constraints_black_ph.sp {lbd_black_1 {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
 }
+
+# States besides the characterised one in which PH alone decides an output of
+# lbd_black_1. The Liberty value of the check must hold in each of them.
+set states {
+    ph_setup_g {ph_setup {GL 1 PL 0}}
+    ph_setup_p {ph_setup {GL 0 PL 1}}
+    ph_hold_g {ph_hold {GL 1 PL 0}}
+    ph_hold_p {ph_hold {GL 0 PL 1}}
+}
+
 set cells {lbd_and2_1 lbd_black_1}
-set vdd 1.8
+set typical tt_025C_1v80
+set vdd [dict get [::char::corner $typical] vdd]
 set transition 0.1
 set load 5f
 set margin 3
-set threshold [expr {$::char::fail_level * $vdd}]
 set timing [::char::constraint_timing $transition $transition]
 set ngspice ngspice
 set scratch [file join $root build tests constraints_[pid]]
 
-# Give a SPICE number such as 1.2n or 5f in base units
+# Give a SPICE number such as 1.2n or 5f in base units, and the parameter vdd
+# of a deck as the VDD that its structure is compared at
 proc number {text} {
+    if {$text eq "vdd"} {
+        return $::vdd
+    }
     if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> value suffix] || ![::kit::number $value]} {
         error "not a number: {$text}"
     }
@@ -54,6 +70,11 @@ proc trace {points} {
     return [lmap {time level} $points {format "%.2f ps %.3f V" [expr {[number $time] * 1e12}] [number $level]}]
 }
 
+# Give the Liberty file of a corner
+proc liberty {corner} {
+    return [file join $::libraries lbdomino__$corner.lib]
+}
+
 # Give the setup or hold of one check at the reference transitions, in ps
 proc limit {path check} {
     set library [::kit::library $path]
@@ -64,9 +85,30 @@ proc limit {path check} {
     return [expr {[entry $table $point $point] * $unit}]
 }
 
-# Name a check by its cell, pin and type
+# Name a check by its cell, pin and type, which name its Liberty table
 proc label {check} {
     return "[dict get $check cell] [dict get $check pin] [dict get $check type]"
+}
+
+# Give a check with other start levels of its data pins
+proc restate {check levels} {
+    dict for {pin level} $levels {
+        if {![dict exists $check levels $pin] || $pin eq [dict get $check pin]} {
+            error "[label $check] has no other pin $pin"
+        }
+        dict set check levels $pin $level
+    }
+    return $check
+}
+
+# Give the models, temperature and vdd parameter of a corner as a deck includes them
+proc corner_lines {name} {
+    set corner [::char::corner $name]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [join [list "* Models, temperature and VDD of $name" \
+        ".lib $models [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[format %.6g [dict get $corner vdd]]"] "\n"]
 }
 
 # Give the names of the figures of one check and side, each output at its peak and at the end
@@ -92,19 +134,35 @@ proc level {figures key side outputs} {
     return $worst
 }
 
-# Tell whether an output level passes a setup or hold
-proc passes {level} {
-    return [expr {$level <= $::threshold}]
+# Tell whether an output level passes a setup or hold at a VDD
+proc passes {level vdd} {
+    return [expr {$level <= $::char::fail_level * $vdd}]
+}
+
+# Give the state with the highest output of a check's states, and that output
+proc worst {levels} {
+    set found {}
+    dict for {key level} $levels {
+        if {$found eq "" || $level > [lindex $found 1]} {
+            set found [list $key $level]
+        }
+    }
+    if {$found eq ""} {
+        error "no state to judge"
+    }
+    return $found
 }
 
 # Give the instances, sources, loads and measured windows of a deck
 proc parse {text} {
-    set deck {instances {} sources {} loads {} windows {} transient {} start {} ramp {}}
+    set deck {instances {} sources {} supply {} loads {} windows {} transient {} start {} ramp {}}
     foreach line [split $text "\n"] {
         if {[regexp {^x(\S+)\s+(.*\S)\s+(\S+)$} $line -> name nets cell]} {
             dict set deck instances $name [list $cell $nets]
         } elseif {[regexp {^v\S+\s+(\S+)\s+0\s+pwl\((.*)\)$} $line -> net points]} {
             dict set deck sources $net $points
+        } elseif {[regexp {^v\S+\s+vdd\s+0\s+(\S+)$} $line -> value]} {
+            dict set deck supply $value
         } elseif {[regexp {^c\S+\s+(\S+)\s+0\s+(\S+)$} $line -> net value]} {
             dict set deck loads $net $value
         } elseif {[regexp {^meas tran (\S+) max v\((\S+)\) from=(\S+) to=(\S+)$} $line -> name net from to]} {
@@ -155,7 +213,7 @@ proc differences {deck key side check} {
     if {$cell ne [dict get $check cell]} {
         lappend found "x$name is a $cell"
     }
-    set ports [::char::ports $cell [file join $::scratch $cell.spice]]
+    set ports [::char::ports $cell [file join $::root build extracted $cell.spice]]
     if {[llength $ports] != [llength $nets]} {
         return [concat $found [list "x$name has [llength $nets] nets for [llength $ports] ports"]]
     }
@@ -204,6 +262,17 @@ proc differences {deck key side check} {
         lappend found "[dict get $check pin] is not {$expected}"
     }
 
+    # Take every level of CLK and the data pin from the corner
+    foreach {pin net} [list CLK $clock [dict get $check pin] $data] {
+        if {[dict exists $deck sources $net]} {
+            foreach {time level} [dict get $deck sources $net] {
+                if {$level ni {0 vdd}} {
+                    lappend found "$pin is driven to $level"
+                }
+            }
+        }
+    }
+
     # Compare the window of every figure
     switch -- [dict get $check window] {
         after {set window [list $middle $stop]}
@@ -235,21 +304,21 @@ proc altered {deck old new key side} {
     return [differences [parse $text] $key $side [dict get $::checks $key]]
 }
 
-# Start ngspice on a deck in the scratch folder
-proc start {deck} {
-    set path [file join $::scratch $deck]
+# Start ngspice on a deck in the folder of a corner
+proc start {deck corner} {
+    set path [file join $::scratch $corner $deck]
     file copy -force [file join $::cases $deck] $path
     return [open "|[list $::ngspice -b $path] 2>@1" r]
 }
 
 # Wait for a deck to end and give its log
-proc log {deck pipe} {
+proc log {deck corner pipe} {
     set text [read $pipe]
-    set handle [open [file join $::scratch [file rootname $deck].log] w]
+    set handle [open [file join $::scratch $corner [file rootname $deck].log] w]
     puts -nonewline $handle $text
     close $handle
     if {[catch {close $pipe} message]} {
-        error "ngspice failed on $deck: [lindex [split $message "\n"] 0]"
+        error "ngspice failed on $deck at $corner: [lindex [split $message "\n"] 0]"
     }
     return $text
 }
@@ -270,71 +339,36 @@ foreach cell $cells {
 }
 puts "  [dict size $checks] checks: [join [dict keys $checks]]"
 
-puts "setups and holds at $transition ns in $liberty"
-set limits {}
-dict for {key check} $checks {
-    set label [label $check]
-    if {[catch {limit $liberty $check} value]} {
-        ::test::report "Liberty gives the $label" 0 $value
-    } else {
-        ::test::report "Liberty gives the $label" 1 ""
-        dict set limits $key $value
-    }
-}
-if {[dict size $limits] != [dict size $checks]} {
-    puts "  the decks need every setup and hold"
-    ::test::finish constraints
-}
-
-puts "preparing the decks"
-file delete -force $scratch
-file mkdir $scratch
-foreach cell $cells {
-    ::test::equal "extracted netlist of $cell" {
-        set netlist [file join $root build extracted $cell.spice]
-        if {![file isfile $netlist]} {
-            error "missing extracted netlist $netlist (run make extract)"
-        }
-        file copy -force $netlist $scratch
+puts "states in which PH alone decides an output"
+dict for {key state} $states {
+    lassign $state base levels
+    ::test::equal "$key restates $base" {
+        dict set checks $key [restate [dict get $checks $base] $levels]
         lindex ok
     } ok
 }
-set handle [open [file join $scratch limits.sp] w]
-dict for {key value} $limits {
-    puts $handle ".param $key=[format %.6g $value]p"
-}
-puts $handle ".param margin=${margin}p"
-close $handle
 
-# Start two decks, and the third when the first ends
-set logs {}
-set running {}
-set waiting [dict keys $decks]
-proc launch {} {
-    global running waiting errors
-    if {![llength $waiting]} {
-        return
-    }
-    set waiting [lassign $waiting deck]
-    puts "  starting $deck"
-    if {[catch {start $deck} pipe]} {
-        dict set errors $deck "cannot start ngspice on $deck: $pipe"
-    } else {
-        dict set running $deck [list $pipe [clock milliseconds]]
+puts "runs of the decks"
+set runs {}
+set corners {}
+dict for {deck entry} $decks {
+    foreach corner [lindex $entry 1] {
+        lappend runs [list $deck $corner]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
     }
 }
-set errors {}
-launch
-launch
+puts "  [llength $runs] runs at [join $corners {, }]"
 
 puts "how each deck runs its checks"
-dict for {deck cell} $decks {
+dict for {deck entry} $decks {
     set parsed($deck) [parse [slurp [file join $cases $deck]]]
 }
 set covered {}
 dict for {key check} $checks {
     set deck ""
-    dict for {name cell} $decks {
+    dict for {name entry} $decks {
         if {[dict exists $parsed($name) instances ${key}_inside]} {
             set deck $name
         }
@@ -348,28 +382,104 @@ dict for {key check} $checks {
         ::test::equal "$deck runs $key $side as the characteriser does" {differences $parsed($deck) $key $side $check} {}
     }
 }
-dict for {deck cell} $decks {
+dict for {deck entry} $decks {
     ::test::equal "$deck starts the data ramps half a ramp before the CLK midpoint" {
         picoseconds [list [dict get $parsed($deck) start] [dict get $parsed($deck) ramp]]
     } [picoseconds [list [expr {[dict get $timing middle] - [dict get $timing constrained_ramp] / 2.0}] \
         [dict get $timing constrained_ramp]]]
     ::test::equal "$deck runs to the characteriser's end" {picoseconds [dict get $parsed($deck) transient]} \
         [picoseconds [dict get $timing stop]]
+    ::test::equal "$deck takes VDD from its corner" {dict get $parsed($deck) supply} {{vdd}}
 }
+
+puts "setups and holds at $transition ns in $libraries"
+set limits {}
+foreach corner $corners {
+    dict for {key deck} $covered {
+        if {$corner ni [lindex [dict get $decks $deck] 1]} {
+            continue
+        }
+        set label [label [dict get $checks $key]]
+        if {[catch {limit [liberty $corner] [dict get $checks $key]} value]} {
+            ::test::report "Liberty at $corner gives the $label for $key" 0 $value
+        } else {
+            ::test::report "Liberty at $corner gives the $label for $key" 1 ""
+            dict set limits $corner $key $value
+        }
+    }
+}
+if {$::test::failed} {
+    puts "  the decks need every check in a deck and every setup and hold"
+    ::test::finish constraints
+}
+
+puts "preparing the decks"
+file delete -force $scratch
+foreach corner $corners {
+    set folder [file join $scratch $corner]
+    file mkdir $folder
+    foreach cell $cells {
+        ::test::equal "extracted netlist of $cell for $corner" {
+            set netlist [file join $root build extracted $cell.spice]
+            if {![file isfile $netlist]} {
+                error "missing extracted netlist $netlist (run make extract)"
+            }
+            file copy -force $netlist $folder
+            lindex ok
+        } ok
+    }
+    set handle [open [file join $folder corner.sp] w]
+    puts $handle [corner_lines $corner]
+    close $handle
+    set handle [open [file join $folder limits.sp] w]
+    dict for {key value} [dict get $limits $corner] {
+        puts $handle ".param $key=[format %.6g $value]p"
+    }
+    puts $handle ".param margin=${margin}p"
+    close $handle
+}
+
+# Start two runs, and another whenever one ends
+set logs {}
+set running {}
+set waiting $runs
+set errors {}
+proc launch {} {
+    global running waiting errors
+    if {![llength $waiting]} {
+        return
+    }
+    set waiting [lassign $waiting run]
+    lassign $run deck corner
+    puts "  starting $deck at $corner"
+    if {[catch {start $deck $corner} pipe]} {
+        dict set errors $run "cannot start ngspice on $deck at $corner: $pipe"
+    } else {
+        dict set running $run [list $pipe [clock milliseconds]]
+    }
+}
+launch
+launch
 
 puts "decks that differ from the characteriser"
 ::test::equal "B low in an A setup" {
     altered constraints_and2.sp {^(xa_setup_inside clk_setup a_setup_inside_a) vdd} {\1 0} a_setup inside
 } {{starts at {CLK 0 A 1 B 0 SLEEP 0 SLEEP_B 1}}}
 ::test::equal "margin of the wrong sign" {
-    altered constraints_and2.sp {\{start - a_setup - margin\} 1.8} {{start - a_setup + margin} 1.8} a_setup inside
+    altered constraints_and2.sp {\{start - a_setup - margin\} \{vdd\}} {{start - a_setup + margin} {vdd}} a_setup inside
 } {{A is not {0 1.8 {start - a_setup - margin} 1.8 {start - a_setup - margin + ramp} 0}}}
 ::test::equal "CLK 10 fs late" {
-    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033343n} ph_setup outside
+    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033343n} gh_setup outside
 } {{CLK is not {{0.00 ps 0.000 V} {1033.33 ps 0.000 V} {1200.00 ps 1.800 V}}}}
 ::test::equal "CLK 1 fs late" {
-    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033334n} ph_setup outside
+    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033334n} gh_setup outside
 } {}
+::test::equal "CLK at a fixed 1.8 V" {
+    altered constraints_black_setup.sp {^(vclk clk 0 pwl\(0 0 1.033333n 0 1.2n) \{vdd\}} {\1 1.8} gh_setup outside
+} {{CLK is driven to 1.8}}
+::test::equal "supply at a fixed 1.8 V" {
+    dict get [parse [regsub -line {^vvdd vdd 0 .*$} [slurp [file join $cases constraints_black_ph.sp]] {vvdd vdd 0 1.8}]] supply
+} 1.8
 ::test::equal "hold read from the CLK midpoint" {
     altered constraints_and2.sp {(a_hold_outside_x_peak max v\(a_hold_outside_x\)) from=0} {\1 from=1.116667n} a_hold outside
 } {{a_hold_outside_x_peak reads a_hold_outside_x from 1116.67 ps to 3783.33 ps}}
@@ -382,6 +492,31 @@ puts "decks that differ from the characteriser"
 ::test::equal "figure left out" {
     altered constraints_black_setup.sp {^meas tran pl_setup_outside_g_peak .*$} {} pl_setup outside
 } {{no figure pl_setup_outside_g_peak}}
+::test::equal "GL low in the PH hold that decides G" {
+    altered constraints_black_ph.sp {^(xph_hold_g_inside clk_hold 0 ph_hold_g_inside_ph) vdd 0} {\1 0 0} ph_hold_g inside
+} {{starts at {CLK 0 GH 0 PH 0 GL 0 PL 0 SLEEP 0 SLEEP_B 1}}}
+::test::equal "PL high in the PH setup that decides G" {
+    altered constraints_black_ph.sp {^(xph_setup_g_outside clk_setup 0 ph_setup_g_outside_ph vdd) 0} {\1 vdd} ph_setup_g outside
+} {{starts at {CLK 0 GH 0 PH 1 GL 1 PL 1 SLEEP 0 SLEEP_B 1}}}
+::test::equal "PH hold on the setup clock" {
+    altered constraints_black_ph.sp {^xph_hold_p_outside clk_hold} {xph_hold_p_outside clk_setup} ph_hold_p outside
+} {{CLK is not {{0.00 ps 0.000 V} {100.00 ps 0.000 V} {266.67 ps 1.800 V} {1033.33 ps 1.800 V} {1200.00 ps 0.000 V}}}}
+
+puts "states of a check"
+::test::equal "GL and PL of a PH hold" {dict get [restate [dict get $checks ph_hold] {GL 1 PL 0}] levels} \
+    {SLEEP 0 SLEEP_B 1 CLK 0 GH 0 PH 0 GL 1 PL 0}
+::test::fails "a pin the cell lacks" {restate [dict get $checks ph_hold] {A 1}} \
+    "lbd_black_1 PH hold_falling has no other pin A"
+::test::fails "the checked pin itself" {restate [dict get $checks ph_hold] {PH 1}} \
+    "lbd_black_1 PH hold_falling has no other pin PH"
+
+puts "corners of the decks"
+::test::equal "models, temperature and VDD of ss" {lrange [split [corner_lines ss_100C_1v60] "\n"] 1 end} \
+    [list ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] ss" ".temp 100" ".param vdd=1.6"]
+::test::equal "models, temperature and VDD of ff" {lrange [split [corner_lines ff_n40C_1v95] "\n"] 2 end} \
+    {{.temp -40} {.param vdd=1.95}}
+::test::fails "a corner of no process" {corner_lines nokit_025C_1v80} "corner nokit_025C_1v80 is not of the form *"
+::test::equal "Liberty of a corner" {liberty ss_100C_1v60} [file join $libraries lbdomino__ss_100C_1v60.lib]
 
 puts "highest output"
 set two {k_inside_g_peak 0.9 k_inside_g_end 0.01 k_inside_p_peak 0.2 k_inside_p_end 0.02}
@@ -393,10 +528,19 @@ set two {k_inside_g_peak 0.9 k_inside_g_end 0.01 k_inside_p_peak 0.2 k_inside_p_
     level [dict replace $two k_inside_g_peak 0.3 k_inside_p_end 0.31] k inside {G P}
 } 0.31
 
+puts "worst state"
+::test::equal "later state worse" {worst {ph_hold 0.15 ph_hold_g 0.4 ph_hold_p 0.3}} {ph_hold_g 0.4}
+::test::equal "earlier state worse" {worst {ph_hold 0.4 ph_hold_g 0.15 ph_hold_p 0.3}} {ph_hold 0.4}
+::test::equal "last state worse" {worst {ph_hold 0.15 ph_hold_g 0.3 ph_hold_p 0.4}} {ph_hold_p 0.4}
+::test::equal "one state" {worst {gh_hold 0.25}} {gh_hold 0.25}
+::test::fails "no state" {worst {}} "no state to judge"
+
 puts "fail level"
-::test::equal "10% of VDD passes" {passes 0.18} 1
-::test::equal "just above 10% of VDD fails" {passes 0.1801} 0
-::test::equal "just below 10% of VDD passes" {passes 0.1799} 1
+::test::equal "10% of VDD passes" {passes 0.18 1.8} 1
+::test::equal "just above 10% of VDD fails" {passes 0.1801 1.8} 0
+::test::equal "just below 10% of VDD passes" {passes 0.1799 1.8} 1
+::test::equal "just above 10% of 1.6 V fails" {passes 0.1601 1.6} 0
+::test::equal "just below 10% of 1.95 V passes" {passes 0.1949 1.95} 1
 
 puts "figures of a deck"
 set sample [join [lmap name [names k inside {G P}] {format "%-20s =  1.234e-02 at=  1.2e-09" $name}] "\n"]
@@ -415,7 +559,7 @@ puts "Liberty files"
 set first [lindex [dict keys $checks] 0]
 ::test::fails "missing Liberty" {limit [file join $scratch nosuch.lib] [dict get $checks $first]} \
     "no Liberty file [file join $scratch nosuch.lib]"
-set text [slurp $liberty]
+set text [slurp [liberty $typical]]
 set at [string first "fall_constraint" $text [string first "cell (\"lbd_and2_1\")" $text]]
 set garbled [file join $scratch garbled.lib]
 set handle [open $garbled w]
@@ -431,51 +575,80 @@ close $handle
 
 puts "simulating each setup and hold $margin ps inside and outside the Liberty"
 while {[dict size $running]} {
-    set deck [lindex [dict keys $running] 0]
-    lassign [dict get $running $deck] pipe started
-    if {[catch {log $deck $pipe} text]} {
-        dict set errors $deck $text
+    set run [lindex [dict keys $running] 0]
+    lassign $run deck corner
+    lassign [dict get $running $run] pipe started
+    if {[catch {log $deck $corner $pipe} text]} {
+        dict set errors $run $text
     } else {
-        dict set logs $deck $text
-        puts [format "  %s ended after %.0f s" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
+        dict set logs $run $text
+        puts [format "  %s at %s ended after %.0f s" $deck $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
     }
-    dict unset running $deck
+    dict unset running $run
     launch
 }
 
-dict for {key check} $checks {
-    set label [label $check]
-    set deck [expr {[dict exists $covered $key] ? [dict get $covered $key] : ""}]
-    set problem ""
-    if {$deck eq ""} {
-        set problem "no deck runs $key"
-    } elseif {[dict exists $errors $deck]} {
-        set problem [dict get $errors $deck]
-    } elseif {[catch {
-        set outputs [dict get $check outputs]
-        set found [figures [dict get $logs $deck] [concat [names $key inside $outputs] [names $key outside $outputs]]]
-        set inside [level $found $key inside $outputs]
-        set outside [level $found $key outside $outputs]
-    } message]} {
-        set problem $message
+# Judge every state inside the Liberty, and the worst state of each check outside it
+set misses {
+    ph_setup_g "the Liberty takes the PH setup with GL and PL both high"
+    ph_hold_g "the Liberty takes the PH hold with GL and PL both high"
+    ph_hold_p "the Liberty takes the PH hold with GL and PL both high"
+}
+foreach corner $corners {
+    set vdd_corner [dict get [::char::corner $corner] vdd]
+    set outside_levels {}
+    set groups {}
+    dict for {key deck} $covered {
+        if {$corner ni [lindex [dict get $decks $deck] 1]} {
+            continue
+        }
+        set check [dict get $checks $key]
+        set label [label $check]
+        set run [list $deck $corner]
+        set problem ""
+        if {[dict exists $errors $run]} {
+            set problem [dict get $errors $run]
+        } elseif {[catch {
+            set outputs [dict get $check outputs]
+            set found [figures [dict get $logs $run] [concat [names $key inside $outputs] [names $key outside $outputs]]]
+            set inside [level $found $key inside $outputs]
+            set outside [level $found $key outside $outputs]
+        } message]} {
+            set problem $message
+        }
+        dict lappend groups $label $key
+        if {$problem ne ""} {
+            ::test::report "$label ($key) passes $margin ps inside the Liberty at $corner" 0 $problem
+            dict set outside_levels $label $key ""
+            continue
+        }
+        puts [format "  %-12s %-28s %-10s Liberty %9.6f ns, peaks %.4f V inside and %.4f V outside" \
+            $corner $label $key [expr {[dict get $limits $corner $key] / 1000.0}] $inside $outside]
+        set name "$label ($key) passes $margin ps inside the Liberty at $corner"
+        if {[dict exists $misses $key]} {
+            ::test::miss $name {passes $inside $vdd_corner} 1 [dict get $misses $key]
+        } else {
+            ::test::equal $name {passes $inside $vdd_corner} 1
+        }
+        dict set outside_levels $label $key $outside
     }
-    if {$problem ne ""} {
-        ::test::report "$label passes $margin ps inside the Liberty" 0 $problem
-        ::test::report "$label fails $margin ps outside the Liberty" 0 $problem
-        continue
+    dict for {label keys} $groups {
+        set name "$label fails $margin ps outside the Liberty at $corner in its worst state"
+        if {"" in [dict values [dict get $outside_levels $label]]} {
+            ::test::report $name 0 "a state of the check did not run"
+            continue
+        }
+        lassign [worst [dict get $outside_levels $label]] key highest
+        ::test::equal "$name ($key)" {passes $highest $vdd_corner} 0
     }
-    puts [format "  %-26s Liberty %9.6f ns, peaks %.4f V inside and %.4f V outside" \
-        $label [expr {[dict get $limits $key] / 1000.0}] $inside $outside]
-    ::test::equal "$label passes $margin ps inside the Liberty" {passes $inside} 1
-    ::test::equal "$label fails $margin ps outside the Liberty" {passes $outside} 0
 }
 
 puts "a deck that cannot run"
 ::test::fails "ngspice on a missing deck" {
-    log nosuch.sp [open "|[list $ngspice -b [file join $scratch nosuch.sp]] 2>@1" r]
-} "ngspice failed on nosuch.sp: *"
+    log nosuch.sp $typical [open "|[list $ngspice -b [file join $scratch nosuch.sp]] 2>@1" r]
+} "ngspice failed on nosuch.sp at $typical: *"
 set ngspice [file join $scratch nosuch ngspice]
-::test::fails "ngspice missing" {start constraints_and2.sp} "couldn't execute *"
+::test::fails "ngspice missing" {start constraints_and2.sp $typical} "couldn't execute *"
 set ngspice ngspice
 
 if {$::test::failed == 0} {

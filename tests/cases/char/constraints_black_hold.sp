@@ -1,16 +1,16 @@
 Holds of lbd_black_1 just inside and just outside the Liberty
-* At tt, 25 C and 1.8 V, with CLK and data transitions of 0.1 ns (20% to 80%, so
-* a 0.166667 ns ramp) and 0.005 pF on G and P. Each cell starts with CLK and its
-* data pin low, CLK rises at 0.1 ns, and the data pin rises near the CLK fall.
-* CLK passes its midpoint at 1.116667 ns and the run ends at 3.783333 ns. The
-* midpoint of the data edge is placed the Liberty's hold after the CLK midpoint
-* plus the margin (inside, which must pass) or less the margin (outside, which
-* must fail). The test writes limits.sp, which sets every hold and the margin,
-* and copies the netlist beside the deck.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* At the corner that corner.sp sets (models, temperature and the parameter vdd),
+* with CLK and data transitions of 0.1 ns (20% to 80%, so a 0.166667 ns ramp)
+* and 0.005 pF on G and P. Each cell starts with CLK and its data pin low, CLK
+* rises at 0.1 ns, and the data pin rises near the CLK fall. CLK passes its
+* midpoint at 1.116667 ns and the run ends at 3.783333 ns. The midpoint of the
+* data edge is placed the Liberty's hold after the CLK midpoint plus the margin
+* (inside, which must pass) or less the margin (outside, which must fail). The
+* test writes corner.sp and limits.sp, which sets every hold and the margin, and
+* copies the netlist beside the deck. The PH hold is in constraints_black_ph.sp.
+.include corner.sp
 .include lbd_black_1.spice
 .include limits.sp
-.temp 25
 * Hold the time step by trtol under a 20 ps ceiling rather than by a fixed small
 * step, which keeps every peak within 8 mV of a run with 1 ps steps in well under
 * half its time
@@ -19,46 +19,36 @@ Holds of lbd_black_1 just inside and just outside the Liberty
 * Start of a data ramp centred on the CLK midpoint
 .param start=1.033333n ramp=0.166667n
 
-vvdd vdd 0 1.8
-vclk clk 0 pwl(0 0 0.1n 0 0.266667n 1.8 1.033333n 1.8 1.2n 0)
+vvdd vdd 0 {vdd}
+vclk clk 0 pwl(0 0 0.1n 0 0.266667n {vdd} 1.033333n {vdd} 1.2n 0)
 
 * GH hold, with PH, GL and PL low
 xgh_hold_inside clk gh_hold_inside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_hold_inside_g gh_hold_inside_p lbd_black_1
-vgh_hold_inside gh_hold_inside_gh 0 pwl(0 0 {start + gh_hold + margin} 0 {start + gh_hold + margin + ramp} 1.8)
+vgh_hold_inside gh_hold_inside_gh 0 pwl(0 0 {start + gh_hold + margin} 0 {start + gh_hold + margin + ramp} {vdd})
 cgh_hold_inside_g gh_hold_inside_g 0 5f
 cgh_hold_inside_p gh_hold_inside_p 0 5f
 xgh_hold_outside clk gh_hold_outside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_hold_outside_g gh_hold_outside_p lbd_black_1
-vgh_hold_outside gh_hold_outside_gh 0 pwl(0 0 {start + gh_hold - margin} 0 {start + gh_hold - margin + ramp} 1.8)
+vgh_hold_outside gh_hold_outside_gh 0 pwl(0 0 {start + gh_hold - margin} 0 {start + gh_hold - margin + ramp} {vdd})
 cgh_hold_outside_g gh_hold_outside_g 0 5f
 cgh_hold_outside_p gh_hold_outside_p 0 5f
 
-* PH hold, with GH low and GL and PL high
-xph_hold_inside clk 0 ph_hold_inside_ph vdd vdd 0 vdd 0 0 vdd vdd ph_hold_inside_g ph_hold_inside_p lbd_black_1
-vph_hold_inside ph_hold_inside_ph 0 pwl(0 0 {start + ph_hold + margin} 0 {start + ph_hold + margin + ramp} 1.8)
-cph_hold_inside_g ph_hold_inside_g 0 5f
-cph_hold_inside_p ph_hold_inside_p 0 5f
-xph_hold_outside clk 0 ph_hold_outside_ph vdd vdd 0 vdd 0 0 vdd vdd ph_hold_outside_g ph_hold_outside_p lbd_black_1
-vph_hold_outside ph_hold_outside_ph 0 pwl(0 0 {start + ph_hold - margin} 0 {start + ph_hold - margin + ramp} 1.8)
-cph_hold_outside_g ph_hold_outside_g 0 5f
-cph_hold_outside_p ph_hold_outside_p 0 5f
-
 * GL hold, with PH high and GH and PL low
 xgl_hold_inside clk 0 vdd gl_hold_inside_gl 0 0 vdd 0 0 vdd vdd gl_hold_inside_g gl_hold_inside_p lbd_black_1
-vgl_hold_inside gl_hold_inside_gl 0 pwl(0 0 {start + gl_hold + margin} 0 {start + gl_hold + margin + ramp} 1.8)
+vgl_hold_inside gl_hold_inside_gl 0 pwl(0 0 {start + gl_hold + margin} 0 {start + gl_hold + margin + ramp} {vdd})
 cgl_hold_inside_g gl_hold_inside_g 0 5f
 cgl_hold_inside_p gl_hold_inside_p 0 5f
 xgl_hold_outside clk 0 vdd gl_hold_outside_gl 0 0 vdd 0 0 vdd vdd gl_hold_outside_g gl_hold_outside_p lbd_black_1
-vgl_hold_outside gl_hold_outside_gl 0 pwl(0 0 {start + gl_hold - margin} 0 {start + gl_hold - margin + ramp} 1.8)
+vgl_hold_outside gl_hold_outside_gl 0 pwl(0 0 {start + gl_hold - margin} 0 {start + gl_hold - margin + ramp} {vdd})
 cgl_hold_outside_g gl_hold_outside_g 0 5f
 cgl_hold_outside_p gl_hold_outside_p 0 5f
 
 * PL hold, with PH high and GH and GL low
 xpl_hold_inside clk 0 vdd 0 pl_hold_inside_pl 0 vdd 0 0 vdd vdd pl_hold_inside_g pl_hold_inside_p lbd_black_1
-vpl_hold_inside pl_hold_inside_pl 0 pwl(0 0 {start + pl_hold + margin} 0 {start + pl_hold + margin + ramp} 1.8)
+vpl_hold_inside pl_hold_inside_pl 0 pwl(0 0 {start + pl_hold + margin} 0 {start + pl_hold + margin + ramp} {vdd})
 cpl_hold_inside_g pl_hold_inside_g 0 5f
 cpl_hold_inside_p pl_hold_inside_p 0 5f
 xpl_hold_outside clk 0 vdd 0 pl_hold_outside_pl 0 vdd 0 0 vdd vdd pl_hold_outside_g pl_hold_outside_p lbd_black_1
-vpl_hold_outside pl_hold_outside_pl 0 pwl(0 0 {start + pl_hold - margin} 0 {start + pl_hold - margin + ramp} 1.8)
+vpl_hold_outside pl_hold_outside_pl 0 pwl(0 0 {start + pl_hold - margin} 0 {start + pl_hold - margin + ramp} {vdd})
 cpl_hold_outside_g pl_hold_outside_g 0 5f
 cpl_hold_outside_p pl_hold_outside_p 0 5f
 
@@ -75,14 +65,6 @@ meas tran gh_hold_outside_g_peak max v(gh_hold_outside_g) from=0 to=3.783333n
 meas tran gh_hold_outside_g_end find v(gh_hold_outside_g) at=3.783333n
 meas tran gh_hold_outside_p_peak max v(gh_hold_outside_p) from=0 to=3.783333n
 meas tran gh_hold_outside_p_end find v(gh_hold_outside_p) at=3.783333n
-meas tran ph_hold_inside_g_peak max v(ph_hold_inside_g) from=0 to=3.783333n
-meas tran ph_hold_inside_g_end find v(ph_hold_inside_g) at=3.783333n
-meas tran ph_hold_inside_p_peak max v(ph_hold_inside_p) from=0 to=3.783333n
-meas tran ph_hold_inside_p_end find v(ph_hold_inside_p) at=3.783333n
-meas tran ph_hold_outside_g_peak max v(ph_hold_outside_g) from=0 to=3.783333n
-meas tran ph_hold_outside_g_end find v(ph_hold_outside_g) at=3.783333n
-meas tran ph_hold_outside_p_peak max v(ph_hold_outside_p) from=0 to=3.783333n
-meas tran ph_hold_outside_p_end find v(ph_hold_outside_p) at=3.783333n
 meas tran gl_hold_inside_g_peak max v(gl_hold_inside_g) from=0 to=3.783333n
 meas tran gl_hold_inside_g_end find v(gl_hold_inside_g) at=3.783333n
 meas tran gl_hold_inside_p_peak max v(gl_hold_inside_p) from=0 to=3.783333n

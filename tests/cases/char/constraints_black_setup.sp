@@ -1,16 +1,16 @@
 Setups of lbd_black_1 just inside and just outside the Liberty
-* At tt, 25 C and 1.8 V, with CLK and data transitions of 0.1 ns (20% to 80%, so
-* a 0.166667 ns ramp) and 0.005 pF on G and P. Each cell starts with CLK low and
-* its data pin high, and the data pin falls before CLK rises. CLK passes its
-* midpoint at 1.116667 ns and the run ends at 3.783333 ns. The midpoint of the
-* data edge is placed the Liberty's setup before the CLK midpoint plus the margin
-* (inside, which must pass) or less the margin (outside, which must fail). The
-* test writes limits.sp, which sets every setup and the margin, and copies the
-* netlist beside the deck.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* At the corner that corner.sp sets (models, temperature and the parameter vdd),
+* with CLK and data transitions of 0.1 ns (20% to 80%, so a 0.166667 ns ramp)
+* and 0.005 pF on G and P. Each cell starts with CLK low and its data pin high,
+* and the data pin falls before CLK rises. CLK passes its midpoint at 1.116667 ns
+* and the run ends at 3.783333 ns. The midpoint of the data edge is placed the
+* Liberty's setup before the CLK midpoint plus the margin (inside, which must
+* pass) or less the margin (outside, which must fail). The test writes corner.sp
+* and limits.sp, which sets every setup and the margin, and copies the netlist
+* beside the deck. The PH setup is in constraints_black_ph.sp.
+.include corner.sp
 .include lbd_black_1.spice
 .include limits.sp
-.temp 25
 * Hold the time step by trtol under a 20 ps ceiling rather than by a fixed small
 * step, which keeps every peak within 8 mV of a run with 1 ps steps in well under
 * half its time
@@ -19,46 +19,36 @@ Setups of lbd_black_1 just inside and just outside the Liberty
 * Start of a data ramp centred on the CLK midpoint
 .param start=1.033333n ramp=0.166667n
 
-vvdd vdd 0 1.8
-vclk clk 0 pwl(0 0 1.033333n 0 1.2n 1.8)
+vvdd vdd 0 {vdd}
+vclk clk 0 pwl(0 0 1.033333n 0 1.2n {vdd})
 
 * GH setup, with PH, GL and PL low
 xgh_setup_inside clk gh_setup_inside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_setup_inside_g gh_setup_inside_p lbd_black_1
-vgh_setup_inside gh_setup_inside_gh 0 pwl(0 1.8 {start - gh_setup - margin} 1.8 {start - gh_setup - margin + ramp} 0)
+vgh_setup_inside gh_setup_inside_gh 0 pwl(0 {vdd} {start - gh_setup - margin} {vdd} {start - gh_setup - margin + ramp} 0)
 cgh_setup_inside_g gh_setup_inside_g 0 5f
 cgh_setup_inside_p gh_setup_inside_p 0 5f
 xgh_setup_outside clk gh_setup_outside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_setup_outside_g gh_setup_outside_p lbd_black_1
-vgh_setup_outside gh_setup_outside_gh 0 pwl(0 1.8 {start - gh_setup + margin} 1.8 {start - gh_setup + margin + ramp} 0)
+vgh_setup_outside gh_setup_outside_gh 0 pwl(0 {vdd} {start - gh_setup + margin} {vdd} {start - gh_setup + margin + ramp} 0)
 cgh_setup_outside_g gh_setup_outside_g 0 5f
 cgh_setup_outside_p gh_setup_outside_p 0 5f
 
-* PH setup, with GH low and GL and PL high
-xph_setup_inside clk 0 ph_setup_inside_ph vdd vdd 0 vdd 0 0 vdd vdd ph_setup_inside_g ph_setup_inside_p lbd_black_1
-vph_setup_inside ph_setup_inside_ph 0 pwl(0 1.8 {start - ph_setup - margin} 1.8 {start - ph_setup - margin + ramp} 0)
-cph_setup_inside_g ph_setup_inside_g 0 5f
-cph_setup_inside_p ph_setup_inside_p 0 5f
-xph_setup_outside clk 0 ph_setup_outside_ph vdd vdd 0 vdd 0 0 vdd vdd ph_setup_outside_g ph_setup_outside_p lbd_black_1
-vph_setup_outside ph_setup_outside_ph 0 pwl(0 1.8 {start - ph_setup + margin} 1.8 {start - ph_setup + margin + ramp} 0)
-cph_setup_outside_g ph_setup_outside_g 0 5f
-cph_setup_outside_p ph_setup_outside_p 0 5f
-
 * GL setup, with PH high and GH and PL low
 xgl_setup_inside clk 0 vdd gl_setup_inside_gl 0 0 vdd 0 0 vdd vdd gl_setup_inside_g gl_setup_inside_p lbd_black_1
-vgl_setup_inside gl_setup_inside_gl 0 pwl(0 1.8 {start - gl_setup - margin} 1.8 {start - gl_setup - margin + ramp} 0)
+vgl_setup_inside gl_setup_inside_gl 0 pwl(0 {vdd} {start - gl_setup - margin} {vdd} {start - gl_setup - margin + ramp} 0)
 cgl_setup_inside_g gl_setup_inside_g 0 5f
 cgl_setup_inside_p gl_setup_inside_p 0 5f
 xgl_setup_outside clk 0 vdd gl_setup_outside_gl 0 0 vdd 0 0 vdd vdd gl_setup_outside_g gl_setup_outside_p lbd_black_1
-vgl_setup_outside gl_setup_outside_gl 0 pwl(0 1.8 {start - gl_setup + margin} 1.8 {start - gl_setup + margin + ramp} 0)
+vgl_setup_outside gl_setup_outside_gl 0 pwl(0 {vdd} {start - gl_setup + margin} {vdd} {start - gl_setup + margin + ramp} 0)
 cgl_setup_outside_g gl_setup_outside_g 0 5f
 cgl_setup_outside_p gl_setup_outside_p 0 5f
 
 * PL setup, with PH high and GH and GL low
 xpl_setup_inside clk 0 vdd 0 pl_setup_inside_pl 0 vdd 0 0 vdd vdd pl_setup_inside_g pl_setup_inside_p lbd_black_1
-vpl_setup_inside pl_setup_inside_pl 0 pwl(0 1.8 {start - pl_setup - margin} 1.8 {start - pl_setup - margin + ramp} 0)
+vpl_setup_inside pl_setup_inside_pl 0 pwl(0 {vdd} {start - pl_setup - margin} {vdd} {start - pl_setup - margin + ramp} 0)
 cpl_setup_inside_g pl_setup_inside_g 0 5f
 cpl_setup_inside_p pl_setup_inside_p 0 5f
 xpl_setup_outside clk 0 vdd 0 pl_setup_outside_pl 0 vdd 0 0 vdd vdd pl_setup_outside_g pl_setup_outside_p lbd_black_1
-vpl_setup_outside pl_setup_outside_pl 0 pwl(0 1.8 {start - pl_setup + margin} 1.8 {start - pl_setup + margin + ramp} 0)
+vpl_setup_outside pl_setup_outside_pl 0 pwl(0 {vdd} {start - pl_setup + margin} {vdd} {start - pl_setup + margin + ramp} 0)
 cpl_setup_outside_g pl_setup_outside_g 0 5f
 cpl_setup_outside_p pl_setup_outside_p 0 5f
 
@@ -75,14 +65,6 @@ meas tran gh_setup_outside_g_peak max v(gh_setup_outside_g) from=1.116667n to=3.
 meas tran gh_setup_outside_g_end find v(gh_setup_outside_g) at=3.783333n
 meas tran gh_setup_outside_p_peak max v(gh_setup_outside_p) from=1.116667n to=3.783333n
 meas tran gh_setup_outside_p_end find v(gh_setup_outside_p) at=3.783333n
-meas tran ph_setup_inside_g_peak max v(ph_setup_inside_g) from=1.116667n to=3.783333n
-meas tran ph_setup_inside_g_end find v(ph_setup_inside_g) at=3.783333n
-meas tran ph_setup_inside_p_peak max v(ph_setup_inside_p) from=1.116667n to=3.783333n
-meas tran ph_setup_inside_p_end find v(ph_setup_inside_p) at=3.783333n
-meas tran ph_setup_outside_g_peak max v(ph_setup_outside_g) from=1.116667n to=3.783333n
-meas tran ph_setup_outside_g_end find v(ph_setup_outside_g) at=3.783333n
-meas tran ph_setup_outside_p_peak max v(ph_setup_outside_p) from=1.116667n to=3.783333n
-meas tran ph_setup_outside_p_end find v(ph_setup_outside_p) at=3.783333n
 meas tran gl_setup_inside_g_peak max v(gl_setup_inside_g) from=1.116667n to=3.783333n
 meas tran gl_setup_inside_g_end find v(gl_setup_inside_g) at=3.783333n
 meas tran gl_setup_inside_p_peak max v(gl_setup_inside_p) from=1.116667n to=3.783333n
