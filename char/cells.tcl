@@ -34,8 +34,10 @@ namespace eval ::cells {
 #   capacitances: {pin edge start before} runs, one edge of one pin
 #   leakage: {start before} awake states
 #   constraints: {name pin edge related related_edge type start before window}
-#     the output must stay below 10% of VDD in the window, which is after the
-#     related edge, before it, all of the run, or the end of the run
+#     every output must stay below 10% of VDD in the window, which is after the
+#     related edge, before it, all of the run, or the end of the run. Checks of
+#     one pin, edge, related pin and type are states of one Liberty check, which
+#     keeps the latest offset of its states at each point.
 proc ::cells::cell {name args} {
     variable cells
     dict set cells $name $args
@@ -106,7 +108,10 @@ proc ::cells::cell {name args} {
 # output evaluating as well, and their energies hold both outputs. Its CLK
 # falls are slowest with the other half precharged, which only a precharge and
 # evaluation before the measured edge can set, since a precharged half with CLK
-# high may settle either way at the operating point.
+# high may settle either way at the operating point. The setup and hold of PH
+# are taken in each state in which PH alone decides an output (GL high, PL
+# high, or both), because with one of GL and PL low the whole current of PH
+# reaches one node, and the checks are latest there.
 ::cells::cell lbd_and2_1 \
     inputs {CLK A B SLEEP SLEEP_B} \
     clock CLK \
@@ -199,7 +204,11 @@ proc ::cells::cell {name args} {
         {gh_setup GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 0 PL 0} {} after}
         {gh_hold GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise} all}
         {ph_setup PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 1} {} after}
+        {ph_setup_g PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 0} {} after}
+        {ph_setup_p PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 0 PL 1} {} after}
         {ph_hold PH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise} all}
+        {ph_hold_g PH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 1 PL 0} {CLK rise} all}
+        {ph_hold_p PH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 0 PL 1} {CLK rise} all}
         {gl_setup GL fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 0} {} after}
         {gl_hold GL rise CLK fall hold_falling {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} all}
         {pl_setup PL fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 0 PL 1} {} after}

@@ -101,6 +101,38 @@ proc ::liberty::settled {values id} {
     return $current
 }
 
+# Add one state of a setup or hold to the checks of a cell. A check already
+# taken in another state keeps the later offset of the two at each point.
+proc ::liberty::check {checks state} {
+    set result {}
+    set merged 0
+    foreach known $checks {
+        if {[dict get $known pin] ne [dict get $state pin] || [dict get $known related] ne [dict get $state related]
+            || [dict get $known type] ne [dict get $state type] || [dict get $known edge] ne [dict get $state edge]} {
+            lappend result $known
+            continue
+        }
+        set rows [dict get $known values]
+        set other [dict get $state values]
+        if {[llength $rows] != [llength $other]} {
+            error "states of the [dict get $state pin] [dict get $state type] check have [llength $rows] and [llength $other] rows"
+        }
+        set latest {}
+        foreach row $rows other_row $other {
+            if {[llength $row] != [llength $other_row]} {
+                error "states of the [dict get $state pin] [dict get $state type] check have rows of [llength $row] and [llength $other_row] values"
+            }
+            lappend latest [lmap value $row other_value $other_row {expr {max($value, $other_value)}}]
+        }
+        lappend result [dict replace $known values $latest]
+        set merged 1
+    }
+    if {!$merged} {
+        lappend result $state
+    }
+    return $result
+}
+
 # Turn the measurements of one corner into tables per cell
 #   delays and slews in ns, energies in pJ, capacitances in pF, leakage in nW
 proc ::liberty::tables {corner runs values} {
@@ -214,11 +246,9 @@ proc ::liberty::tables {corner runs values} {
                     }
                     lappend rows $row
                 }
-                set constraints [dict get $tables $cell constraints]
-                lappend constraints [dict create pin [dict get $run pin] \
-                    related [dict get $run related] type [dict get $run type] \
-                    edge [dict get $run edge] values $rows]
-                dict set tables $cell constraints $constraints
+                dict set tables $cell constraints [check [dict get $tables $cell constraints] \
+                    [dict create pin [dict get $run pin] related [dict get $run related] \
+                    type [dict get $run type] edge [dict get $run edge] values $rows]]
             }
             leakage {
                 set current [settled $values $id]

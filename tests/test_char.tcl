@@ -102,6 +102,37 @@ proc leak {current earlier} {
     "measurement failed: leakage a decade before the end run 2 of lbd_buf_1"
 ::test::fails "garbled earlier reading" {leak -1.0e-10 1.0x-10} "garbled measurement: *"
 
+puts "char: states of one setup or hold"
+# Give a PH hold of lbd_black_1 with its table
+proc state {values {pin PH} {type hold_falling}} {
+    return [dict create pin $pin related CLK type $type edge rise values $values]
+}
+set both [state {{-0.070 -0.060} {-0.080 -0.050}}]
+set one_sided [state {{-0.057 -0.065} {-0.066 -0.049}}]
+::test::equal "later state second" {dict get [lindex [::liberty::check [list $both] $one_sided] 0] values} \
+    {{-0.057 -0.06} {-0.066 -0.049}}
+::test::equal "later state first" {dict get [lindex [::liberty::check [list $one_sided] $both] 0] values} \
+    {{-0.057 -0.06} {-0.066 -0.049}}
+::test::equal "three states make one check" {
+    llength [::liberty::check [::liberty::check [list $both] $one_sided] [state {{0 0} {0 0}}]]
+} 1
+::test::equal "a state 1 fs later wins" {
+    dict get [lindex [::liberty::check [list $both] [state {{-0.069999 -0.060} {-0.080 -0.050}}]] 0] values
+} {{-0.069999 -0.06} {-0.08 -0.05}}
+::test::equal "checks of other pins, types and edges stay apart" {
+    llength [::liberty::check [::liberty::check [::liberty::check [list $both] [state {{0 0} {0 0}} GL]] \
+        [state {{0 0} {0 0}} PH setup_rising]] [dict replace $both edge fall]]
+} 4
+::test::equal "a check against another related pin stays apart" {
+    llength [::liberty::check [list $both] [dict replace $both related GH]]
+} 2
+::test::fails "states with rows missing" {::liberty::check [list $both] [state {{-0.057 -0.065}}]} \
+    "states of the PH hold_falling check have 2 and 1 rows"
+::test::fails "states with a value missing" {::liberty::check [list $both] [state {{-0.057} {-0.066 -0.049}}]} \
+    "states of the PH hold_falling check have rows of 2 and 1 values"
+::test::fails "a garbled value" {::liberty::check [list $both] [state {{-0.057 x} {-0.066 -0.049}}]} \
+    "expected floating-point number but got \"x\""
+
 puts "char: profile of a session"
 # Write the clock marks of a session over the given cells, with one edited
 proc marks {cells {edit {}}} {

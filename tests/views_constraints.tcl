@@ -20,15 +20,22 @@ set decks {
     constraints_black_setup.sp {lbd_black_1 tt_025C_1v80}
     constraints_black_hold.sp {lbd_black_1 tt_025C_1v80}
     constraints_black_ph.sp {lbd_black_1 {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
+    constraints_black_gh.sp {lbd_black_1 {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
 }
 
-# States besides the characterised one in which PH alone decides an output of
-# lbd_black_1. The Liberty value of the check must hold in each of them.
+# States besides the characterised one in which PH, or GH, alone decides an
+# output of lbd_black_1. The Liberty value of the check must hold in each of them.
 set states {
     ph_setup_g {ph_setup {GL 1 PL 0}}
     ph_setup_p {ph_setup {GL 0 PL 1}}
     ph_hold_g {ph_hold {GL 1 PL 0}}
     ph_hold_p {ph_hold {GL 0 PL 1}}
+    gh_hold_ph {gh_hold {PH 1}}
+}
+
+# States that the characteriser does not take yet
+set misses {
+    gh_hold_ph "the GH hold is characterised with PH low only, and with PH high it is later"
 }
 
 set cells {lbd_and2_1 lbd_black_1}
@@ -342,10 +349,18 @@ puts "  [dict size $checks] checks: [join [dict keys $checks]]"
 puts "states in which PH alone decides an output"
 dict for {key state} $states {
     lassign $state base levels
-    ::test::equal "$key restates $base" {
-        dict set checks $key [restate [dict get $checks $base] $levels]
-        lindex ok
-    } ok
+    set expected [restate [dict get $checks $base] $levels]
+    set name "char/cells.tcl takes $key as $base with $levels"
+    set script {expr {![dict exists $checks $key] ? "no check $key" :
+        [dict get $checks $key] eq $expected ? "ok" : [dict get $checks $key levels]}}
+    if {[dict exists $misses $key]} {
+        ::test::miss $name $script ok [dict get $misses $key]
+    } else {
+        ::test::equal $name $script ok
+    }
+    if {![dict exists $checks $key]} {
+        dict set checks $key $expected
+    }
 }
 
 puts "runs of the decks"
@@ -589,11 +604,6 @@ while {[dict size $running]} {
 }
 
 # Judge every state inside the Liberty, and the worst state of each check outside it
-set misses {
-    ph_setup_g "the Liberty takes the PH setup with GL and PL both high"
-    ph_hold_g "the Liberty takes the PH hold with GL and PL both high"
-    ph_hold_p "the Liberty takes the PH hold with GL and PL both high"
-}
 foreach corner $corners {
     set vdd_corner [dict get [::char::corner $corner] vdd]
     set outside_levels {}
