@@ -346,7 +346,7 @@ foreach cell $cells {
 }
 puts "  [dict size $checks] checks: [join [dict keys $checks]]"
 
-puts "states in which PH alone decides an output"
+puts "states besides the characterised ones"
 dict for {key state} $states {
     lassign $state base levels
     set expected [restate [dict get $checks $base] $levels]
@@ -409,6 +409,7 @@ dict for {deck entry} $decks {
 
 puts "setups and holds at $transition ns in $libraries"
 set limits {}
+set unread 0
 foreach corner $corners {
     dict for {key deck} $covered {
         if {$corner ni [lindex [dict get $decks $deck] 1]} {
@@ -417,14 +418,15 @@ foreach corner $corners {
         set label [label [dict get $checks $key]]
         if {[catch {limit [liberty $corner] [dict get $checks $key]} value]} {
             ::test::report "Liberty at $corner gives the $label for $key" 0 $value
+            incr unread
         } else {
             ::test::report "Liberty at $corner gives the $label for $key" 1 ""
             dict set limits $corner $key $value
         }
     }
 }
-if {$::test::failed} {
-    puts "  the decks need every check in a deck and every setup and hold"
+if {$unread} {
+    puts "  the decks need every setup and hold"
     ::test::finish constraints
 }
 
