@@ -25,12 +25,15 @@ namespace eval ::cells {
 
 # Describe one cell.
 #   function: Liberty function of each output
-#   arcs: {name output pin edge type start before with}
+#   arcs: {name output pin edge type start before with ?together?}
 #     edge     rise or fall of the related pin; the output moves the same way
 #     type     Liberty timing_type
 #     start    input levels at time zero, a state the operating point settles alone
 #     before   pin edges that finish well before the measured edge
 #     with     pin edges that end as the measured edge starts
+#     together pin edges that start and end with the measured edge
+#     Arcs of one output, pin, edge and type are states of one Liberty arc,
+#     which keeps at each point the state with the later delay.
 #   capacitances: {pin edge start before} runs, one edge of one pin
 #   leakage: {start before} awake states
 #   constraints: {name pin edge related related_edge type start before window}
@@ -75,12 +78,19 @@ proc ::cells::cell {name args} {
         {hold A rise CLK fall hold_falling {CLK 0 A 0} {CLK rise} all}
     }
 
+# X of lbd_buf_1 falls as CLK falls in two legal states: A fell earlier
+# while CLK was high, so the node was held low since the evaluation, or A
+# falls together with CLK, so the evaluate fingers fight the precharge until A
+# drops below their threshold. The CLK fall arc is taken in both. No legal
+# input shows a CLK rise arc, because A is low while CLK is low.
 ::cells::cell lbd_buf_1 \
     inputs {CLK A SLEEP SLEEP_B} \
     clock CLK \
     outputs {X} \
     function {X "(A)"} \
     arcs {
+        {clk_fall X CLK fall falling_edge {CLK 1 A 1} {A fall} {}}
+        {clk_fall_a X CLK fall falling_edge {CLK 1 A 1} {} {} {A fall}}
         {a_rise X A rise combinational {CLK 0 A 0} {CLK rise} {}}
         {a_fall X A fall combinational {CLK 1 A 1} {} {CLK fall}}
     } \

@@ -128,7 +128,7 @@ proc ::char::levels {cell start} {
 }
 
 # Waveform of one input: a list of times and values
-#   edges: {pin edge kind} with kind before, measured or with
+#   edges: {pin edge kind} with kind before, measured, with or together
 proc ::char::waveform {pin level edges vdd transition {lead 0}} {
     variable prepare_at
     variable prepare_transition
@@ -144,7 +144,7 @@ proc ::char::waveform {pin level edges vdd transition {lead 0}} {
                 set from $prepare_at
                 set to [expr {$prepare_at + [ramp $prepare_transition]}]
             }
-            measured {
+            measured - together {
                 set from [dict get $times edge]
                 set to [expr {$from + [dict get $times ramp]}]
             }
@@ -163,7 +163,7 @@ proc ::char::waveform {pin level edges vdd transition {lead 0}} {
 }
 
 # Edges of one pin in a run, in time order
-proc ::char::edges_of {pin before measured with} {
+proc ::char::edges_of {pin before measured with {together {}}} {
     set edges {}
     foreach {name edge} $before {
         if {$name eq $pin} {
@@ -173,6 +173,11 @@ proc ::char::edges_of {pin before measured with} {
     foreach {name edge} $with {
         if {$name eq $pin} {
             lappend edges $edge with
+        }
+    }
+    foreach {name edge} $together {
+        if {$name eq $pin} {
+            lappend edges $edge together
         }
     }
     foreach {name edge} $measured {
@@ -211,10 +216,10 @@ proc ::char::runs {cells} {
         set inputs [dict get $entry inputs]
         set names {}
         foreach arc [dict get $entry arcs] {
-            if {[llength $arc] != 8} {
-                error "$cell: arc {$arc} does not have eight fields"
+            if {[llength $arc] ni {8 9}} {
+                error "$cell: arc {$arc} does not have eight or nine fields"
             }
-            lassign $arc name output pin edge type start before with
+            lassign $arc name output pin edge type start before with together
             if {$output ni $outputs} {
                 error "$cell: arc $name drives $output, which is not an output"
             }
@@ -227,12 +232,18 @@ proc ::char::runs {cells} {
             if {$name in $names} {
                 error "$cell: arc $name is given twice"
             }
+            # Refuse an edge of the measured pin that moves together with it
+            foreach {other other_edge} $together {
+                if {$other eq $pin} {
+                    error "$cell: arc $name moves $pin together with its own edge"
+                }
+            }
             lappend names $name
             set levels [levels $cell $start]
             settles $cell $levels $before "arc $name"
             lappend runs [dict create kind arc cell $cell id ${cell}_$name arc $name \
                 output $output pin $pin edge $edge type $type \
-                levels $levels before $before with $with]
+                levels $levels before $before with $with together $together]
         }
         set index 0
         foreach run [dict get $entry capacitances] {
@@ -240,7 +251,7 @@ proc ::char::runs {cells} {
             set levels [levels $cell $start]
             settles $cell $levels $before "capacitance run [incr index]"
             lappend runs [dict create kind capacitance cell $cell id ${cell}_cap$index \
-                pin $pin edge $edge levels $levels before $before with {}]
+                pin $pin edge $edge levels $levels before $before with {} together {}]
         }
         set index 0
         foreach run [dict get $entry leakage] {
@@ -248,7 +259,7 @@ proc ::char::runs {cells} {
             set levels [levels $cell $start]
             settles $cell $levels $before "leakage run [incr index]"
             lappend runs [dict create kind leakage cell $cell id ${cell}_leak$index \
-                pin {} edge {} levels $levels before $before with {}]
+                pin {} edge {} levels $levels before $before with {} together {}]
         }
         if {[dict exists $entry constraints]} {
             foreach run [dict get $entry constraints] {
@@ -270,7 +281,7 @@ proc ::char::runs {cells} {
                 }
                 lappend runs [dict create kind constraint cell $cell id ${cell}_$name arc $name \
                     pin $pin edge $edge related $related related_edge $related_edge type $type \
-                    levels [levels $cell $start] before $before with {} window $window \
+                    levels [levels $cell $start] before $before with {} together {} window $window \
                     outputs $outputs]
             }
         }
@@ -294,14 +305,14 @@ proc ::char::waveforms {run vdd transition} {
     if {[dict get $run kind] ne "leakage"} {
         set measured [list [dict get $run pin] [dict get $run edge]]
     }
-    foreach {pin edge} [concat [dict get $run before] [dict get $run with]] {
+    foreach {pin edge} [concat [dict get $run before] [dict get $run with] [dict get $run together]] {
         if {![dict exists [dict get $run levels] $pin]} {
             error "[dict get $run cell]: edge of unknown pin $pin"
         }
     }
     set result {}
     dict for {pin level} [dict get $run levels] {
-        set edges [edges_of $pin [dict get $run before] $measured [dict get $run with]]
+        set edges [edges_of $pin [dict get $run before] $measured [dict get $run with] [dict get $run together]]
         dict set result $pin [waveform $pin $level $edges $vdd $transition [lead $run]]
     }
     return $result
@@ -474,7 +485,7 @@ proc ::char::cell_lines {corner cell runs folder} {
     set shared {}
     foreach run [dict get $by_kind arc] {
         dict lappend shared [list [dict get $run pin] [dict get $run edge] [dict get $run levels] \
-            [dict get $run before] [dict get $run with]] $run
+            [dict get $run before] [dict get $run with] [dict get $run together]] $run
     }
     set count 0
     set tindex 0

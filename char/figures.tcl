@@ -20,7 +20,7 @@ namespace eval ::figures {
         }
         lbd_buf_1 {
             library domino pins {CLK A SLEEP SLEEP_B} energies required
-            outputs {X {{A combinational rise} {A combinational fall}}}
+            outputs {X {{CLK falling_edge fall} {A combinational rise} {A combinational fall}}}
             constraints {{A CLK setup_rising fall} {A CLK hold_rising rise}}
         }
         lbd_and2_1 {

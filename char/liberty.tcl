@@ -18,7 +18,7 @@ proc ::liberty::state {run} {
 # Input levels at the end of an arc run
 proc ::liberty::ended {run} {
     set levels [state $run]
-    foreach {pin edge} [concat [dict get $run with] [list [dict get $run pin] [dict get $run edge]]] {
+    foreach {pin edge} [concat [dict get $run with] [dict get $run together] [list [dict get $run pin] [dict get $run edge]]] {
         dict set levels $pin [expr {$edge eq "rise" ? 1 : 0}]
     }
     return $levels
@@ -42,16 +42,29 @@ proc ::liberty::logic {function levels} {
     return $value
 }
 
+# Level of an output after its inputs move from one state to the next, by its
+# function, except that a high output stays high while CLK stays high, because
+# only the precharge raises its node again
+proc ::liberty::held {function clock level from to} {
+    set next [logic $function $to]
+    if {$level && [dict get $from $clock] && [dict get $to $clock]} {
+        return 1
+    }
+    return $next
+}
+
 # Outputs that an arc run raises, by the cell's functions; the measured output
 # must move with the arc's edge
 proc ::liberty::rising {run} {
     set cell [dict get $run cell]
     set entry [dict get $::cells::cells $cell]
+    set clock [dict get $entry clock]
     set raised {}
     foreach output [dict get $entry outputs] {
         set function [dict get $entry function $output]
-        set from [logic $function [state $run]]
-        set to [logic $function [ended $run]]
+        set start [logic $function [dict get $run levels]]
+        set from [held $function $clock $start [dict get $run levels] [state $run]]
+        set to [held $function $clock $from [state $run] [ended $run]]
         if {$output eq [dict get $run output]} {
             set moved [expr {$from == $to ? "" : ($to ? "rise" : "fall")}]
             if {$moved ne [dict get $run edge]} {
@@ -133,6 +146,56 @@ proc ::liberty::check {checks state} {
     return $result
 }
 
+# Add one state of a delay arc to the arcs of a cell. An arc already taken in
+# another state keeps, at each point, the delay, slew and energy of the state
+# whose delay is later, and of the state taken first where the two are equal.
+proc ::liberty::arc {arcs state} {
+    set result {}
+    set merged 0
+    foreach known $arcs {
+        if {[dict get $known output] ne [dict get $state output] || [dict get $known pin] ne [dict get $state pin]
+            || [dict get $known type] ne [dict get $state type] || [dict get $known edge] ne [dict get $state edge]} {
+            lappend result $known
+            continue
+        }
+
+        # Refuse states whose tables differ in size
+        set shape [lmap row [dict get $known delay] {llength $row}]
+        foreach source [list $known $state] {
+            foreach table {delay slew energy} {
+                if {[lmap row [dict get $source $table] {llength $row}] ne $shape} {
+                    error "states of the [dict get $state pin] to [dict get $state output] [dict get $state type] arc have tables of unequal size"
+                }
+            }
+        }
+
+        # Keep the later state at each point
+        set later [dict create delay {} slew {} energy {}]
+        foreach delay_row [dict get $known delay] slew_row [dict get $known slew] energy_row [dict get $known energy] \
+            other_delay [dict get $state delay] other_slew [dict get $state slew] other_energy [dict get $state energy] {
+            set picked [dict create delay {} slew {} energy {}]
+            foreach delay $delay_row slew $slew_row energy $energy_row \
+                next_delay $other_delay next_slew $other_slew next_energy $other_energy {
+                if {double($next_delay) > double($delay)} {
+                    lassign [list $next_delay $next_slew $next_energy] delay slew energy
+                }
+                dict lappend picked delay $delay
+                dict lappend picked slew $slew
+                dict lappend picked energy $energy
+            }
+            foreach table {delay slew energy} {
+                dict lappend later $table [dict get $picked $table]
+            }
+        }
+        lappend result [dict merge $known $later]
+        set merged 1
+    }
+    if {!$merged} {
+        lappend result $state
+    }
+    return $result
+}
+
 # Turn the measurements of one corner into tables per cell
 #   delays and slews in ns, energies in pJ, capacitances in pF, leakage in nW
 proc ::liberty::tables {corner runs values} {
@@ -205,12 +268,10 @@ proc ::liberty::tables {corner runs values} {
                     lappend slews $slew_row
                     lappend energies $energy_row
                 }
-                set arcs [dict get $tables $cell arcs]
-                lappend arcs [dict create \
+                dict set tables $cell arcs [arc [dict get $tables $cell arcs] [dict create \
                     output [dict get $run output] pin [dict get $run pin] \
                     edge [dict get $run edge] type [dict get $run type] \
-                    delay $delays slew $slews energy $energies]
-                dict set tables $cell arcs $arcs
+                    delay $delays slew $slews energy $energies]]
             }
             capacitance {
                 set pin [dict get $run pin]

@@ -46,13 +46,19 @@ Findings
      - Settled by ``signoff run signoff/lbdomino.toml --only
        logic,liberty,arcs`` on lbd_buf_1. Its ``[[cell]]`` entry adds
        ``CLK | !A`` to the legal expression, its function is ``(A)``, and it has
-       one combinational arc from A (rise and fall) and no arc from CLK. Logic,
-       liberty and arcs pass at the five corners. The arcs check cannot step
-       A down after CLK, so the fall arc and the energy of lbd_buf_1 are
-       compared with a hand-written deck by ``tests/views_char.tcl``, and
+       one combinational arc from A (rise and fall) and a ``falling_edge`` arc
+       from CLK. X falls as CLK falls when A fell earlier while CLK was high
+       or falls with CLK, so the CLK fall arc is taken in both states and the
+       Liberty keeps the later at each point. Logic, liberty and arcs pass at
+       the five corners. The arcs check cannot step A down near CLK, so the
+       A fall arc, the CLK fall arc and the energy of lbd_buf_1 are compared
+       with a hand-written deck by ``tests/views_char.tcl``, and
        ``project:tool:unsimulated_arcs`` in ``signoff/pending`` says what the
-       check left out. A clock arc of lbd_buf_1 is not a listed miss, because
-       the cell has none to give. lbd_black_1 is footed (see R15), so it
+       check left out. The CLK rise arc cannot occur in legal use, because A
+       is low while CLK is low, so X is low when CLK rises. It is a listed
+       miss, ``project:liberty:buf_clk_rise``, and ``tests/test_clock_arcs.tcl``,
+       which asks every output of the committed Liberty for both CLK arcs at
+       the five corners, lists it. lbd_black_1 is footed (see R15), so it
        takes the model of the footed cells, with ``&CLK`` in its functions
        and clock arcs to both outputs, and no ``[[cell]]`` entry.
      - built

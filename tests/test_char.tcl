@@ -62,7 +62,7 @@ foreach cell $cells {
     } {1 1}
 }
 ::test::equal "transients of each phase but the searches" {dict get $deck transients} \
-    [list arcs [expr {30 * 17}] capacitance 44 leakage 33]
+    [list arcs [expr {30 * 19}] capacitance 44 leakage 33]
 ::test::equal "PH rise of G and P in one transient" {
     set text [dict get $deck text]
     set delay_g [string first "meas tran d_lbd_black_1_g_ph_rise_3_3 " $text]
@@ -86,6 +86,52 @@ foreach cell $cells {
 } {0.001 0.0001}
 ::test::fails "run folder with white space" {::char::deck $corner {lbd_buf_1} "$root/build/char/with space"} \
     "the run folder * holds white space*"
+
+puts "char: the CLK fall of lbd_buf_1 in its two states"
+set buf_arcs {}
+foreach run [::char::runs lbd_buf_1] {
+    if {[dict get $run kind] eq "arc"} {
+        dict set buf_arcs [dict get $run arc] $run
+    }
+}
+::test::equal "A falls with CLK, point for point" {
+    set waves [::char::waveforms [dict get $buf_arcs clk_fall_a] 1.6 0.3e-9]
+    list [llength [dict get $waves A]] [expr {[dict get $waves A] eq [dict get $waves CLK]}]
+} {6 1}
+::test::equal "A has fallen before CLK starts to fall" {
+    set waves [::char::waveforms [dict get $buf_arcs clk_fall] 1.6 0.3e-9]
+    list [expr {[lindex [dict get $waves A] end] == 0}] [expr {[lindex [dict get $waves A] end-1] < [lindex [dict get $waves CLK] 2]}]
+} {1 1}
+::test::equal "X falls in both states though A fell first in one" {
+    list [::liberty::rising [dict get $buf_arcs clk_fall]] [::liberty::rising [dict get $buf_arcs clk_fall_a]]
+} {{} {}}
+::test::equal "both states end with CLK and A low" {
+    lmap name {clk_fall clk_fall_a} {::liberty::when [::liberty::ended [dict get $buf_arcs $name]]}
+} {!CLK&!A !CLK&!A}
+::test::fails "an arc that claims X rises as CLK falls" {
+    ::liberty::rising [dict replace [dict get $buf_arcs clk_fall] edge rise]
+} "arc clk_fall of lbd_buf_1 does not rise X by its function (A)"
+set saved $::cells::cells
+foreach {label arcs pattern} {
+    "arc whose own pin moves together with it"
+        {{clk_fall X CLK fall falling_edge {CLK 1 A 1} {} {} {CLK fall}}}
+        "lbd_entry_1: arc clk_fall moves CLK together with its own edge"
+    "arc with ten fields"
+        {{clk_fall X CLK fall falling_edge {CLK 1 A 1} {} {} {A fall} {}}}
+        "lbd_entry_1: arc * does not have eight or nine fields"
+    "together edge of an unknown pin"
+        {{clk_fall X CLK fall falling_edge {CLK 1 A 1} {} {} {B fall}}}
+        "lbd_entry_1: edge of unknown pin B"
+} {
+    ::cells::cell lbd_entry_1 inputs {CLK A SLEEP SLEEP_B} clock CLK outputs {X} \
+        function {X "(A)"} arcs $arcs capacitances {} leakage {} constraints {}
+    ::test::fails $label {
+        foreach run [::char::runs lbd_entry_1] {
+            ::char::waveforms $run 1.8 0.1e-9
+        }
+    } $pattern
+}
+set ::cells::cells $saved
 
 puts "char: leakage that has settled"
 # Give the leakage and its earlier reading of one run
@@ -132,6 +178,55 @@ set one_sided [state {{-0.057 -0.065} {-0.066 -0.049}}]
     "states of the PH hold_falling check have rows of 2 and 1 values"
 ::test::fails "a garbled value" {::liberty::check [list $both] [state {{-0.057 x} {-0.066 -0.049}}]} \
     "expected floating-point number but got \"x\""
+
+puts "char: states of one delay arc"
+# Give a CLK fall arc of lbd_buf_1 with its delay, slew and energy tables
+proc fall {delays slews energies {pin CLK} {type falling_edge}} {
+    return [dict create output X pin $pin edge fall type $type delay $delays slew $slews energy $energies]
+}
+set early [fall {{0.100 0.120} {0.110 0.150}} {{0.030 0.040} {0.035 0.060}} {{0.0010 0.0011} {0.0012 0.0013}}]
+set fight [fall {{0.140 0.110} {0.150 0.149}} {{0.045 0.038} {0.050 0.055}} {{0.0020 0.0021} {0.0022 0.0023}}]
+set picked [dict create delay {{0.140 0.120} {0.150 0.150}} slew {{0.045 0.040} {0.050 0.060}} \
+    energy {{0.0020 0.0011} {0.0022 0.0013}}]
+foreach {label first second} [list "later state second" $early $fight "later state first" $fight $early] {
+    ::test::equal $label {
+        set merged [lindex [::liberty::arc [list $first] $second] 0]
+        dict create delay [dict get $merged delay] slew [dict get $merged slew] energy [dict get $merged energy]
+    } $picked
+}
+::test::equal "a state 1 fs later gives its slew and energy" {
+    set later [fall {{0.100001 0.120} {0.110 0.150}} {{0.090 0.040} {0.035 0.060}} {{0.0090 0.0011} {0.0012 0.0013}}]
+    set merged [lindex [::liberty::arc [list $early] $later] 0]
+    list [lindex [dict get $merged delay] 0 0] [lindex [dict get $merged slew] 0 0] [lindex [dict get $merged energy] 0 0]
+} {0.100001 0.090 0.0090}
+::test::equal "an equal delay keeps the state taken first" {
+    set equal [fall {{0.100 0.120} {0.110 0.150}} {{0.090 0.090} {0.090 0.090}} {{0.0090 0.0090} {0.0090 0.0090}}]
+    dict get [lindex [::liberty::arc [list $early] $equal] 0] slew
+} {{0.030 0.040} {0.035 0.060}}
+::test::equal "three states make one arc" {llength [::liberty::arc [::liberty::arc [list $early] $fight] $early]} 1
+::test::equal "arcs of other pins, types, edges and outputs stay apart" {
+    llength [::liberty::arc [::liberty::arc [::liberty::arc [::liberty::arc [list $early] \
+        [fall {{0 0} {0 0}} {{0 0} {0 0}} {{0 0} {0 0}} A combinational]] \
+        [fall {{0 0} {0 0}} {{0 0} {0 0}} {{0 0} {0 0}} CLK rising_edge]] [dict replace $early edge rise]] \
+        [dict replace $early output G]]
+} 5
+::test::fails "states with a row missing" {::liberty::arc [list $early] [dict replace $fight slew {{0.045 0.038}}]} \
+    "states of the CLK to X falling_edge arc have tables of unequal size"
+::test::fails "states with a value missing" {::liberty::arc [list $early] [dict replace $fight energy {{0.002} {0.0022 0.0023}}]} \
+    "states of the CLK to X falling_edge arc have tables of unequal size"
+::test::fails "a first state with a value missing" {::liberty::arc [list [dict replace $early delay {{0.1 0.12} {0.11}}]] $fight} \
+    "states of the CLK to X falling_edge arc have tables of unequal size"
+::test::fails "a garbled delay" {::liberty::arc [list $early] [dict replace $fight delay {{0.140 x} {0.150 0.149}}]} \
+    "*expected floating-point number but got \"x\""
+
+puts "char: outputs held while CLK stays high"
+set function "(A)"
+::test::equal "high output stays high as its input falls with CLK high" {::liberty::held $function CLK 1 {CLK 1 A 1} {CLK 1 A 0}} 1
+::test::equal "high output falls once CLK falls" {::liberty::held $function CLK 1 {CLK 1 A 0} {CLK 0 A 0}} 0
+::test::equal "high output falls as CLK rises from a precharge" {::liberty::held $function CLK 1 {CLK 0 A 1} {CLK 1 A 0}} 0
+::test::equal "low output follows its function with CLK high" {::liberty::held $function CLK 0 {CLK 1 A 0} {CLK 1 A 1}} 1
+::test::equal "low output stays low" {::liberty::held $function CLK 0 {CLK 1 A 0} {CLK 1 A 0}} 0
+::test::fails "state without the clock" {::liberty::held $function CLK 1 {A 1} {A 0}} "key \"CLK\" not known in dictionary"
 
 puts "char: profile of a session"
 # Write the clock marks of a session over the given cells, with one edited

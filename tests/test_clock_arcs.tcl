@@ -113,9 +113,6 @@ foreach corner $corners {
                 set key [list $cell $output $type]
                 if {[dict exists $impossible $key]} {
                     ::test::miss $name {clock_arc $path $cell $output $type} $tables [dict get $impossible $key]
-                } elseif {$cell eq "lbd_buf_1"} {
-                    ::test::miss $name {clock_arc $path $cell $output $type} $tables \
-                        "the characteriser takes no CLK fall arc of lbd_buf_1, though X falls as CLK falls when A fell before or with CLK"
                 } else {
                     ::test::equal $name {clock_arc $path $cell $output $type} $tables
                 }

@@ -78,11 +78,13 @@ set text [::figures::run $domino $kit]
 ::test::equal "A rise delay and slew" {lrange [row $text {Delay (ps)} {lbd_fbuf_1 A combinational_rise {X rise}}] 4 5} {93.000 43.000}
 ::test::equal "buffer rise" {lrange [row $text {Delay (ps)} {lbd_buf_1 A combinational {X rise}}] 4 5} {89.000 44.000}
 ::test::equal "buffer fall" {lrange [row $text {Delay (ps)} {lbd_buf_1 A combinational {X fall}}] 4 5} {70.000 40.000}
+::test::equal "buffer CLK fall" {lrange [row $text {Delay (ps)} {lbd_buf_1 CLK falling_edge {X fall}}] 4 5} {146.000 39.000}
 ::test::equal "CLK rise energy" {column $text {Energy (fJ)} {lbd_fbuf_1 CLK rising_edge {X rise}} 4} 21.000
 ::test::equal "CLK fall energy" {column $text {Energy (fJ)} {lbd_fbuf_1 CLK falling_edge {X fall}} 4} 67.000
 ::test::equal "A rise energy" {column $text {Energy (fJ)} {lbd_fbuf_1 A combinational_rise {X rise}} 4} 30.000
 ::test::equal "buffer energies" {list [column $text {Energy (fJ)} {lbd_buf_1 A combinational {X rise}} 4] \
-    [column $text {Energy (fJ)} {lbd_buf_1 A combinational {X fall}} 4]} {32.000 79.000}
+    [column $text {Energy (fJ)} {lbd_buf_1 A combinational {X fall}} 4] \
+    [column $text {Energy (fJ)} {lbd_buf_1 CLK falling_edge {X fall}} 4]} {32.000 79.000 57.000}
 ::test::equal "area" {row $text {Library} {lbd_fbuf_1 figures_domino}} {lbd_fbuf_1 figures_domino 32.5000}
 ::test::equal "rise and fall capacitance where they differ" {row $text {Pin} {lbd_fbuf_1 CLK}} {lbd_fbuf_1 CLK 7.900 7.900 7.800}
 ::test::equal "one capacitance where rise equals fall" {row $text {Pin} {lbd_fbuf_1 SLEEP_B}} {lbd_fbuf_1 SLEEP_B 1.300 {} {}}

@@ -533,7 +533,7 @@ foreach {label arcs constraints pattern} {
         "lbd_entry_1: constraint a_rise is named as another arc or check"
     "arc with seven fields"
         {{a_rise X A rise combinational_rise {CLK 0 A 0 B 1} {CLK rise}}} {}
-        "lbd_entry_1: arc * does not have eight fields"
+        "lbd_entry_1: arc * does not have eight or nine fields"
 } {
     ::cells::cell lbd_entry_1 inputs {CLK A B SLEEP SLEEP_B} clock CLK outputs {X} \
         function {X "(A&B&CLK)"} arcs $arcs capacitances {} leakage {} constraints $constraints
@@ -673,7 +673,9 @@ if {$hand ne ""} {
         set hand_error "the second simulation failed: $message"
     }
 }
-set names {fbuf_clk_rise_delay fbuf_clk_rise_slew buf_a_fall_delay buf_a_fall_slew buf_a_rise_charge buf_high_leakage}
+set names {fbuf_clk_rise_delay fbuf_clk_rise_slew buf_a_fall_delay buf_a_fall_slew buf_a_rise_charge buf_high_leakage
+    buf_clk_before_delay buf_clk_before_slew buf_clk_before_charge buf_clk_with_delay buf_clk_with_slew buf_clk_with_charge
+    buf_low_leakage}
 ::test::equal "second simulation ran" {
     if {[info exists hand_error]} {
         error $hand_error
@@ -683,27 +685,41 @@ set names {fbuf_clk_rise_delay fbuf_clk_rise_slew buf_a_fall_delay buf_a_fall_sl
 } ok
 
 # Convert the figures to ns and pJ
-# The energy is the supply's from the A edge to the end of the run, less the leakage of
-# lbd_buf_1 with CLK and A high over that time and less the C V^2 of the load.
+# The energy of the A rise is the supply's from the A edge to the end of the run, less the
+# leakage of lbd_buf_1 with CLK and A high over that time and less the C V^2 of the load.
+# The CLK fall of lbd_buf_1 is that of the state with the later delay, A fallen before
+# CLK or falling with it, and its energy is the supply's less the leakage with CLK and A low.
 set simulated {}
 if {[info exists hand_figures]} {
     dict with hand_figures {
         set window [expr {6.16667e-9 - 1e-9}]
         set energy [expr {(-($buf_a_rise_charge - $buf_high_leakage * $window) * 1.8 - 5e-15 * 1.8 * 1.8) * 1e12}]
+        set state [expr {$buf_clk_with_delay > $buf_clk_before_delay ? "with" : "before"}]
+        set clk_delay [set buf_clk_${state}_delay]
+        set clk_slew [set buf_clk_${state}_slew]
+        set clk_energy [expr {-([set buf_clk_${state}_charge] - $buf_low_leakage * $window) * 1.8 * 1e12}]
+        puts [format "  CLK fall of lbd_buf_1: %.2f ps with A fallen before, %.2f ps with A falling with it; %s is later" \
+            [expr {$buf_clk_before_delay * 1e12}] [expr {$buf_clk_with_delay * 1e12}] \
+            [dict get {with "A falling with it" before "A fallen before"} $state]]
         set simulated [list \
             fbuf_delay [expr {$fbuf_clk_rise_delay * 1e9}] fbuf_slew [expr {$fbuf_clk_rise_slew * 1e9}] \
             buf_delay [expr {$buf_a_fall_delay * 1e9}] buf_slew [expr {$buf_a_fall_slew * 1e9}] \
-            buf_energy $energy]
+            buf_energy $energy buf_clk_delay [expr {$clk_delay * 1e9}] buf_clk_slew [expr {$clk_slew * 1e9}] \
+            buf_clk_energy $clk_energy]
     }
 }
 
-# Compare each with the Liberty of the run, and with the table of the other edge
-foreach {key cell related type kind other_type other_kind label} {
-    fbuf_delay lbd_fbuf_1 CLK rising_edge cell_rise falling_edge cell_fall "lbd_fbuf_1 CLK rise delay"
-    fbuf_slew lbd_fbuf_1 CLK rising_edge rise_transition falling_edge fall_transition "lbd_fbuf_1 CLK rise slew"
-    buf_delay lbd_buf_1 A combinational cell_fall combinational cell_rise "lbd_buf_1 A fall delay"
-    buf_slew lbd_buf_1 A combinational fall_transition combinational rise_transition "lbd_buf_1 A fall slew"
-    buf_energy lbd_buf_1 A power rise_power power fall_power "lbd_buf_1 A rise energy"
+# Compare each with the Liberty of the run, and with the table of the other edge, or for
+# the CLK fall of lbd_buf_1 with the table of the A fall that a timing tool would take instead
+foreach {key cell related type kind other_related other_type other_kind label} {
+    fbuf_delay lbd_fbuf_1 CLK rising_edge cell_rise CLK falling_edge cell_fall "lbd_fbuf_1 CLK rise delay"
+    fbuf_slew lbd_fbuf_1 CLK rising_edge rise_transition CLK falling_edge fall_transition "lbd_fbuf_1 CLK rise slew"
+    buf_delay lbd_buf_1 A combinational cell_fall A combinational cell_rise "lbd_buf_1 A fall delay"
+    buf_slew lbd_buf_1 A combinational fall_transition A combinational rise_transition "lbd_buf_1 A fall slew"
+    buf_energy lbd_buf_1 A power rise_power A power fall_power "lbd_buf_1 A rise energy"
+    buf_clk_delay lbd_buf_1 CLK falling_edge cell_fall A combinational cell_fall "lbd_buf_1 CLK fall delay"
+    buf_clk_slew lbd_buf_1 CLK falling_edge fall_transition A combinational rise_transition "lbd_buf_1 CLK fall slew"
+    buf_clk_energy lbd_buf_1 CLK power fall_power A power fall_power "lbd_buf_1 CLK fall energy"
 } {
     if {![dict exists $simulated $key]} {
         ::test::report $label 0 "no figure from the second simulation"
@@ -712,7 +728,7 @@ foreach {key cell related type kind other_type other_kind label} {
     set figure [dict get $simulated $key]
     if {[catch {
         set written [entry [table $output $cell X $related $type $kind] 0.1 0.005]
-        set swapped [entry [table $output $cell X $related $other_type $other_kind] 0.1 0.005]
+        set swapped [entry [table $output $cell X $other_related $other_type $other_kind] 0.1 0.005]
     } message]} {
         ::test::report $label 0 "cannot read the Liberty: $message"
         continue

@@ -72,6 +72,7 @@ module lbd_buf_1 (
     // Take delays from the Liberty at 0.1 ns input transition and 0.005 pF load
     specify
         (A => X) = (0.090, 0.070);
+        (negedge CLK => (X : CLK)) = 0.146;
     endspecify
 
 endmodule

@@ -200,6 +200,22 @@ library ("figures_domino") {
                     values("0.035, 0.038, 0.041", "0.037, 0.040, 0.043", "0.039, 0.042, 0.045");
                 }
             }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "falling_edge";
+                cell_fall ("delay_3x3") {
+                    values("0.140, 0.142, 0.144", "0.144, 0.146, 0.148", "0.148, 0.150, 0.152");
+                }
+                fall_transition ("delay_3x3") {
+                    values("0.037, 0.038, 0.039", "0.038, 0.039, 0.040", "0.039, 0.040, 0.041");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                fall_power ("energy_3x3") {
+                    values("0.056, 0.056, 0.056", "0.056, 0.057, 0.058", "0.056, 0.056, 0.056");
+                }
+            }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_3x3") {

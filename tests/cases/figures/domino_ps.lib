@@ -189,6 +189,22 @@ library ("figures_domino") {
                     values("35, 38, 41", "37, 40, 43", "39, 42, 45");
                 }
             }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "falling_edge";
+                cell_fall ("delay_3x3") {
+                    values("140, 142, 144", "144, 146, 148", "148, 150, 152");
+                }
+                fall_transition ("delay_3x3") {
+                    values("37, 38, 39", "38, 39, 40", "39, 40, 41");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                fall_power ("energy_3x3") {
+                    values("56e6, 56e6, 56e6", "56e6, 57e6, 58e6", "56e6, 56e6, 56e6");
+                }
+            }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_3x3") {

@@ -370,15 +370,15 @@ Leakage is the supply current at the end of a run of 1 ms with the state's input
 
 Each session prints the transients and the wall and CPU seconds of each phase and of each cell, and keeps them in build/char/CORNER/profile.txt. `make test` adds up the CPU time of every step and projects the run onto two cores with scripts/projection.tcl.
 
-The table gives the transients and CPU seconds of each phase in the run of `make lib` on 8 cores that wrote the committed Liberty. It took 7.5 min of wall time and 35.2 CPU min for the five corners, and lbd_black_1 took 25.0 of those minutes. The single deck that came before took 17 to 19 minutes of one core for each corner when it wrote the previous Liberty. In one instrumented run of it at tt_025C_1v80, loading the models took 25 s and its 30 arc transients of all 18 slots took 13 minutes.
+The table gives the transients and CPU seconds of each phase in the run of `make lib` on 8 cores that wrote the committed Liberty. It took 6.5 min of wall time and 30.7 CPU min for the five corners, and lbd_black_1 took 21.7 of those minutes. The single deck that came before took 17 to 19 minutes of one core for each corner when it wrote the previous Liberty. In one instrumented run of it at tt_025C_1v80, loading the models took 25 s and its 30 arc transients of all 18 slots took 13 minutes.
 
 | Corner | Loading (s) | Arcs | Capacitance | Leakage | Setup and hold | Session (s) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.1 | 510 in 109.0 s | 44 in 7.6 s | 33 in 9.4 s | 1444 in 256.3 s | 385.4 |
-| ss_100C_1v60 | 3.0 | 510 in 123.7 s | 44 in 5.8 s | 33 in 9.1 s | 1591 in 285.3 s | 427.0 |
-| ff_n40C_1v95 | 3.2 | 510 in 143.1 s | 44 in 5.5 s | 33 in 6.1 s | 1486 in 283.7 s | 441.7 |
-| sf_100C_1v80 | 3.8 | 510 in 135.4 s | 44 in 5.1 s | 33 in 6.1 s | 1542 in 283.7 s | 434.0 |
-| fs_100C_1v80 | 3.3 | 510 in 113.5 s | 44 in 6.3 s | 33 in 7.9 s | 1507 in 293.6 s | 424.6 |
+| tt_025C_1v80 | 2.8 | 570 in 98.6 s | 44 in 6.4 s | 33 in 5.6 s | 1444 in 233.5 s | 347.0 |
+| ss_100C_1v60 | 2.8 | 570 in 115.2 s | 44 in 6.2 s | 33 in 6.1 s | 1591 in 235.6 s | 366.0 |
+| ff_n40C_1v95 | 2.5 | 570 in 123.7 s | 44 in 6.2 s | 33 in 7.2 s | 1486 in 244.3 s | 383.9 |
+| sf_100C_1v80 | 2.7 | 570 in 119.2 s | 44 in 6.7 s | 33 in 8.3 s | 1542 in 218.3 s | 355.2 |
+| fs_100C_1v80 | 3.3 | 570 in 131.2 s | 44 in 5.8 s | 33 in 8.0 s | 1507 in 241.0 s | 389.2 |
 
 The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.3 ns of input transition, where a slow data edge has already turned on the evaluate fingers at its 50% point, and a simulation between the points (a run outside the project, at 0.2, 0.45, 0.6 and 0.8 ns) showed the 5 by 5 tables up to 11% fast at 0.6 ns. A point at 0.6 ns brought every delay between points within 3.5%, apart from the fall arc of lbd_buf_1, whose delay is close to zero at slow edges and is 2.3 ps (10%) fast at 0.8 ns and 1 fF.
 
@@ -387,6 +387,7 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 | lbd_fbuf_1 | CLK rise to X rise | `rising_edge` | A high |
 | lbd_fbuf_1 | CLK fall to X fall | `falling_edge` | A high, so the node was discharged |
 | lbd_fbuf_1 | A rise to X rise | `combinational_rise` | CLK high |
+| lbd_buf_1 | CLK fall to X fall | `falling_edge` | A fell earlier, while CLK was high, or A falls with CLK, edge for edge; at each point the state with the later delay |
 | lbd_buf_1 | A rise to X rise | `combinational` | CLK high |
 | lbd_buf_1 | A fall to X fall | `combinational` | CLK has just fallen, ending its 0.1 ns edge as A starts to fall |
 | lbd_and2_1 | CLK rise to X rise | `rising_edge` | A and B high |
@@ -403,7 +404,7 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 | lbd_black_1 | PH rise to P rise | `combinational_rise` | CLK, GL and PL high |
 | lbd_black_1 | PL rise to P rise | `combinational_rise` | CLK and PH high |
 
-The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). lbd_buf_1 therefore has no arc from CLK. Its output rises with A while CLK is high and falls with A after CLK has fallen, which is how the precharge travels down a footless chain. The fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −45 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is another measure. It runs from the CLK fall, with A falling at the same time, while the arc runs from the midpoint of A once CLK is low (see Figures at the reference point).
+The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). Its output rises with A while CLK is high. It falls as CLK falls when A fell earlier, while CLK was high, or falls together with CLK, and it falls with A when A falls after CLK, which is how the precharge travels down a footless chain. lbd_buf_1 therefore has a `falling_edge` arc from CLK beside its arc from A, and a timing tool takes the later of the two. The CLK fall arc is taken in both states, and the Liberty keeps at each point the delay, slew and energy of the state whose delay is later. Neither state is later everywhere: at the reference point at tt_025C_1v80, X falls 145.8 ps after CLK with A fallen before and 143.5 ps with A falling together with CLK, and at the five corners the two differ by up to 43 ps at other points (the run of `make lib` that wrote the committed Liberty). lbd_buf_1 has no `rising_edge` arc, because X is low when CLK rises in legal use, and signoff/pending lists that arc as a miss with this reason. The A fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −45 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is the CLK fall with A falling together with CLK (see Figures at the reference point).
 
 The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is at most 174.0 ps in the bench and slower in the Liberty (see Figures at the reference point).
 
@@ -420,11 +421,11 @@ Each check is taken with the other inputs at levels that keep every output low u
 | lbd_and2_1, lbd_black_1 | setup of each data pin | `setup_rising`, `fall_constraint` | fall before CLK rises | after the CLK edge |
 | lbd_and2_1, lbd_black_1 | hold of each data pin | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
 
-A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row, and tests/views_char.tcl compares the fall arc and an energy with a hand-written deck and simulates each setup and hold of the buffers 3 ps either side of its limit. tests/views_constraints.tcl does the same for every setup and hold of lbd_and2_1 and lbd_black_1 at tt_025C_1v80, watching both G and P of the black cell. It also runs the PH checks in each of their three states, and the GH hold with PH high, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Every state must pass 3 ps inside the Liberty, and the latest state of each check must fail 3 ps outside it. The GH hold with PH high fails inside and stands as a listed miss of the test.
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the A fall arc, the CLK fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row. tests/views_char.tcl compares the A fall arc, the A rise energy and the CLK fall arc of lbd_buf_1 (delay, slew and energy, in both its states) with a hand-written deck at tt_025C_1v80, and simulates each setup and hold of the buffers 3 ps either side of its limit. tests/views_constraints.tcl does the same for every setup and hold of lbd_and2_1 and lbd_black_1 at tt_025C_1v80, watching both G and P of the black cell. It also runs the PH checks in each of their three states, and the GH hold with PH high, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Every state must pass 3 ps inside the Liberty, and the latest state of each check must fail 3 ps outside it. The GH hold with PH high fails inside and stands as a listed miss of the test.
 
 Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (for the buffers, CLK with A low and high and A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and every data input low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
 
-The Verilog models (verilog/) are written by char/verilog.tcl from the hand-written models in cells/CELL/model.v. Each `specify` path takes its delay from the typical Liberty at the reference point: `(posedge CLK => (X : CLK))` and `(negedge CLK => (X : CLK))` for the CLK arcs of lbd_fbuf_1 and lbd_and2_1, the same with G and P for lbd_black_1, and `(A => X)` or `(GH => G)` for the data arcs, with one value where the arc has one edge. The setups and holds are not in the models, because the simulators that read them ignore timing checks.
+The Verilog models (verilog/) are written by char/verilog.tcl from the hand-written models in cells/CELL/model.v. Each `specify` path takes its delay from the typical Liberty at the reference point: `(posedge CLK => (X : CLK))` and `(negedge CLK => (X : CLK))` for the CLK arcs of lbd_fbuf_1 and lbd_and2_1, the same with G and P for lbd_black_1, `(negedge CLK => (X : CLK))` alone for lbd_buf_1, and `(A => X)` or `(GH => G)` for the data arcs, with one value where the arc has one edge. The setups and holds are not in the models, because the simulators that read them ignore timing checks.
 
 ### Figures at the reference point
 
@@ -476,6 +477,7 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 | lbd_fbuf_1 | CLK | rising_edge | X rise | 110.682 | 44.400 |
 | lbd_fbuf_1 | CLK | falling_edge | X fall | 236.062 | 71.943 |
 | lbd_fbuf_1 | A | combinational_rise | X rise | 94.537 | 45.073 |
+| lbd_buf_1 | CLK | falling_edge | X fall | 145.833 | 38.780 |
 | lbd_buf_1 | A | combinational | X rise | 89.662 | 44.493 |
 | lbd_buf_1 | A | combinational | X fall | 69.658 | 39.691 |
 | lbd_and2_1 | CLK | rising_edge | X rise | 153.778 | 55.774 |
@@ -513,6 +515,7 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 | lbd_fbuf_1 | CLK | rising_edge | X rise | 21.748 |
 | lbd_fbuf_1 | CLK | falling_edge | X fall | 67.554 |
 | lbd_fbuf_1 | A | combinational_rise | X rise | 30.605 |
+| lbd_buf_1 | CLK | falling_edge | X fall | 56.704 |
 | lbd_buf_1 | A | combinational | X rise | 32.061 |
 | lbd_buf_1 | A | combinational | X fall | 79.047 |
 | lbd_and2_1 | CLK | rising_edge | X rise | 2.146 |
