@@ -114,30 +114,23 @@ proc ::liberty::settled {values id} {
     return $current
 }
 
-# Add one state of a setup or hold to the checks of a cell. A check already
-# taken in another state keeps the later offset of the two at each point.
-proc ::liberty::check {checks state} {
+# Add one state to the entries of a cell: an entry with the same keys takes
+# it through the merge command, and a state that matches none is added
+proc ::liberty::fold {entries state keys merge} {
     set result {}
     set merged 0
-    foreach known $checks {
-        if {[dict get $known pin] ne [dict get $state pin] || [dict get $known related] ne [dict get $state related]
-            || [dict get $known type] ne [dict get $state type] || [dict get $known edge] ne [dict get $state edge]} {
+    foreach known $entries {
+        set same 1
+        foreach key $keys {
+            if {[dict get $known $key] ne [dict get $state $key]} {
+                set same 0
+            }
+        }
+        if {!$same} {
             lappend result $known
             continue
         }
-        set rows [dict get $known values]
-        set other [dict get $state values]
-        if {[llength $rows] != [llength $other]} {
-            error "states of the [dict get $state pin] [dict get $state type] check have [llength $rows] and [llength $other] rows"
-        }
-        set latest {}
-        foreach row $rows other_row $other {
-            if {[llength $row] != [llength $other_row]} {
-                error "states of the [dict get $state pin] [dict get $state type] check have rows of [llength $row] and [llength $other_row] values"
-            }
-            lappend latest [lmap value $row other_value $other_row {expr {max($value, $other_value)}}]
-        }
-        lappend result [dict replace $known values $latest]
+        lappend result [{*}$merge $known $state]
         set merged 1
     }
     if {!$merged} {
@@ -146,54 +139,67 @@ proc ::liberty::check {checks state} {
     return $result
 }
 
+# Add one state of a setup or hold to the checks of a cell. A check already
+# taken in another state keeps the later offset of the two at each point.
+proc ::liberty::check {checks state} {
+    return [fold $checks $state {pin related type edge} ::liberty::latest]
+}
+
+# Merge two states of one setup or hold, keeping the later offset at each point
+proc ::liberty::latest {known state} {
+    set rows [dict get $known values]
+    set other [dict get $state values]
+    if {[llength $rows] != [llength $other]} {
+        error "states of the [dict get $state pin] [dict get $state type] check have [llength $rows] and [llength $other] rows"
+    }
+    set latest {}
+    foreach row $rows other_row $other {
+        if {[llength $row] != [llength $other_row]} {
+            error "states of the [dict get $state pin] [dict get $state type] check have rows of [llength $row] and [llength $other_row] values"
+        }
+        lappend latest [lmap value $row other_value $other_row {expr {max($value, $other_value)}}]
+    }
+    return [dict replace $known values $latest]
+}
+
 # Add one state of a delay arc to the arcs of a cell. An arc already taken in
 # another state keeps, at each point, the delay, slew and energy of the state
 # whose delay is later, and of the state taken first where the two are equal.
 proc ::liberty::arc {arcs state} {
-    set result {}
-    set merged 0
-    foreach known $arcs {
-        if {[dict get $known output] ne [dict get $state output] || [dict get $known pin] ne [dict get $state pin]
-            || [dict get $known type] ne [dict get $state type] || [dict get $known edge] ne [dict get $state edge]} {
-            lappend result $known
-            continue
-        }
+    return [fold $arcs $state {output pin type edge} ::liberty::slower]
+}
 
-        # Refuse states whose tables differ in size
-        set shape [lmap row [dict get $known delay] {llength $row}]
-        foreach source [list $known $state] {
-            foreach table {delay slew energy} {
-                if {[lmap row [dict get $source $table] {llength $row}] ne $shape} {
-                    error "states of the [dict get $state pin] to [dict get $state output] [dict get $state type] arc have tables of unequal size"
-                }
+# Merge two states of one delay arc, keeping the state with the later delay at each point
+proc ::liberty::slower {known state} {
+    # Refuse states whose tables differ in size
+    set shape [lmap row [dict get $known delay] {llength $row}]
+    foreach source [list $known $state] {
+        foreach table {delay slew energy} {
+            if {[lmap row [dict get $source $table] {llength $row}] ne $shape} {
+                error "states of the [dict get $state pin] to [dict get $state output] [dict get $state type] arc have tables of unequal size"
             }
         }
+    }
 
-        # Keep the later state at each point
-        set later [dict create delay {} slew {} energy {}]
-        foreach delay_row [dict get $known delay] slew_row [dict get $known slew] energy_row [dict get $known energy] \
-            other_delay [dict get $state delay] other_slew [dict get $state slew] other_energy [dict get $state energy] {
-            set picked [dict create delay {} slew {} energy {}]
-            foreach delay $delay_row slew $slew_row energy $energy_row \
-                next_delay $other_delay next_slew $other_slew next_energy $other_energy {
-                if {double($next_delay) > double($delay)} {
-                    lassign [list $next_delay $next_slew $next_energy] delay slew energy
-                }
-                dict lappend picked delay $delay
-                dict lappend picked slew $slew
-                dict lappend picked energy $energy
+    # Keep the later state at each point
+    set later [dict create delay {} slew {} energy {}]
+    foreach delay_row [dict get $known delay] slew_row [dict get $known slew] energy_row [dict get $known energy] \
+        other_delay [dict get $state delay] other_slew [dict get $state slew] other_energy [dict get $state energy] {
+        set picked [dict create delay {} slew {} energy {}]
+        foreach delay $delay_row slew $slew_row energy $energy_row \
+            next_delay $other_delay next_slew $other_slew next_energy $other_energy {
+            if {double($next_delay) > double($delay)} {
+                lassign [list $next_delay $next_slew $next_energy] delay slew energy
             }
-            foreach table {delay slew energy} {
-                dict lappend later $table [dict get $picked $table]
-            }
+            dict lappend picked delay $delay
+            dict lappend picked slew $slew
+            dict lappend picked energy $energy
         }
-        lappend result [dict merge $known $later]
-        set merged 1
+        foreach table {delay slew energy} {
+            dict lappend later $table [dict get $picked $table]
+        }
     }
-    if {!$merged} {
-        lappend result $state
-    }
-    return $result
+    return [dict merge $known $later]
 }
 
 # Turn the measurements of one corner into tables per cell
