@@ -709,8 +709,10 @@ if {[info exists hand_figures]} {
     }
 }
 
-# Compare each with the Liberty of the run, and with the table of the other edge, or for
-# the CLK fall of lbd_buf_1 with the table of the A fall that a timing tool would take instead
+# Compare each with the Liberty of the run, and with the table of the other edge. The CLK
+# fall of lbd_buf_1 is held against the A fall's delay and energy, which a timing tool took
+# before the cell had the arc, and against the A rise's slew, because the slews of the two
+# falls come from the same output stage and lie within 5% of each other.
 foreach {key cell related type kind other_related other_type other_kind label} {
     fbuf_delay lbd_fbuf_1 CLK rising_edge cell_rise CLK falling_edge cell_fall "lbd_fbuf_1 CLK rise delay"
     fbuf_slew lbd_fbuf_1 CLK rising_edge rise_transition CLK falling_edge fall_transition "lbd_fbuf_1 CLK rise slew"
