@@ -51,6 +51,10 @@ xblack_ph clk low late high high sleep sleepb 0 0 vpwr vpwr g_ph p_ph lbd_black_
 xblack_gl clk low high late low sleep sleepb 0 0 vpwr vpwr g_gl p_gl lbd_black_1
 xblack_pl clk low high low late sleep sleepb 0 0 vpwr vpwr g_pl p_pl lbd_black_1
 
+* G from CLK with GH, PH and GL high and PL low. P stays precharged, and the G precharge
+* must also recharge the foot and both inner nodes through the on devices.
+xblack_clkghphgl clk high high high low sleep sleepb 0 0 vpwr vpwr g_clkghphgl p_clkghphgl lbd_black_1
+
 * loads of lbd_black_1
 cblack_g_clkgh g_clkgh 0 5f
 cblack_p_clkgh p_clkgh 0 5f
@@ -66,6 +70,8 @@ cblack_g_gl g_gl 0 5f
 cblack_p_gl p_gl 0 5f
 cblack_g_pl g_pl 0 5f
 cblack_p_pl p_pl 0 5f
+cblack_g_clkghphgl g_clkghphgl 0 5f
+cblack_p_clkghphgl p_clkghphgl 0 5f
 
 .option gmin=1e-15
 .tran 1p 5n
@@ -97,12 +103,14 @@ meas tran t_eval_g_ghph_lbd_black_1 trig v(late) val=$&half rise=1 targ v(g_ghph
 meas tran t_eval_g_ghgl_lbd_black_1 trig v(late) val=$&half rise=1 targ v(g_ghgl) val=$&half rise=1
 meas tran t_eval_g_ph_lbd_black_1 trig v(late) val=$&half rise=1 targ v(g_ph) val=$&half rise=1
 meas tran t_eval_g_gl_lbd_black_1 trig v(late) val=$&half rise=1 targ v(g_gl) val=$&half rise=1
+meas tran t_eval_g_clkghphgl_lbd_black_1 trig v(clk) val=$&half rise=1 targ v(g_clkghphgl) val=$&half rise=1
 meas tran t_pre_g_clkgh_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_clkgh) val=$&half fall=1
 meas tran t_pre_g_clkpg_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_clkpg) val=$&half fall=1
 meas tran t_pre_g_ghph_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_ghph) val=$&half fall=1
 meas tran t_pre_g_ghgl_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_ghgl) val=$&half fall=1
 meas tran t_pre_g_ph_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_ph) val=$&half fall=1
 meas tran t_pre_g_gl_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_gl) val=$&half fall=1
+meas tran t_pre_g_clkghphgl_lbd_black_1 trig v(clk) val=$&half fall=1 targ v(g_clkghphgl) val=$&half fall=1
 
 * lbd_black_1 P
 meas tran t_eval_p_clkpg_lbd_black_1 trig v(clk) val=$&half rise=1 targ v(p_clkpg) val=$&half rise=1
@@ -129,11 +137,11 @@ let mismatch_lbd_and2_1 = 100 * abs(eval_lbd_and2_1 - pre_lbd_and2_1) / max(eval
 print eval_lbd_and2_1 pre_lbd_and2_1 mismatch_lbd_and2_1
 
 * take the slowest of each output of lbd_black_1, then of the cell
-let eval_g_clk = max(t_eval_g_clkgh_lbd_black_1, t_eval_g_clkpg_lbd_black_1)
+let eval_g_clk = max(max(t_eval_g_clkgh_lbd_black_1, t_eval_g_clkpg_lbd_black_1), t_eval_g_clkghphgl_lbd_black_1)
 let eval_g_gh = max(t_eval_g_ghph_lbd_black_1, t_eval_g_ghgl_lbd_black_1)
 let eval_g_stack = max(t_eval_g_ph_lbd_black_1, t_eval_g_gl_lbd_black_1)
 let eval_g_lbd_black_1 = 1e12 * max(max(eval_g_clk, eval_g_gh), eval_g_stack)
-let pre_g_clk = max(t_pre_g_clkgh_lbd_black_1, t_pre_g_clkpg_lbd_black_1)
+let pre_g_clk = max(max(t_pre_g_clkgh_lbd_black_1, t_pre_g_clkpg_lbd_black_1), t_pre_g_clkghphgl_lbd_black_1)
 let pre_g_gh = max(t_pre_g_ghph_lbd_black_1, t_pre_g_ghgl_lbd_black_1)
 let pre_g_stack = max(t_pre_g_ph_lbd_black_1, t_pre_g_gl_lbd_black_1)
 let pre_g_lbd_black_1 = 1e12 * max(max(pre_g_clk, pre_g_gh), pre_g_stack)

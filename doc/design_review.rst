@@ -198,7 +198,7 @@ Findings
        against and2_1) and speed_lbd_black_1 (0.89, the larger of G against
        a21o_1 and P against and2_1). The precharge of both buffers misses
        the mismatch aim and stands in ``signoff/pending`` with its figures;
-       lbd_and2_1 (4.7%) and lbd_black_1 (3.4%) meet it. The footing of the
+       lbd_and2_1 (4.7%) and lbd_black_1 (6.3%) meet it. The footing of the
        black cell was settled on the schematic by the tree's critical path
        (``benches/footing/chain.sp``): 1.38 ns of period footless against
        1.00 ns footed, so lbd_black_1 is footed. tree_ratio comes with the

@@ -71,8 +71,10 @@ proc delays {args} {
         t_pre_clk_lbd_and2_1 t_pre_a_lbd_and2_1 t_pre_b_lbd_and2_1
         t_eval_g_clkgh_lbd_black_1 t_eval_g_clkpg_lbd_black_1 t_eval_g_ghph_lbd_black_1
         t_eval_g_ghgl_lbd_black_1 t_eval_g_ph_lbd_black_1 t_eval_g_gl_lbd_black_1
+        t_eval_g_clkghphgl_lbd_black_1
         t_pre_g_clkgh_lbd_black_1 t_pre_g_clkpg_lbd_black_1 t_pre_g_ghph_lbd_black_1
         t_pre_g_ghgl_lbd_black_1 t_pre_g_ph_lbd_black_1 t_pre_g_gl_lbd_black_1
+        t_pre_g_clkghphgl_lbd_black_1
         t_eval_p_clkpg_lbd_black_1 t_eval_p_ph_lbd_black_1 t_eval_p_pl_lbd_black_1
         t_pre_p_clkpg_lbd_black_1 t_pre_p_ph_lbd_black_1 t_pre_p_pl_lbd_black_1
     } {
@@ -129,7 +131,7 @@ foreach edge {clk a b} {
 }
 
 puts "delay: the slowest evaluation of each output of lbd_black_1"
-foreach run {clkgh clkpg ghph ghgl ph gl} {
+foreach run {clkgh clkpg ghph ghgl ph gl clkghphgl} {
     set result [kept {delays t_eval_g_${run}_lbd_black_1 150e-12}]
     ::test::near "G through $run" {dict get $result eval_g_lbd_black_1} 150 1e-6
     ::test::near "cell through G's $run" {dict get $result eval_lbd_black_1} 150 1e-6
@@ -151,7 +153,11 @@ puts "delay: mismatch either side of 10%"
 ::test::near "evaluate just past" {dict get [delays t_eval_b_lbd_and2_1 111.2e-12] mismatch_lbd_and2_1} [expr {100 * 11.2 / 111.2}] 1e-6
 ::test::near "just under" {dict get [delays t_pre_p_pl_lbd_black_1 111.0e-12] mismatch_lbd_black_1} \
     [expr {100 * 11.0 / 111.0}] 1e-6
+::test::near "G precharge with GH, PH and GL high just past" \
+    {dict get [delays t_pre_g_clkghphgl_lbd_black_1 111.2e-12] mismatch_lbd_black_1} [expr {100 * 11.2 / 111.2}] 1e-6
 ::test::fails "a failed measurement voids the run" {delays t_eval_a_lbd_and2_1 missing} "ngspice *"
+::test::fails "a failed G precharge with GH, PH and GL high voids the run" \
+    {delays t_pre_g_clkghphgl_lbd_black_1 missing} "ngspice *"
 ::test::fails "a failed P measurement voids the run" {delays t_pre_p_pl_lbd_black_1 missing} "ngspice *"
 
 puts "noise: the least input of each cell"

@@ -195,12 +195,13 @@ For lbd_and2_1 the bench takes three evaluations, from the CLK rise with A and B
 | precharge, the same after each evaluation | 114.3 | 146.5 |
 | mismatch (%) | 22.4 | 4.7 |
 
-For lbd_black_1 the bench takes every way in which an input completes a path to a dynamic node. The inputs not named are low, and CLK is high in the cases from a data input. Each output's delays are the slowest of its cases, and the cell's are the slower of its two outputs.
+For lbd_black_1 the bench takes every way in which an input completes a path to a dynamic node, and G from CLK with GH, PH and GL high, where the G precharge must also recharge the foot and both inner nodes through the on devices while P stays precharged. The inputs not named are low, and CLK is high in the cases from a data input. Each output's delays are the slowest of its cases, and the cell's are the slower of its two outputs.
 
 | lbd_black_1, tt_025C_1v80 | Schematic (ps) | Extracted (ps) |
 |---|---|---|
 | G from CLK, GH high | 89.6 | 146.5 |
 | G from CLK, PH, GL and PL high | 110.9 | 168.0 |
+| G from CLK, GH, PH and GL high | 90.0 | 134.4 |
 | G from GH, PH high | 98.5 | 143.2 |
 | G from GH, GL high | 109.1 | 153.2 |
 | G from PH, GL and PL high | 104.7 | 156.8 |
@@ -208,9 +209,10 @@ For lbd_black_1 the bench takes every way in which an input completes a path to 
 | P from CLK, PH, GL and PL high | 110.5 | 165.3 |
 | P from PH, GL and PL high | 104.2 | 149.8 |
 | P from PL, PH high | 93.0 | 140.3 |
-| G precharge, slowest | 131.5 | 174.0 |
+| G precharge, GH, PH and GL high | 136.7 | 179.2 |
+| G precharge, slowest of the other cases | 131.5 | 174.0 |
 | P precharge, slowest | 130.8 | 163.7 |
-| mismatch of the cell (%) | 15.7 | 3.4 |
+| mismatch of the cell (%) | 18.9 | 6.3 |
 
 GH is slower with GL high than with PH high, because GL at the top of its stack joins mid_g to dyn_g and GH must discharge that node as well. Both tables come from the commands above with `--corner tt_025C_1v80`. The extraction adds 28 to 74% to the delays of lbd_and2_1 and 25 to 63% to those of lbd_black_1. In lbd_black_1 most of it comes from the two dynamic nodes, which run about 19 µm each. In lbd_and2_1 the wire resistance is spread over dyn, the supplies, foot, mid and CLK. This datasheet gives the bench's figures of the two new cells at tt only. Their delays at the other corners are in the Liberty of each corner (see Liberty and Verilog).
 
@@ -256,7 +258,7 @@ The precharge of lbd_fbuf_1 charges the dynamic node and, through the evaluate f
 
 The precharge of lbd_buf_1 starts only when A, falling with CLK, drops below the threshold of the evaluate fingers, which fight the precharge until then. Five precharge fingers give 143.7 ps (three gave 169.8 ps, extracted, tt). The sizing runs reach 10% only with evaluate slowed past 100 ps on the schematic.
 
-lbd_and2_1 and lbd_black_1 meet the aim after extraction (4.7% and 3.4% at tt), and the rows mismatch_lbd_and2_1 and mismatch_lbd_black_1 hold. Neither cell must discharge by leakage alone in sleep, so no sleep budget holds back their precharge fingers (see Device sizes). Extraction slows their evaluate more than their precharge, so their schematic figures miss the aim (22.4% and 15.7%) while the extracted ones, which the specification judges, meet it.
+lbd_and2_1 and lbd_black_1 meet the aim after extraction (4.7% and 6.3% at tt), and the rows mismatch_lbd_and2_1 and mismatch_lbd_black_1 hold. Neither cell must discharge by leakage alone in sleep, so no sleep budget holds back their precharge fingers (see Device sizes). Extraction slows their evaluate more than their precharge, so their schematic figures miss the aim (22.4% and 18.9%) while the extracted ones, which the specification judges, meet it.
 
 ### Input noise margin
 
@@ -406,7 +408,7 @@ The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.
 
 The function of lbd_fbuf_1 is `(A&CLK)`, that of lbd_and2_1 `(A&B&CLK)`, and those of lbd_black_1 `((GH|(PH&GL))&CLK)` for G and `(PH&PL&CLK)` for P. The function of lbd_buf_1 is `(A)`, and its sign-off entry adds `CLK | !A` to the legal inputs, because A must be low whenever CLK is low (design review R2). Its output rises with A while CLK is high. It falls as CLK falls when A fell earlier, while CLK was high, or falls together with CLK, and it falls with A when A falls after CLK, which is how the precharge travels down a footless chain. lbd_buf_1 therefore has a `falling_edge` arc from CLK beside its arc from A, and a timing tool takes the later of the two. The CLK fall arc is taken in both states, and the Liberty keeps at each point the delay, slew and energy of the state whose delay is later. Neither state is later everywhere: at the reference point at tt_025C_1v80, X falls 145.8 ps after CLK with A fallen before and 143.5 ps with A falling together with CLK, and at the five corners the two differ by up to 43 ps at other points (the run of `make lib` that wrote the committed Liberty). lbd_buf_1 has no `rising_edge` arc, because X is low when CLK rises in legal use, and signoff/pending lists that arc as a miss with this reason. The A fall arc is taken with the shortest fight between the precharge and the evaluate fingers that a chain can give, so at slow input edges the precharge can win before A reaches its midpoint and the delay is negative (down to −45 ps at 1 ns and 0.5 fF, typical). The precharge figure of the delay bench (143.7 ps) is the CLK fall with A falling together with CLK (see Figures at the reference point).
 
-The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The Liberty's arcs therefore differ a little from the cases of the delay bench. The G precharge, for example, is at most 174.0 ps in the bench and slower in the Liberty (see Figures at the reference point).
+The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the levels that let the measured input control its output, in the slowest such state of a schematic probe at 0.1 ns and 5 fF and at 1 ns and 50 fF. The two halves of lbd_black_1 share their foot, so its CLK rise and PH arcs are slowest with the other output evaluating as well, and their energies hold both outputs. Its CLK fall arcs are slowest with the other half precharged, which the characteriser sets with a precharge and an evaluation before the measured edge. The delay bench takes each of these states among its cases, except the CLK rise of P, which it takes with GH low. The bench and the Liberty therefore take the slowest G precharge in the same state, GH, PH and GL high with PL low, and give 179.2 ps and 178.7 ps at the reference point at tt_025C_1v80 (see Delays and Figures at the reference point).
 
 Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset until it is known to 1 ps. At the first point of a check's grid it halves ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. At every later point it first tries two ends 16 ps either side of the offset that the points before predict (the point before in the row or column, a line through the two before, or a plane through three), and halves five times when they fail and pass. Where they do not, it searches the whole range. A run fails when any output of the cell rises above 10% of VDD in the window that the check guards.
 
