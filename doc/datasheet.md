@@ -44,6 +44,8 @@ The footed lbd_fbuf_1 accepts a static input that has settled before CLK rises. 
 
 lbd_and2_1 and lbd_black_1 are footed too, so their inputs may also be static while awake. Sleep is different. With both data inputs low, the dynamic node of lbd_and2_1 can only fall through a stack of two off lvt devices, which leaks too little against the precharge and keeper paths. Extracted, that node still stands at 90.4% of VDD at fs_100C_1v80 and at 14.0% at ss_100C_1v60 5 ms after SLEEP (see Sleep transient). You must therefore bring every static input of lbd_and2_1 through lbd_fbuf_1, whose output rises in sleep and turns the stack on. The row sleep_dyn_lbd_and2_1 stands in signoff/pending as a listed miss with this reason. The P half of lbd_black_1 has the same two-device stack (PL over PH), so the same rule applies to its static inputs. No sleep bench of lbd_black_1 has been run.
 
+To wake a block, release SLEEP (SLEEP low, SLEEP_B high) before CLK falls, so that the first low phase is an ordinary precharge. A low phase taken while SLEEP is still asserted cannot pull the outputs down, so the outputs that sleep raised stay high, and a footless cell after them keeps its output high through the next evaluation.
+
 The architecture started lbd_black_1 as footless. A footed black cell evaluates a little later through its longer stack but precharges every level of a chain at once, which the footing study found worth 0.38 ns of clock period on the carry tree's critical path, so the cell is footed.
 
 ## Device sizes
