@@ -212,7 +212,15 @@ proc ::cells::cell {name args} {
     }]] \
     constraints {
         {gh_setup GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 0 PL 0} {} after}
+        {gh_setup_gl GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 1 PL 0} {} after}
+        {gh_setup_pl GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 0 PL 1} {} after}
+        {gh_setup_glpl GH fall CLK rise setup_rising {CLK 0 GH 1 PH 0 GL 1 PL 1} {} after}
+        {gh_setup_ph GH fall CLK rise setup_rising {CLK 0 GH 1 PH 1 GL 0 PL 0} {} after}
         {gh_hold GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 0 PL 0} {CLK rise} all}
+        {gh_hold_gl GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 1 PL 0} {CLK rise} all}
+        {gh_hold_pl GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 0 PL 1} {CLK rise} all}
+        {gh_hold_glpl GH rise CLK fall hold_falling {CLK 0 GH 0 PH 0 GL 1 PL 1} {CLK rise} all}
+        {gh_hold_ph GH rise CLK fall hold_falling {CLK 0 GH 0 PH 1 GL 0 PL 0} {CLK rise} all}
         {ph_setup PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 1} {} after}
         {ph_setup_g PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 1 PL 0} {} after}
         {ph_setup_p PH fall CLK rise setup_rising {CLK 0 GH 0 PH 1 GL 0 PL 1} {} after}

@@ -23,20 +23,26 @@ set decks {
     constraints_black_gh.sp {lbd_black_1 {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}}
 }
 
-# States besides the characterised one in which PH, or GH, alone decides an
-# output of lbd_black_1. The Liberty value of the check must hold in each of them.
+# States besides the first one in which PH, or GH, alone decides an output of
+# lbd_black_1. The characteriser takes each, and the Liberty value of the check
+# must hold in each of them.
 set states {
     ph_setup_g {ph_setup {GL 1 PL 0}}
     ph_setup_p {ph_setup {GL 0 PL 1}}
     ph_hold_g {ph_hold {GL 1 PL 0}}
     ph_hold_p {ph_hold {GL 0 PL 1}}
+    gh_setup_gl {gh_setup {GL 1}}
+    gh_setup_pl {gh_setup {PL 1}}
+    gh_setup_glpl {gh_setup {GL 1 PL 1}}
+    gh_setup_ph {gh_setup {PH 1}}
+    gh_hold_gl {gh_hold {GL 1}}
+    gh_hold_pl {gh_hold {PL 1}}
+    gh_hold_glpl {gh_hold {GL 1 PL 1}}
     gh_hold_ph {gh_hold {PH 1}}
 }
 
 # States that the characteriser does not take yet
-set misses {
-    gh_hold_ph "the GH hold is characterised with PH low only, and with PH high it is later"
-}
+set misses {}
 
 set cells {lbd_and2_1 lbd_black_1}
 set typical tt_025C_1v80
@@ -486,13 +492,13 @@ puts "decks that differ from the characteriser"
     altered constraints_and2.sp {\{start - a_setup - margin\} \{vdd\}} {{start - a_setup + margin} {vdd}} a_setup inside
 } {{A is not {0 1.8 {start - a_setup - margin} 1.8 {start - a_setup - margin + ramp} 0}}}
 ::test::equal "CLK 10 fs late" {
-    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033343n} gh_setup outside
+    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033343n} gl_setup outside
 } {{CLK is not {{0.00 ps 0.000 V} {1033.33 ps 0.000 V} {1200.00 ps 1.800 V}}}}
 ::test::equal "CLK 1 fs late" {
-    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033334n} gh_setup outside
+    altered constraints_black_setup.sp {^vclk clk 0 pwl\(0 0 1.033333n} {vclk clk 0 pwl(0 0 1.033334n} gl_setup outside
 } {}
 ::test::equal "CLK at a fixed 1.8 V" {
-    altered constraints_black_setup.sp {^(vclk clk 0 pwl\(0 0 1.033333n 0 1.2n) \{vdd\}} {\1 1.8} gh_setup outside
+    altered constraints_black_setup.sp {^(vclk clk 0 pwl\(0 0 1.033333n 0 1.2n) \{vdd\}} {\1 1.8} gl_setup outside
 } {{CLK is driven to 1.8}}
 ::test::equal "supply at a fixed 1.8 V" {
     dict get [parse [regsub -line {^vvdd vdd 0 .*$} [slurp [file join $cases constraints_black_ph.sp]] {vvdd vdd 0 1.8}]] supply
@@ -504,7 +510,7 @@ puts "decks that differ from the characteriser"
     altered constraints_black_hold.sp {(gl_hold_inside_p_end find v\(gl_hold_inside_p\)) at=3.783333n} {\1 at=3.7n} gl_hold inside
 } {{gl_hold_inside_p_end reads gl_hold_inside_p from 3700.00 ps to 3700.00 ps}}
 ::test::equal "P without its load" {
-    altered constraints_black_hold.sp {^cgh_hold_inside_p .*$} {} gh_hold inside
+    altered constraints_black_hold.sp {^cgl_hold_inside_p .*$} {} gl_hold inside
 } {{P without 5f}}
 ::test::equal "figure left out" {
     altered constraints_black_setup.sp {^meas tran pl_setup_outside_g_peak .*$} {} pl_setup outside
@@ -515,6 +521,12 @@ puts "decks that differ from the characteriser"
 ::test::equal "PL high in the PH setup that decides G" {
     altered constraints_black_ph.sp {^(xph_setup_g_outside clk_setup 0 ph_setup_g_outside_ph vdd) 0} {\1 vdd} ph_setup_g outside
 } {{starts at {CLK 0 GH 0 PH 1 GL 1 PL 1 SLEEP 0 SLEEP_B 1}}}
+::test::equal "PH low in the GH hold with PH high" {
+    altered constraints_black_gh.sp {^(xgh_hold_ph_inside clk_hold gh_hold_ph_inside_gh) vdd} {\1 0} gh_hold_ph inside
+} {{starts at {CLK 0 GH 0 PH 0 GL 0 PL 0 SLEEP 0 SLEEP_B 1}}}
+::test::equal "GH setup with GL and PL high on the hold clock" {
+    altered constraints_black_gh.sp {^xgh_setup_glpl_outside clk_setup} {xgh_setup_glpl_outside clk_hold} gh_setup_glpl outside
+} {{CLK is not {{0.00 ps 0.000 V} {1033.33 ps 0.000 V} {1200.00 ps 1.800 V}}}}
 ::test::equal "PH hold on the setup clock" {
     altered constraints_black_ph.sp {^xph_hold_p_outside clk_hold} {xph_hold_p_outside clk_setup} ph_hold_p outside
 } {{CLK is not {{0.00 ps 0.000 V} {100.00 ps 0.000 V} {266.67 ps 1.800 V} {1033.33 ps 1.800 V} {1200.00 ps 0.000 V}}}}

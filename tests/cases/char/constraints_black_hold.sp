@@ -7,7 +7,8 @@ Holds of lbd_black_1 just inside and just outside the Liberty
 * data edge is placed the Liberty's hold after the CLK midpoint plus the margin
 * (inside, which must pass) or less the margin (outside, which must fail). The
 * test writes corner.sp and limits.sp, which sets every hold and the margin, and
-* copies the netlist beside the deck. The PH hold is in constraints_black_ph.sp.
+* copies the netlist beside the deck. The PH and GH holds are in
+* constraints_black_ph.sp and constraints_black_gh.sp.
 .include corner.sp
 .include lbd_black_1.spice
 .include limits.sp
@@ -21,16 +22,6 @@ Holds of lbd_black_1 just inside and just outside the Liberty
 
 vvdd vdd 0 {vdd}
 vclk clk 0 pwl(0 0 0.1n 0 0.266667n {vdd} 1.033333n {vdd} 1.2n 0)
-
-* GH hold, with PH, GL and PL low
-xgh_hold_inside clk gh_hold_inside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_hold_inside_g gh_hold_inside_p lbd_black_1
-vgh_hold_inside gh_hold_inside_gh 0 pwl(0 0 {start + gh_hold + margin} 0 {start + gh_hold + margin + ramp} {vdd})
-cgh_hold_inside_g gh_hold_inside_g 0 5f
-cgh_hold_inside_p gh_hold_inside_p 0 5f
-xgh_hold_outside clk gh_hold_outside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_hold_outside_g gh_hold_outside_p lbd_black_1
-vgh_hold_outside gh_hold_outside_gh 0 pwl(0 0 {start + gh_hold - margin} 0 {start + gh_hold - margin + ramp} {vdd})
-cgh_hold_outside_g gh_hold_outside_g 0 5f
-cgh_hold_outside_p gh_hold_outside_p 0 5f
 
 * GL hold, with PH high and GH and PL low
 xgl_hold_inside clk 0 vdd gl_hold_inside_gl 0 0 vdd 0 0 vdd vdd gl_hold_inside_g gl_hold_inside_p lbd_black_1
@@ -57,14 +48,6 @@ set num_threads=1
 tran 1p 3.783333n 0 20p
 
 * Read G and P at their peaks over the whole run and at its end
-meas tran gh_hold_inside_g_peak max v(gh_hold_inside_g) from=0 to=3.783333n
-meas tran gh_hold_inside_g_end find v(gh_hold_inside_g) at=3.783333n
-meas tran gh_hold_inside_p_peak max v(gh_hold_inside_p) from=0 to=3.783333n
-meas tran gh_hold_inside_p_end find v(gh_hold_inside_p) at=3.783333n
-meas tran gh_hold_outside_g_peak max v(gh_hold_outside_g) from=0 to=3.783333n
-meas tran gh_hold_outside_g_end find v(gh_hold_outside_g) at=3.783333n
-meas tran gh_hold_outside_p_peak max v(gh_hold_outside_p) from=0 to=3.783333n
-meas tran gh_hold_outside_p_end find v(gh_hold_outside_p) at=3.783333n
 meas tran gl_hold_inside_g_peak max v(gl_hold_inside_g) from=0 to=3.783333n
 meas tran gl_hold_inside_g_end find v(gl_hold_inside_g) at=3.783333n
 meas tran gl_hold_inside_p_peak max v(gl_hold_inside_p) from=0 to=3.783333n

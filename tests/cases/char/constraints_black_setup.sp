@@ -7,7 +7,8 @@ Setups of lbd_black_1 just inside and just outside the Liberty
 * Liberty's setup before the CLK midpoint plus the margin (inside, which must
 * pass) or less the margin (outside, which must fail). The test writes corner.sp
 * and limits.sp, which sets every setup and the margin, and copies the netlist
-* beside the deck. The PH setup is in constraints_black_ph.sp.
+* beside the deck. The PH and GH setups are in
+* constraints_black_ph.sp and constraints_black_gh.sp.
 .include corner.sp
 .include lbd_black_1.spice
 .include limits.sp
@@ -21,16 +22,6 @@ Setups of lbd_black_1 just inside and just outside the Liberty
 
 vvdd vdd 0 {vdd}
 vclk clk 0 pwl(0 0 1.033333n 0 1.2n {vdd})
-
-* GH setup, with PH, GL and PL low
-xgh_setup_inside clk gh_setup_inside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_setup_inside_g gh_setup_inside_p lbd_black_1
-vgh_setup_inside gh_setup_inside_gh 0 pwl(0 {vdd} {start - gh_setup - margin} {vdd} {start - gh_setup - margin + ramp} 0)
-cgh_setup_inside_g gh_setup_inside_g 0 5f
-cgh_setup_inside_p gh_setup_inside_p 0 5f
-xgh_setup_outside clk gh_setup_outside_gh 0 0 0 0 vdd 0 0 vdd vdd gh_setup_outside_g gh_setup_outside_p lbd_black_1
-vgh_setup_outside gh_setup_outside_gh 0 pwl(0 {vdd} {start - gh_setup + margin} {vdd} {start - gh_setup + margin + ramp} 0)
-cgh_setup_outside_g gh_setup_outside_g 0 5f
-cgh_setup_outside_p gh_setup_outside_p 0 5f
 
 * GL setup, with PH high and GH and PL low
 xgl_setup_inside clk 0 vdd gl_setup_inside_gl 0 0 vdd 0 0 vdd vdd gl_setup_inside_g gl_setup_inside_p lbd_black_1
@@ -57,14 +48,6 @@ set num_threads=1
 tran 1p 3.783333n 0 20p
 
 * Read G and P at their peaks from the CLK midpoint and at the end of the run
-meas tran gh_setup_inside_g_peak max v(gh_setup_inside_g) from=1.116667n to=3.783333n
-meas tran gh_setup_inside_g_end find v(gh_setup_inside_g) at=3.783333n
-meas tran gh_setup_inside_p_peak max v(gh_setup_inside_p) from=1.116667n to=3.783333n
-meas tran gh_setup_inside_p_end find v(gh_setup_inside_p) at=3.783333n
-meas tran gh_setup_outside_g_peak max v(gh_setup_outside_g) from=1.116667n to=3.783333n
-meas tran gh_setup_outside_g_end find v(gh_setup_outside_g) at=3.783333n
-meas tran gh_setup_outside_p_peak max v(gh_setup_outside_p) from=1.116667n to=3.783333n
-meas tran gh_setup_outside_p_end find v(gh_setup_outside_p) at=3.783333n
 meas tran gl_setup_inside_g_peak max v(gl_setup_inside_g) from=1.116667n to=3.783333n
 meas tran gl_setup_inside_g_end find v(gl_setup_inside_g) at=3.783333n
 meas tran gl_setup_inside_p_peak max v(gl_setup_inside_p) from=1.116667n to=3.783333n

@@ -374,15 +374,15 @@ Leakage is the supply current at the end of a run of 1 ms with the state's input
 
 Each session prints the transients and the wall and CPU seconds of each phase and of each cell, and keeps them in build/char/CORNER/profile.txt. `make test` adds up the CPU time of every step and projects the run onto two cores with scripts/projection.tcl.
 
-The table gives the transients and CPU seconds of each phase in the run of `make lib` on 8 cores that wrote the committed Liberty. It took 6.5 min of wall time and 30.7 CPU min for the five corners, and lbd_black_1 took 21.7 of those minutes. The single deck that came before took 17 to 19 minutes of one core for each corner when it wrote the previous Liberty. In one instrumented run of it at tt_025C_1v80, loading the models took 25 s and its 30 arc transients of all 18 slots took 13 minutes.
+The table gives the transients and CPU seconds of each phase in the run of `make lib` on 8 cores that wrote the committed Liberty. It took 7.5 min of wall time and 36.0 CPU min for the five corners, and lbd_black_1 took 28.6 of those minutes. The single deck that came before took 17 to 19 minutes of one core for each corner when it wrote the previous Liberty. In one instrumented run of it at tt_025C_1v80, loading the models took 25 s and its 30 arc transients of all 18 slots took 13 minutes.
 
 | Corner | Loading (s) | Arcs | Capacitance | Leakage | Setup and hold | Session (s) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.8 | 570 in 98.6 s | 44 in 6.4 s | 33 in 5.6 s | 1444 in 233.5 s | 347.0 |
-| ss_100C_1v60 | 2.8 | 570 in 115.2 s | 44 in 6.2 s | 33 in 6.1 s | 1591 in 235.6 s | 366.0 |
-| ff_n40C_1v95 | 2.5 | 570 in 123.7 s | 44 in 6.2 s | 33 in 7.2 s | 1486 in 244.3 s | 383.9 |
-| sf_100C_1v80 | 2.7 | 570 in 119.2 s | 44 in 6.7 s | 33 in 8.3 s | 1542 in 218.3 s | 355.2 |
-| fs_100C_1v80 | 3.3 | 570 in 131.2 s | 44 in 5.8 s | 33 in 8.0 s | 1507 in 241.0 s | 389.2 |
+| tt_025C_1v80 | 2.2 | 570 in 106.2 s | 44 in 6.0 s | 33 in 5.8 s | 2044 in 290.2 s | 410.3 |
+| ss_100C_1v60 | 2.4 | 570 in 106.0 s | 44 in 4.1 s | 33 in 4.6 s | 2233 in 319.6 s | 436.6 |
+| ff_n40C_1v95 | 2.6 | 570 in 103.3 s | 44 in 4.2 s | 33 in 5.5 s | 2072 in 331.0 s | 446.6 |
+| sf_100C_1v80 | 3.3 | 570 in 102.9 s | 44 in 4.1 s | 33 in 5.0 s | 2149 in 312.5 s | 427.8 |
+| fs_100C_1v80 | 2.2 | 570 in 102.2 s | 44 in 4.2 s | 33 in 4.6 s | 2135 in 325.1 s | 438.3 |
 
 The tables started at 5 by 5. The arcs check of the sign-off found bends past 0.3 ns of input transition, where a slow data edge has already turned on the evaluate fingers at its 50% point, and a simulation between the points (a run outside the project, at 0.2, 0.45, 0.6 and 0.8 ns) showed the 5 by 5 tables up to 11% fast at 0.6 ns. A point at 0.6 ns brought every delay between points within 3.5%, apart from the fall arc of lbd_buf_1, whose delay is close to zero at slow edges and is 2.3 ps (10%) fast at 0.8 ns and 1 fF.
 
@@ -414,7 +414,7 @@ The arcs of lbd_and2_1 and lbd_black_1 are taken with the other inputs at the le
 
 Every data pin has a setup and a hold against CLK. The characteriser moves the data edge against the CLK edge and halves the offset until it is known to 1 ps. At the first point of a check's grid it halves ten times between −0.5 and 0.5 ns, after checking that the two ends of that range fail and pass. At every later point it first tries two ends 16 ps either side of the offset that the points before predict (the point before in the row or column, a line through the two before, or a plane through three), and halves five times when they fail and pass. Where they do not, it searches the whole range. A run fails when any output of the cell rises above 10% of VDD in the window that the check guards.
 
-Each check is taken with the other inputs at levels that keep every output low unless the data pin decides it. PH of lbd_black_1 decides an output in three such states: with GL high and PL low (G), with PL high and GL low (P), and with both high (G and P). Its setup and hold are taken in all three, and the Liberty keeps the latest of them at each point of the grid. With one of GL and PL low, the whole current of PH reaches one dynamic node instead of being shared by two, so both checks are later there. At the reference point at tt_025C_1v80, the PH hold is −70.7 ps with GL and PL high, −57.9 ps with GL alone and −55.9 ps with PL alone, and the PH setup is −103.7, −98.8 and −102.7 ps (the run of `make lib` that wrote the committed Liberty). The GH hold is taken with PH, GL and PL low only. With PH high and GL and PL low, G peaks at 13.9%, 13.1% and 11.9% of VDD when GH rises 3 ps inside the Liberty's hold at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (tests/views_constraints.tcl), so the Liberty is optimistic in that state. This miss stands in signoff/pending.
+Each check is taken with the other inputs at levels that keep every output low unless the data pin decides it. PH of lbd_black_1 decides an output in three such states: with GL high and PL low (G), with PL high and GL low (P), and with both high (G and P). Its setup and hold are taken in all three, and the Liberty keeps the latest of them at each point of the grid. With one of GL and PL low, the whole current of PH reaches one dynamic node instead of being shared by two, so both checks are later there. At the reference point at tt_025C_1v80, the PH hold is −70.7 ps with GL and PL high, −57.9 ps with GL alone and −55.9 ps with PL alone, and the PH setup is −103.7, −98.8 and −102.7 ps (the run of `make lib` that wrote the committed Liberty). GH decides G, with P low, in five such states: with PH, GL and PL low, with GL high, with PL high, with GL and PL high, and with PH high and GL and PL low. Its setup and hold are taken in all five, and the Liberty keeps the latest of them at each point of the grid. At the reference point the GH hold is latest with PH high at all five corners, 4 to 8 ps later than with PH, GL and PL low. At tt_025C_1v80 it is −49.7 ps with PH, GL and PL low and with PL high alone, −57.5 ps with GL high, with or without PL, and −42.8 ps with PH high. The GH setup there is −106.5 ps with PH, GL and PL low and with PL high alone, −111.4 ps with GL high, with or without PL, and −113.4 ps with PH high (the run of `make lib` that wrote the committed Liberty).
 
 | Cell | Check | Liberty | The data edge must | Window of the 10% limit |
 |---|---|---|---|---|
@@ -425,7 +425,7 @@ Each check is taken with the other inputs at levels that keep every output low u
 | lbd_and2_1, lbd_black_1 | setup of each data pin | `setup_rising`, `fall_constraint` | fall before CLK rises | after the CLK edge |
 | lbd_and2_1, lbd_black_1 | hold of each data pin | `hold_falling`, `rise_constraint` | rise after CLK falls | the whole run |
 
-A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the A fall arc, the CLK fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row. tests/views_char.tcl compares the A fall arc, the A rise energy and the CLK fall arc of lbd_buf_1 (delay, slew and energy, in both its states) with a hand-written deck at tt_025C_1v80, and simulates each setup and hold of the buffers 3 ps either side of its limit. tests/views_constraints.tcl does the same for every setup and hold of lbd_and2_1 and lbd_black_1 at tt_025C_1v80, watching both G and P of the black cell. It also runs the PH checks in each of their three states, and the GH hold with PH high, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Every state must pass 3 ps inside the Liberty, and the latest state of each check must fail 3 ps outside it. The GH hold with PH high fails inside and stands as a listed miss of the test.
+A negative setup or hold means that the data edge may come that much after (setup) or before (hold) the CLK edge. The arcs check of the sign-off does not simulate these checks, nor the A fall arc, the CLK fall arc and the energy of lbd_buf_1, because the legal inputs never put a data edge near a CLK edge. They stand in signoff/pending as a 'tool:' row. tests/views_char.tcl compares the A fall arc, the A rise energy and the CLK fall arc of lbd_buf_1 (delay, slew and energy, in both its states) with a hand-written deck at tt_025C_1v80, and simulates each setup and hold of the buffers 3 ps either side of its limit. tests/views_constraints.tcl does the same for every setup and hold of lbd_and2_1 and lbd_black_1 at tt_025C_1v80, watching both G and P of the black cell. It also runs the PH checks in each of their three states and the GH checks in each of their five at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Every state must pass 3 ps inside the Liberty, and the latest state of each check must fail 3 ps outside it.
 
 Pin capacitance is the charge that the input's source delivers over a full edge, divided by the swing, at the reference point. `rise_capacitance` and `fall_capacitance` are the larger of the states in char/cells.tcl (for the buffers, CLK with A low and high and A with CLK low and high), and `capacitance` the larger of the two. SLEEP is measured rising and SLEEP_B falling with CLK high and every data input low. Leakage is the supply current of each awake state at the end of a run, and `cell_leakage_power` is the mean of the states. The energy of an arc is what its supply delivers from the input edge to the end of the run, less the leakage over that time and, when X rises, less the energy that charges the load (C V²).
 
@@ -616,7 +616,7 @@ The tables below are printed by `tclsh char/figures.tcl`, which reads the typica
 | lbd_and2_1 | B fall | setup_rising | CLK | -101.008 |
 | lbd_and2_1 | B rise | hold_falling | CLK | -56.969 |
 | lbd_black_1 | GH fall | setup_rising | CLK | -106.540 |
-| lbd_black_1 | GH rise | hold_falling | CLK | -49.734 |
+| lbd_black_1 | GH rise | hold_falling | CLK | -42.805 |
 | lbd_black_1 | PH fall | setup_rising | CLK | -98.773 |
 | lbd_black_1 | PH rise | hold_falling | CLK | -55.899 |
 | lbd_black_1 | GL fall | setup_rising | CLK | -116.352 |
