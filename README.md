@@ -62,7 +62,7 @@ On a fresh machine of this kind, from the repository root:
     make
     make test
 
-`make` draws every cell and writes its GDS, Magic layout and LEF into build/, extracts each cell with `signoff extract`, characterises the library at every corner and writes the Verilog models. Characterisation runs one ngspice session per corner, with at most JOBS sessions at once (`make lib JOBS=2`; the default is the number of cores). Within a session each cell is simulated in a circuit of its own. With the five corners side by side on 8 cores it took 7.5 min of wall time and 36.0 CPU min in the run that wrote the committed Liberty, against the architecture's budget of 8 min and 16 CPU min. CI runs on clean clones before the GH checks of lbd_black_1 were taken in five states took 7.2 to 8.3 min, and both budgets stand as misses in signoff/pending. Each session leaves its profile in build/char/CORNER/profile.txt. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error. Every step prints its wall and CPU minutes, and before the pending list `make test` prints a projection of the run on a machine of two cores and of characterisation for the ten cells of the plan.
+`make` draws every cell and writes its GDS, Magic layout and LEF into build/, extracts each cell with `signoff extract`, characterises the library at every corner and writes the Verilog models. Characterisation runs one ngspice session per corner, with at most JOBS sessions at once (`make lib JOBS=2`; the default is the number of cores). Within a session each cell is simulated in a circuit of its own. With the five corners side by side on 8 cores it took 7.5 min of wall time and 36.0 CPU min in the run that wrote the committed Liberty, against the architecture's budget of 8 min and 16 CPU min. The CI run of 5bad4bd on a clean clone took 9.4 min and 43.8 CPU min, and both budgets stand as misses in signoff/pending. Each session leaves its profile in build/char/CORNER/profile.txt. `make gds CELL=lbd_fbuf_1` draws one cell and stops, and a name that is not in the library stops make with the list of cells. A failed build leaves no layout, GDS or LEF of that cell in build/, and its Magic log stays in build/logs. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/lbdomino.toml` and prints the pending list, followed by the sign-off's verdict line once more, so that the verdict is the last line of its output. It fails when the sign-off says FAIL, and make then adds its own error line on standard error. Every step prints its wall and CPU minutes, and before the pending list `make test` prints a projection of the run on a machine of two cores and of characterisation for the ten cells of the plan.
 
 After a deliberate change to a layout, a schematic, the characteriser or a model, `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, so that the sign-off's rebuilt check compares the new views.
 
